@@ -1,0 +1,31 @@
+# FINCAL build and checks
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim test pytest signoff calibrate clean
+
+all: cosim
+
+# calibration logic as a d_cosim library; vlnggen names it after the .v source
+cosim: build/cosim/fincal_cal_cosim.so
+
+build/cosim/fincal_cal_cosim.so: rtl/fincal_cal.sv rtl/fincal_cal_cosim.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/fincal_cal.sv rtl/fincal_cal_cosim.v build/cosim/
+	verilator --lint-only -Wall build/cosim/fincal_cal.sv
+	cd build/cosim && ngspice vlnggen fincal_cal_cosim.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat build/cosim/vlnggen.log; echo "error: vlnggen made no library" >&2; exit 1; }
+
+test: all
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "error: pytest collected no test" >&2; exit 1; fi; exit $$status
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# one calibration of the whole circuit on transistors at typical
+calibrate: all
+	signoff sim signoff/fincal.toml cal --corner tt
+
+clean:
+	rm -rf build

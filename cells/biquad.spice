@@ -1,0 +1,36 @@
+* Tow-Thomas biquad of two S-2R integrators
+.subckt biquad inp inn outp outn vocma vocmb iba ibb ph1 ph2 vdd vss
+
+* integrator A with its damping (Q = 0.707) and B's output returned crossed, which gives the
+* negative outer loop. A runs at 0.8 of the unit compensation, which its phase-2 load allows.
+xa inp inn ap an ap an vgap vgan vocma iba vss ph1 ph2 vdd vss integrator gshift=0.78 cc=0.8
+xqp ap vgan ph1 ph2 vss s2r g=1.41
+xqn an vgap ph1 ph2 vss s2r g=1.41
+xfbp bn vgan ph1 ph2 vss s2r g=1
+xfbn bp vgap ph1 ph2 vss s2r g=1
+
+* Integrator B drives the filter output. It runs at half the impedance (0.75 kohm, 26.6 pF),
+* which keeps the noise at the hot corner inside its limit.
+xb ap an bp bn bp bn vgbp vgbn vocmb ibb vss ph1 ph2 vdd vss integrator k=2 gshift=0.20
+
+* 150 ohm in series with each output turns the pad load into a resistance above 520 MHz, which
+* keeps B's phase margin. Any lag at the pins reads as a lower cutoff in the two-tone fit (about
+* pi fc tau / Q), so the resistor is the smallest that holds B's phase-2 margin at fast_cold.
+xisop bp outp vss rppd w=6.6u l=3.62u b=0
+xison bn outn vss rppd w=6.6u l=3.62u b=0
+
+* Phase-2 load on A's outputs, 1.2 kohm across. In phase 1 the S-2R branches load A far more
+* than in phase 2, and its loop crossed 40 % higher in phase 2 with 10 degrees less margin. This
+* load evens out the two phases, so A's compensation can be cut to 0.8. It carries no DC.
+xdlp ap dlp vss rppd w=1u l=2.1u b=0
+xdsw dlp ph2 dln vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdln an dln vss rppd w=1u l=2.1u b=0
+
+* estimated wire loads between the integrators and on the switch nodes
+cap ap vss 50f
+can an vss 50f
+cbp bp vss 50f
+cbn bn vss 50f
+cdlp dlp vss 5f
+cdln dln vss 5f
+.ends biquad

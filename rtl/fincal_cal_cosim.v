@@ -1,0 +1,14 @@
+// Co-simulation wrapper: one input and one output vector, because vlnggen reorders ports.
+// In the d_cosim instance the first connection of each vector is its most significant bit.
+`timescale 1ns/1ps
+`include "fincal_cal.sv"
+
+module fincal_cal_cosim (
+    input  [9:0]  din,   // {code_in[5:0], cal_bypass, comp, en, clk}
+    output [10:0] dout   // {cal_done, cal_pd, strobe, rep_int, rep_rst, code[5:0]}
+);
+  fincal_cal calibration (
+      .clk(din[0]), .en(din[1]), .comp(din[2]), .cal_bypass(din[3]), .code_in(din[9:4]),
+      .code(dout[5:0]), .rep_rst(dout[6]), .rep_int(dout[7]), .strobe(dout[8]), .cal_pd(dout[9]),
+      .cal_done(dout[10]));
+endmodule
