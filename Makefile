@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test pytest signoff calibrate clean
+.PHONY: all cosim test calibrate clean
 
 all: cosim
 
@@ -25,7 +25,7 @@ test: all
 
 # one calibration of the whole circuit on transistors at typical
 calibrate: all
-	signoff sim signoff/fincal.toml cal --corner tt
+	signoff sim signoff/fincal.toml cal --corner tt --samples 0
 
 clean:
 	rm -rf build

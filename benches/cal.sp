@@ -58,8 +58,8 @@ cln outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save vdd inp inn outp outn en cal_done rep_int code0 code1 code2 code3 code4 code5 xdut.rop xdut.ron vdd#branch vddc#branch
-tran 20p 2.05u 0 50p
-let tstop = 2.049e-6
+tran 20p 1.76u 0 50p
+let tstop = 1.759e-6
 
 * calibration time and code
 meas tran t_enable when v(en)=0.6 rise=1
@@ -82,8 +82,8 @@ let ramp_v = abs(ramp_stop - ramp_start)
 let ramp_ratio = (ramp_half - ramp_start) / (ramp_stop - ramp_start)
 echo "ramp_v = $&ramp_v"
 echo "ramp_ratio_8_16 = $&ramp_ratio"
-meas tran rop_min min v(xdut.rop) from=300n to=$&t_done
-meas tran ron_min min v(xdut.ron) from=300n to=$&t_done
+meas tran rop_min min v(xdut.rop) from=150n to=$&t_done
+meas tran ron_min min v(xdut.ron) from=150n to=$&t_done
 let replica_low = min(rop_min, ron_min)
 echo "replica_low_v = $&replica_low"
 

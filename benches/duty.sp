@@ -38,8 +38,9 @@ xs2 vg ph2 vg 0 sg13_lv_nmos w=5u l=0.13u m=18
 cw1 ph1 0 100f $ estimated wire load
 cw2 ph2 0 100f $ estimated wire load
 
-* Gear at reltol 3e-4 with 20 ps steps keeps the duty steps within 2 % of a 5 ps, 1e-4 run.
-.option method=gear reltol=3e-4
+* Gear at reltol 1e-3 with 20 ps steps. 3e-4 kept the steps within 2 % of a 5 ps, 1e-4 run but costs
+* 2.6 times the CPU; 1e-3 moved the code-0 duty by about 1.7 %, far inside the rows.
+.option method=gear reltol=1e-3
 .control
 save v(vdd) v(clk) v(idx) v(ph1) v(ph2) vdd#branch
 tran 20p 916n

@@ -58,8 +58,8 @@ cln outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save vdd outp outn en cal_done code0 code1 code2 code3 code4 code5
-tran 20p 2.8u 0 50p
-let tstop = 2.799e-6
+tran 20p 2.44u 0 50p
+let tstop = 2.439e-6
 
 meas tran t_done when v(cal_done)=0.6 rise=1
 let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)

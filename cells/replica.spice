@@ -2,11 +2,13 @@
 .subckt replica inp inn outp outn vgpre prep pren vocm ib ph1 ph2 rst int pd vdd vss
 
 * The replica runs at 1/8 of the biquad's unit (R1 = 12 kohm), so the string's tap resistance
-* (about 0.3 kohm) stays small beside R1. C_rep/(C/8) = 1.366 is 1.257 (alpha/beta = 4 against
-* 16 T 2 pi 5 MHz), less 2.6 % for the tap resistance, plus half a code to turn the search's
-* truncation into rounding, and plus 13 % because the biquad's integrators run about that much
-* below (1 + 3m)/(4 R1 C) at the signal frequency while the replica's slow ramp does not
-* (set from the response bench's tracking at codes 32 and 63 at tt).
+* (about 0.3 kohm) stays small beside R1. The preset capacitors are 9/16 of C_rep, so the ramp
+* starts at -0.45 V and must reach the +0.40 V threshold: 0.85 V at VREF = 0.9 V, clear of the
+* 0.8 V least ramp. C_rep/(C/8) = 1.285 is 1.257 (16 T 2 pi 5 MHz times beta over the 0.85 V ramp,
+* 16/17 of alpha/beta = 4), less 2.6 % for the tap resistance, plus half a code to turn the
+* search's truncation into rounding, and plus 13 % because the biquad's integrators run about
+* that much below (1 + 3m)/(4 R1 C) at the signal frequency while the replica's slow ramp does
+* not (set from the response bench's tracking at codes 32 and 63 at tt).
 
 * control
 xpd1n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -36,15 +38,15 @@ xsb1p rstdb rstd vdd vdd sg13_lv_pmos w=1u l=0.13u
 * OTA, the biquad's own cell
 xota vgp vgn outp outn vocm ib pd vdd vss ota
 
-* C_rep, two 1.13 pF units a side, and 1.13 pF preset capacitors, so the step is exactly half
-xcp1 outp vgn cap_cmim w=27.46u l=27.46u
-xcp2 outp vgn cap_cmim w=27.46u l=27.46u
-xcn1 outn vgp cap_cmim w=27.46u l=27.46u
-xcn2 outn vgp cap_cmim w=27.46u l=27.46u
-xcqp qp vgn cap_cmim w=27.46u l=27.46u
-xcqn qn vgp cap_cmim w=27.46u l=27.46u
+* C_rep, two 1.06 pF units a side, and 1.20 pF preset capacitors (9/16 of C_rep)
+xcp1 outp vgn cap_cmim w=26.64u l=26.64u
+xcp2 outp vgn cap_cmim w=26.64u l=26.64u
+xcn1 outn vgp cap_cmim w=26.64u l=26.64u
+xcn2 outn vgp cap_cmim w=26.64u l=26.64u
+xcqp qp vgn cap_cmim w=28.26u l=28.26u
+xcqn qn vgp cap_cmim w=28.26u l=28.26u
 
-* Preset: each output steps by half of (pren - prep), so the ramp starts at -alpha VREF/2.
+* Preset: each output steps by 9/16 of (pren - prep), so the ramp starts at -0.45 V.
 * qp sits on prep during reset and moves to pren, qn the other way round.
 xqp1 prep qp rstd rstdb vdd vss transmission_gate
 xqp2 pren qp rstdb rstd vdd vss transmission_gate
@@ -68,9 +70,9 @@ xinp inp vgp p1 p2 vss s2r g=0.125
 xinn inn vgn p1 p2 vss s2r g=0.125
 
 * Dummy branches to vgpre bring the replica's branch conductance over C_rep to the mean of the
-* biquad's integrators (2.70 G over C): 0.125 * (2.695 * 1.366 - 1) = 0.335.
-xdmp vgpre vgn p1 p2 vss s2r g=0.335
-xdmn vgpre vgp p1 p2 vss s2r g=0.335
+* biquad's integrators (2.70 G over C): 0.125 * (2.695 * 1.285 - 1) = 0.308.
+xdmp vgpre vgn p1 p2 vss s2r g=0.308
+xdmn vgpre vgp p1 p2 vss s2r g=0.308
 
 * estimated wire loads
 cvgp vgp vss 40f

@@ -1,10 +1,8 @@
-// Calibration sequencer of FINCAL. When en rises it gives the replica and comparator 24 cycles
-// to power up, then runs a successive-approximation search of the duty code from the MSB. Each
-// trial of a bit is 4 reset, 16 integration and 1 strobe cycles, and the bit is cleared when the
-// ramp passed its threshold. The replica's reset is released one cycle early, so that its preset
-// charge settles before the ramp, and the strobe rises half a cycle into its cycle, so that the
-// comparator's inputs have caught up with the held ramp. The code is then held and the replica
-// and comparator power down.
+// Calibration sequencer of FINCAL. When en rises it gives the replica and comparator 8 cycles
+// to power up, then searches the 6-bit duty code from the MSB, each trial being 4 reset, 16 ramp
+// and 1 strobe cycles, and clears a bit when the ramp passed its threshold. The code is then held
+// and the replica and comparator power down. They stay on, in reset, while en is low, because the
+// replica OTA's slow CM path needs microseconds to settle after a power-down.
 module fincal_cal (
     input  logic       clk,
     input  logic       en,
@@ -19,7 +17,7 @@ module fincal_cal (
     output logic       cal_done
 );
 
-  localparam int POWER_UP_CYCLES = 24;
+  localparam int POWER_UP_CYCLES = 8;
   localparam int RESET_CYCLES = 4;
   localparam int RAMP_CYCLES = 16;
 
@@ -100,9 +98,10 @@ module fincal_cal (
   end
 
   assign code     = cal_bypass ? code_in : trial;
-  assign rep_rst  = state == POWER_UP || (state == RESET && count != 0);
+  // the replica's reset ends one cycle early, so its preset charge settles before the ramp
+  assign rep_rst  = state == IDLE || state == POWER_UP || (state == RESET && count != 0);
   assign rep_int  = state == RAMP;
-  assign cal_pd   = cal_bypass || state == IDLE || state == DONE;
+  assign cal_pd   = cal_bypass || state == DONE;
   assign cal_done = cal_bypass || state == DONE;
 
 endmodule

@@ -4,6 +4,7 @@ import os
 
 import numpy as np
 
+import tones
 import wrdata
 
 TARGET_HZ = 5.0e6
@@ -19,16 +20,11 @@ def natural_frequency(frequency, response, path=""):
     used = np.abs(response) >= 0.316 * np.abs(response[0])
     if used.sum() < 5 or used.all():
         raise wrdata.MeasureError(f"{path}: the response does not fall 10 dB inside the sweep")
-    # Frequencies in MHz keep the columns of the fit on one scale.
-    f, h = frequency[used] / 1e6, response[used]
-    # unknowns H0, a, b (all real): H0 + a (H f^2) - b (j H f) = H
-    columns = np.column_stack([np.ones_like(h), h * f**2, -1j * h * f])
-    system = np.vstack([columns.real, columns.imag])
-    target = np.concatenate([h.real, h.imag])
-    (_, a, _), *_ = np.linalg.lstsq(system, target, rcond=None)
-    if a <= 0:
-        raise wrdata.MeasureError(f"{path}: the response is not a second-order low-pass")
-    return 1e6 / np.sqrt(a)
+    try:
+        fc, _, _ = tones.natural_frequency(frequency[used], response[used])
+    except wrdata.MeasureError:
+        raise wrdata.MeasureError(f"{path}: the response is not a second-order low-pass") from None
+    return fc
 
 
 def integrated(frequency, density, path=""):

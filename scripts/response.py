@@ -83,8 +83,8 @@ def figures(results):
 def main():
     parser = argparse.ArgumentParser(description="Response bench figures from its record of codes 0, 32 and 63.")
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "response.dat"))
-    parser.add_argument("--segment", type=float, default=0.5e-6, help="time each code is held, from 0 in code order")
-    parser.add_argument("--window", default="0.25e-6,0.5e-6", help="start,stop of the tone record in a segment, s")
+    parser.add_argument("--segment", type=float, default=0.45e-6, help="time each code is held, from 0 in code order")
+    parser.add_argument("--window", default="0.2e-6,0.45e-6", help="start,stop of the tone record in a segment, s")
     parser.add_argument("--ramp", default="99e-9,265e-9", help="times before and after the replica's 16 periods")
     parser.add_argument("--beta-time", type=float, default=95e-9, help="time at which beta*VREF is read, unloaded")
     parser.add_argument("--replica-ratio", type=float, required=True, help="C_rep/C of the replica as designed")

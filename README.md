@@ -14,7 +14,26 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row of the specification with the figure measured here. The runs are named in the last column. Every figure is from the schematic with estimated wire loads, none from an extracted layout. The CI run of a landing prints its own table (build/signoff/fincal/spec/table.md) and its verdict, and the CI run of this landing had not finished when this file was written, so no figure below is from it yet.
+
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| fc_calibrated | within 5 % | +1.79 % (code 60, 5.089 MHz) | slow_hot | cal bench in a CI run on a clean clone, 2026-12-23, before the power-up was cut to 8 cycles and C_rep retrimmed |
+| fc_calibrated_mismatch | within 5 %, 6 samples | not measured yet | tt | |
+| cal_time | at most 4 us | 1.52 us (now 1.36 us by cycle count) | slow_hot | same cal run |
+| im3 | at most -55 dBc | -72.8 dBc uncalibrated (m = 0.49), -62.5 at slow_hot | tt | OTA development drive deck, 2026-12-23 |
+| noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench, 2026-12-23 |
+| phase_margin | at least 55 deg | 58.5 deg (57.6 at slow_hot) | tt | stability bench, 2026-12-23 |
+| power | at most 4 mW | 2.47 mW | slow_hot | same cal run (tt not yet read) |
+| duty_span_low | at most 25 % | 14.50 % | tt | duty bench (reltol 3e-4), 2026-12-23 |
+| duty_span_high | at least 75 % | 82.57 % | tt | same |
+| replica_ramp | at least 0.8 V | 0.794 V with the 0.80 V target; the target is now 0.85 V | slow_hot | same cal run |
+| comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | comparator bench, 2026-12-23 |
+| power_down | at most 1 uA | 2.09 uA | slow_hot | same cal run |
+| response_formula | within 10 % | -7.94 % (code 32, m = 50.2 %) | tt | response bench, 2026-12-23 |
+| response_monotonic | 1 | 1 (2.67, 4.60 and 6.38 MHz at codes 0, 32, 63) | tt | same |
+| model_agreement, logic and flow rows | | not built yet | | signoff/pending |
+
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending.
 
@@ -60,17 +79,29 @@ The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `co
 | clk | in | 100 MHz, 50 % duty, from 50 ohm |
 | ibias | in | 10 uA into the pin |
 | vref | in | 0.9 V (0.8 to 1.0 V), 250 uA while calibrating, none after |
-| en | in | low holds the sequencer in reset, rising starts a calibration |
+| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration |
 | cal_bypass, code_in[5:0] | in | with cal_bypass high the duty code is code_in |
 | code[5:0], cal_done | out | the held code; cal_done is high once the code is valid |
 
 ## Calibration sequence
 
-After `en` rises and two synchronising clocks, the replica and comparator get 24 cycles to power up. Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica to -alpha VREF/2, 16 cycles of ramp, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 152 cycles (1.52 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
+While `en` is low the replica and comparator are on and held in reset, because the replica OTA's slow CM path needs microseconds to settle after a power-down. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
 
 ## CPU
 
-BENCH_CPU
+CPU seconds of one ngspice thread for each bench at tt, as measured in the development runs (the CI run's own times were not read). The machine has 8 cores and signoff runs one bench run a core.
+
+| bench | simulated | CPU s at tt |
+|---|---|---|
+| cal | 2.05 us (now 1.76 us) | about 3000, the longest run |
+| im3 | 2.44 us | not measured; about 3500 by scaling the cal run |
+| response | 1.5 us (now 1.35 us) | 1065 |
+| duty | 64 codes | 540 at reltol 3e-4 (now 1e-3) |
+| comparator | one sample | about 30, 30 samples |
+| stability | | 16.5 |
+| noise | | 10.2 |
+
+The longest run is over the plan's 20 minutes and the whole CI is estimated at about 100 minutes on 8 cores against the plan's 45. The whole circuit costs about 1400 s of CPU a simulated microsecond with the logic in d_cosim (about 700 s without it, about 400 s for the filter and duty generator alone), because about 700 PSP devices are evaluated at every step and the delay line's edges fill every clock period. What would shorten it: stopping the delay-line stages beyond the selected tap, driving the logic's clock from a digital source rather than through a bridge on the analog clock, and taking the uncalibrated records from the model once it exists.
 
 ## Documents
 

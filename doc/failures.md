@@ -1,0 +1,188 @@
+# Design failures
+
+Each note gives what failed, its cause and its fix. Every one was met in ngspice with the kit's models, on the schematic, while the first cut of the whole circuit was built.
+
+## Chip top, replica and benches
+
+### Replica reset in unity gain latched
+A reset that shorted each C_rep, so that the replica OTA ran in unity gain, left the outputs at the rail at tt, slow_cold and slow_hot (transient from power-up, 2 us). In unity gain the virtual grounds follow the outputs to 0.45 V, and the input pair's positive CM loop then latches. Fixed with a resistive reset: 2 kohm from each output to its virtual ground and 4 kohm from each virtual ground to vss, which holds the virtual-ground CM at 0.30 V while C_rep clears, followed by a charge step from two 1.1 pF capacitors that presets the ramp.
+
+### The CM resistor of the replica reset loaded the VREF string
+The first resistive reset returned the CM resistor to the vgpre tap. About 100 uA then flowed into the string during reset, which moved every tap by up to 45 mV, and the preset came out at -0.381 V against -0.400 V. Fixed by returning the CM resistors to vss, which draws nothing from the string.
+
+### Replica ramp of the wrong sign
+The first replica fed inp into vgn, so outp - outn fell from the preset and clipped at the rail. Fixed by feeding inp into vgp.
+
+### The replica does not see the biquad's loss
+The replica's ramp followed (1 + 3m)/(4 R1 C_rep) within the 2.6 % of its tap resistance, while the biquad's cutoff sat 8 to 10 % below its own formula at tt, so the replica predicted a cutoff 14 % too high at code 32 (response bench at tt, first cut of the OTA). The biquad's loss follows the OTA loop bandwidth around the clock harmonics, where the S-2R branches switch the virtual-ground conductance 4:1 (see the OTA notes below); the replica's 160 ns ramp at DC does not see it, however well its branch conductance over C_rep matches the biquad's. Fixed for now by trimming C_rep 13 % above its formula value, from the tracking at codes 32 and 63 at tt. What remains is the change of tracking with code and corner.
+
+### A whole-circuit transient cost 700 s a simulated microsecond
+The first calibration bench (3.6 us, with a chopped second search) had not finished after 40 minutes at tt and was stopped by its time-out. About 700 PSP devices and the delay line's edges in every period set the cost; reltol 1e-4 cost 2.6 times more than 1e-3 for the same cutoff (4.5038 against 4.5039 MHz at tt). Fixed by reltol 1e-3 with a 50 ps largest step in the long benches, by 4 and 8 MHz tones over 0.25 us records, and by leaving the chopped second search out.
+
+### Replica powered up too late for the first trial
+In the first CI run on a clean clone the calibration at tt ended at code 56 with the cutoff 18.6 % high, while slow_hot ended at code 60 and +1.8 %. The replica's outputs sat at ground during the first reset: the sequencer kept the replica powered down while en was low and gave it 24 cycles after en rose, but the OTA's slow CM path (a 200 kHz RC) needs microseconds to settle after a power-down. Fixed in the sequencer: the replica and comparator stay on, in reset, while en is low, and power down only when the calibration ends.
+
+### Post scripts run in the project's root
+The cal and im3 posts named their records as cal.dat and im3.dat and failed with "no such file", because signoff starts a post in the project's root, not in the run's folder. Fixed by naming them under $SIGNOFF_DIR.
+
+### A post command with parentheses
+`post = "python3 scripts/tones.py ... --input v(inp),v(inn)"` failed with a bash syntax error, because signoff runs the post through the shell. Fixed by quoting the node lists.
+
+### A .param read from the control section
+`tran 20p $&tstop` failed with "TSTOP is invalid", because a .param is no vector. Fixed by writing the stop time in the control section.
+
+### Transient operating point after alterparam
+The response bench's third run (code 63), after alterparam and reset, failed its operating point (gmin and source stepping). Fixed by running the three codes in one transient, with the code pins stepped by PWL sources.
+
+## OTA, S-2R pair, integrator and biquad
+
+
+### Feedback returned to the wrong nets
+The first biquad netlist tied integrator A's feedback branches to nets named bp/bn while B's outputs were called outp/outn, so the feedback resistors hung open and A's virtual grounds sat at 0.26 V instead of 0.30 V. Found by checking the virtual-ground CM against the branch-current balance. Fixed by naming B's outputs once and using them in both places.
+
+### Class-A output stage could not reach the crossover
+With the output NMOS alone driving the output, the loop crossed at about 200 MHz. At the crossover the integrating capacitor couples the virtual ground's branch conductance (about 2.8 mS at A in phase 1) onto the output, which is comparable to the output transconductance, so the Miller integrator loses half its gain. Fixed with a class-AB output stage whose PMOS gates follow the first-stage outputs through Cx (0.6 pF) and sit at their DC bias through 300 kohm.
+
+### Pad capacitance on B
+The 2 pF pad load put B's second pole below 300 MHz. Fixed by 500 ohm in series with each biquad output, so the load turns resistive above 160 MHz. Side effect: the pins lag by that pole, and a two-tone fit at the pins reads about 2 % below the cutoff at B's own outputs.
+
+### CMFB latch with a starved input pair
+A CMFB that only steered current into the first-stage outputs, with fixed loads, gave a second DC solution: outputs near the rail, virtual grounds pulled up with them, the PMOS input pair's tail out of saturation and the fixed loads holding the first stage low. The operating point solver found it. Fixed by letting the CMFB set the first-stage loads themselves, so the loads turn off when the outputs sit high.
+
+### Positive CM loop through the input pair
+The virtual-ground CM follows the output CM through the integrating capacitors and resistors. A soft tail current source turns that into a first-stage CM current of the wrong sign, a loop with more than unity gain at DC when the CMFB is opened. With it, the CM loop rang (40 to 55 % overshoot on a 20 mV vocm step). Mitigated with a 1 um tail (W = 320 um) and a faster CMFB path (below); the open-loop CM plant still has this loop, so the CM margins are read from vocm injection and checked with steps.
+
+### CM margin lost to the CMFB mirror pole
+Long first-stage loads for low flicker noise put a large gate capacitance on the CMFB diode node, and the CM phase margin fell to about 40 degrees. Fixed by splitting the CMFB: 40 uA of each load follows a short-channel fast mirror that sets the crossover, and 160 uA sits in a long (3 um) device driven from its own diode through a 200 kHz RC, which adds DC gain only. The vcms half of the error amplifier is split 2:1 so that each mirror has its own diode of matching length.
+
+### CMFB headroom for vocm = 0.45 V at slow_cold
+At 1.08 V and -40 C the error amplifier's tail node rose to 0.996 V (84 mV across the tail) for integrator B, its current collapsed, B's output CM fell 45 mV and the CM loop lost its gain. Fixed with wide input devices deep in weak inversion (42 um / 0.35 um on the vocm side); the tail node is now at 0.94 V at slow_cold.
+
+### ngspice .noise with a save list
+`.noise` returned no data when a `save` list was active. The noise testbench clears it with `delete all` before each `.noise`.
+
+### Fit of the static cutoff truncated by poor scaling
+The least-squares fit of H (1 - a f^2 + j b f) = H0 used frequencies in Hz, and the SVD cut-off discarded the H0 column, biasing f0 by 3 to 5 %. Found by a test with a known response. Fixed by fitting in MHz.
+
+### .if inside a subcircuit
+An integrator that left out its damping and feedback branches with `.if (g > 0)` ran by hand, but the signoff netlister keeps the `.if` lines apart from the lines they enclose, so both integrators got every branch and ngspice crashed on a zero-width device. Fixed by bringing the virtual grounds out of the integrator and placing A's damping and feedback branches in the biquad.
+
+### Noise over the limit at slow_hot
+With R1 = 1.5 kohm and C = 13.3 pF in both integrators the estimate was 103.6 uVrms at slow_hot (limit 100). The passive network alone gives 73 uVrms; the OTAs are at about 5.7 nV/sqrt(Hz) differential each (flicker corner near 1 MHz), not the planned 3.5, because gm1 is 2.6 mS at 85 C and the phase margin at fast_cold bounds the input pair's size. Fixed with the planned reserve: integrator B at half impedance (0.75 kohm, 26.6 pF), which gives 96.5 uVrms.
+
+### More OTA gain at 5 MHz moved the cutoff little
+A T-shaped Miller network (zero at 20 MHz, second integration below it) raised A's in-circuit OTA gain at 5 MHz from 39.9 to 50.9 dB at unchanged phase margin, but the two-tone cutoff moved only from -9.9 % to -8.5 %. With a behavioural single-pole OTA in A, 500 MHz and 1 GHz cost 2.5 % and 1.3 % of cutoff, and the DC gain (50 or 70 dB) made no difference. The S-2R branches switch the virtual-ground conductance 4:1 at 100 MHz, so the error follows the loop bandwidth around the clock harmonics rather than the gain at the signal frequency. The T network is kept for the 1.4 % it gives. A's loop bandwidth and output drive set what remains.
+
+### Indirect compensation through a cascode left a unity-gain plateau
+An NMOS cascode under the first-stage outputs with Cc returned to its source doubled A's crossover (671 MHz in phase 1). In phase 2 the loop then stayed within 1 dB of unity from 400 MHz to 1.2 GHz and crossed again at 1.1 to 1.3 GHz with 20 to 24 degrees of margin. Raising Cc did not remove the plateau. The cascode bias was also sensitive: a 0.70 V gate left the loads at 0.17 V and the operating point latched with the first-stage outputs at 0.78 V. Dropped.
+
+### Smaller Cc lost phase 2 first
+Cutting the Miller capacitance to 0.6 or 0.5 pF took A's phase-2 margin to 45 and 36 degrees at fast_cold. The S-2R branches load A's outputs 4 times more in phase 1, and the integrating capacitor puts the virtual ground's conductance on the output as well, so A's loop crossed 40 % higher in phase 2 than in phase 1. Fixed with a 1.2 kohm phase-2 load across A's outputs, which evens out the two loops, and A's compensation at 0.8 of the unit (0.64 pF). Width alone in the output stage, at the same current, gave nothing (335 against 330 MHz); 30 % more output current gave 0.5 % of cutoff but is outside the current budget.
+
+### Floating T-network midpoints
+The midpoints of the T network had no DC path (capacitors on both sides, the DM resistor between them), and at slow_cold the operating point reported a singular matrix at the midpoint. Fixed with a centre tap on the DM resistor and 300 kohm from it to vss, which the DM signal does not see.
+
+### Drive testbench starting with both phases low
+The drive testbench's phase sources are both low at t = 0, so every S-2R switch is open and the virtual grounds float. At slow_cold the operating point failed (gmin and source stepping), the transient started from a wrong state and B's output stage stayed off for the whole 1.3 us record (IM3 0 dBc, B's output currents 0). The first cut does the same. Started in phase 1 instead, both cuts pass at slow_cold (-63.8 dBc). This is also a start-up case: with the clock stopped low the virtual grounds have no DC path, and the slow CMFB path (200 kHz RC) needs microseconds to recover.
+
+### Output isolation below 150 ohm
+Any lag at the pins reads as a lower two-tone cutoff, by about pi fc tau / Q. Cutting the series resistor from 500 to 250 and 150 ohm gave 0.9 % and 1.3 % of cutoff. At 100 ohm B's phase-2 margin at fast_cold fell to 55.5 degrees, so 150 ohm is kept (59.3 degrees).
+
+## Delay line and duty generator
+
+
+### Starved stage with the switch at the rail was four times too slow
+- Failed: an 8-stage test chain with the starving device next to the ramp node and the input switch at the rail gave 450 to 550 ps a stage at tt, and doubling the starving width changed it by 5 %.
+- Cause: the switch sits in the source of the starving device, so its drop (50 mV) came straight off a small overdrive and the stage carried 10 uA instead of 25 uA; the starving drains also loaded the ramp node.
+- Fix: starving device at the rail, switch at the ramp node (conventional order).
+
+### Bias lines moved by 90 mV during a period
+- Failed: with 150 fF of decoupling the PMOS gate line (ib) swung 90 mV each clock period, which moved the starving current by about 20 %.
+- Cause: gate-drain coupling of 30+ starving devices into a line whose only source is a 10 uA diode.
+- Fix: 2.4 pF of cap_cmim on each bias line (40 x 40 um).
+
+### Span spread too wide across corners with a plain mirror
+- Failed: with the starving current a fixed multiple of 10 uA, the 32-stage span was 1.5 to 1.8 times longer at slow_cold than at fast_cold (for example 3.4 ns at fast_cold and 5.7 ns at slow_cold on the falling edge).
+- Cause: at 125 ps a stage, more than half of the delay is the CMOS part (input-switch release, output inverter with a slow input, Miller kick), which is about 60 % slower at ss, 1.08 V; the mirror also loses about 10 % of its current at 1.08 V.
+- Fix: a long PMOS injector (0.3/2 um, gate at vss) into ib takes a share of the reference that grows with VDD and with fast devices (5.1 uA at tt, 7.4 uA at fast_cold, 4.1 uA at slow_cold, 3.0 uA at slow_hot), so the starving current falls exactly where the CMOS part is fast. Starving widths and the output inverter were then trimmed on the line inside duty_gen: span 3.38 to 4.63 ns over the four corners on both edges.
+- Caveat: the starving current at fast_cold is only 26 % of the reference, so the span there depends strongly on the injector. This is a compensation fitted to the four corners, not a tracking loop.
+
+### Phase 2 overlapped phase 1 by 54 ps
+- Failed: phase 2 = NOR(x1, ph1) through two inverters fell 54 ps after phase 1 rose.
+- Cause: the phase-2 path had one stage more than the phase-1 driver after their common node.
+- Fix: phase 2 = x1 AND NOT ph1 (NAND into one strong inverter), taken one stage after x while phase 1 takes four; the ph1 net itself, through a small inverter, gates the other edge. Non-overlap 103 ps and 331 ps at tt, 63 ps and 221 ps at fast_cold (static-code bench).
+
+### Duty steps alternated between 1.19 % and 1.38 %
+- Failed: the first full duty run at tt gave steps that alternated with the code LSB and its higher bits, up to 1.41 % against a median of 1.25 %.
+- Cause: the leaf transmission gates hung directly on the taps, so which taps carried the tree's node capacitance, and so the delay accumulated along the line, changed with the selection.
+- Fix: one minimum inverter per tap between the line and the tree. Steps then within 1.12 to 1.28 %.
+
+### Step at the code-31/32 seam: the OR of two aligned edges
+- Failed: with the clock reference exactly aligned with tap 1 (dummy stage), code 32 came out 75 ps too high: step 31 to 32 was 2.07 % and 32 to 33 was 0.37 % (step ratio 1.65 against 1.5).
+- Cause: at code 32 the clock and the tap reach the majority gate together, so a series pair switches with both gates moving (slow) and a parallel pair with both gates moving (fast), both of which lengthen phase 1.
+- Fix, first try: a wide clock device in the series pair and a narrow tap device in the parallel pair. This moved the OR side against the AND side by about 64 ps, partly because the clock input then carried 2.3 times the gate width of the tap input (tap path 45 ps ahead). A gate load on the tap input now matches the two inputs.
+- Fix, kept: the dummy stage was replaced by a reference interpolated halfway between tap 0 and tap 1 (two half-strength inverters with joined outputs), so codes 31 and 32 sit half a stage either side of it, both modes share one reference, and the clock mux is gone. Duty becomes m = 50 % + (k + 1/2) tau/T in OR mode and 50 % - (31.5 - k) tau/T in AND mode. The seam still carries a residual from the gate (an input edge 50 ps after the clock edge kicks x through its gate-drain capacitance): steps 30-31, 31-32, 32-33 are 0.68, 0.99, 0.82 % at tt against a median of about 1.1 %, all positive.
+
+### Bench CPU
+- Failed: the first duty deck (tstep 5 ps, 2 periods a code) took 200 s of CPU for 150 ns, so 29 min for all 64 codes.
+- Cause: a 5 ps tstep caps the internal step at 5 ps; at reltol 1e-4 each point also took about 4 Newton iterations of 2.2 ms (about 500 PSP devices).
+- Fix: tstep 20 ps with reltol 3e-4 (steps within 2 % of a 5 ps, 1e-4 run; default reltol 1e-3 moved the code-0 duty by 1.7 %, more than a step), and 1.2 periods a code, since the tree settles within a nanosecond. About 6.5 min at tt.
+
+### Isolated duty errors at slow_hot and slow_cold with a 12 ns hold
+- Failed: codes 2, 16 and 54 at slow_hot read about one step high and the next code one step low (monotonic 0, step ratio 2.08); slow_cold likewise (step ratio 2.35).
+- Cause: a tap edge already in the tree when the code changes still reaches ph1 up to 2.5 ns later at the slow corners, inside a window that began 2 ns after the change.
+- Fix: 14 ns holds (4 ns before the measured period) and the script's least hold raised to 1.35 periods. Both slow corners are then monotonic with step ratio 1.11.
+
+## Comparator
+
+### Kickback turned into offset by the input switches
+
+The first comparator was a bare PMOS StrongARM whose gates were the floating
+top plates of the threshold capacitors. At tt its measured offset sat at the
+end of the search range (more than 25 mV). When the strobe fires, the tail
+jumps by about 0.9 V and kicks both gates by 0.1 to 0.13 V through the pair's
+gate capacitance. The common-mode kick reaches the bottom plates, which are
+held only through the input transmission gates. At the decision point the
+inputs sit at VOCM + 0.2 V and VOCM - 0.2 V, where those gates differ in
+resistance by a factor of four or more, so the kick relaxed unequally and left
+about 33 mV differential on the gates. The fix was a static preamplifier
+between the capacitors and the latch. With one stage, the gain was too low and
+the latch's own mismatch set 2.4 mV of offset. Two resistor-loaded PMOS stages
+(gain about 6 and 4) cut the gate kick to about 1 mV common mode and 0.2 mV
+differential, and the latch's share of the offset to about 0.1 mV.
+
+### Threshold sampling did not settle at slow_cold
+
+With 1 pF threshold capacitors and 4 um switches, the plate on thp (0.65 V)
+had not settled at the end of the 40 ns reset at slow_cold, and the search
+failed at the end of its range. At 1.08 V and -40 C a 0.13 um NMOS and PMOS
+are both nearly off at 0.5 to 0.65 V. The fix was an NMOS of 0.5 um length in
+the transmission gates, because its threshold is 0.15 V lower than at minimum
+length, together with wider gates and 0.6 pF capacitors. The reset loop now
+settles to a few microvolts within 30 ns at tt, and an offset measured after a
+step with a -0.3 V residue is the same within 20 uV as one measured from a
+settled start.
+
+### Strobe on the clock edge that ends the ramp
+
+With the strobe 0.2 ns after the ramp stops, the measured offset moved from
++0.27 mV to +9.0 mV at tt and from +0.30 mV to +9.8 mV at slow_cold. The
+comparator input tracks the ramp through the input switch, the 1 kOhm source
+and the two preamplifier poles, and lags by about 9 mV at 5 mV/ns. A lag of
+this size is a threshold error of about 1.1 %. The sequencer therefore strobes
+on the falling clock edge in the middle of the decision cycle, 5 ns after the
+ramp stops, and samples comp on the next rising edge.
+
+### Tool notes met on the way
+
+- rppd is a subcircuit. An instance named r... is read as a plain resistor and
+  fails with "unknown parameter", so every rppd instance starts with x.
+- The bench's offset depends on the largest time step. A 0.25 ns step moved the
+  offset by 0.25 mV against 0.1 ns, and 0.05 ns agreed with 0.1 ns, so the
+  bench uses 0.1 ns.
+- In a study that turned off mismatch per device with mm_ok=0, the parameter
+  was lost on lines that carry an inline $ comment, and those devices kept
+  their mismatch. Any such edit has to go before the comment.
+- With en low from time zero, Icarus leaves every flop unknown until the first
+  clock edge, because there is no falling edge of en to trigger the
+  asynchronous reset. One clock edge with en low clears them all.
