@@ -14,22 +14,22 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with the figure measured here. The runs are named in the last column. Every figure is from the schematic with estimated wire loads, none from an extracted layout. The CI run of a landing prints its own table (build/signoff/fincal/spec/table.md) and its verdict, and the CI run of this landing had not finished when this file was written, so no figure below is from it yet.
+The table gives each row of the specification with the figure measured here. The runs are named in the last column. Every figure is from the schematic with estimated wire loads, none from an extracted layout. The CI run of a landing prints its own table (build/signoff/fincal/spec/table.md) and its verdict. The CI run of this landing runs after this file was written, so no figure below is from it.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| fc_calibrated | within 5 % | +1.79 % (code 60, 5.089 MHz) | slow_hot | cal bench in a CI run on a clean clone, 2026-12-23, before the power-up was cut to 8 cycles and C_rep retrimmed |
-| fc_calibrated_mismatch | within 5 %, 6 samples | not measured yet | tt | |
-| cal_time | at most 4 us | 1.52 us (now 1.36 us by cycle count) | slow_hot | same cal run |
+| fc_calibrated | within 5 % | +1.74 % (code 41, 5.087 MHz); -1.54 % at slow_hot (code 57) | tt | `signoff sim signoff/fincal.toml cal --corner tt,slow_hot,slow_cold,fast_cold --samples 4` at commit d5220da, 2026-12-23 (slow_cold and fast_cold had not finished when this was written) |
+| fc_calibrated_mismatch | within 5 %, 6 samples | +0.33, +3.79 and +0.44 % (samples 1, 3, 4; 2, 5 and 6 not read) | tt | same run |
+| cal_time | at most 4 us | 1.36 us | tt | same run |
 | im3 | at most -55 dBc | -72.8 dBc uncalibrated (m = 0.49), -62.5 at slow_hot | tt | OTA development drive deck, 2026-12-23 |
 | noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench, 2026-12-23 |
 | phase_margin | at least 55 deg | 58.5 deg (57.6 at slow_hot) | tt | stability bench, 2026-12-23 |
-| power | at most 4 mW | 2.47 mW | slow_hot | same cal run (tt not yet read) |
+| power | at most 4 mW | 3.93 mW | tt | same run |
 | duty_span_low | at most 25 % | 14.50 % | tt | duty bench (reltol 3e-4), 2026-12-23 |
 | duty_span_high | at least 75 % | 82.57 % | tt | same |
-| replica_ramp | at least 0.8 V | 0.794 V with the 0.80 V target; the target is now 0.85 V | slow_hot | same cal run |
+| replica_ramp | at least 0.8 V | 0.844 V; 0.804 V at slow_hot | tt | same run |
 | comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | comparator bench, 2026-12-23 |
-| power_down | at most 1 uA | 2.09 uA | slow_hot | same cal run |
+| power_down | at most 1 uA | 2.16 uA (2.24 at slow_hot) | tt | same run |
 | response_formula | within 10 % | -7.94 % (code 32, m = 50.2 %) | tt | response bench, 2026-12-23 |
 | response_monotonic | 1 | 1 (2.67, 4.60 and 6.38 MHz at codes 0, 32, 63) | tt | same |
 | model_agreement, logic and flow rows | | not built yet | | signoff/pending |
