@@ -87,7 +87,7 @@ def main():
     parser.add_argument("--window", default="0.2e-6,0.45e-6", help="start,stop of the tone record in a segment, s")
     parser.add_argument("--ramp", default="99e-9,265e-9", help="times before and after the replica's 16 periods")
     parser.add_argument("--beta-time", type=float, default=95e-9, help="time at which beta*VREF is read, unloaded")
-    parser.add_argument("--replica-ratio", type=float, required=True, help="C_rep/C of the replica as designed")
+    parser.add_argument("--replica-ratio", type=float, required=True, help="K in fc = ramp K / (beta VREF 16 T 2 pi): the ramp-to-cutoff constant of the replica as designed")
     arguments = parser.parse_args()
 
     def measure():
