@@ -9,6 +9,7 @@
 .include cells/duty_gen.spice
 .include cells/delay_line.spice
 .include cells/replica.spice
+.include cells/replica_ota.spice
 .include cells/strongarm.spice
 .include cells/and_gate.spice
 .include cells/transmission_gate.spice
@@ -95,6 +96,14 @@ let power_mw = -(idd + idd_cal) * v(vdd)[0] * 1e3
 let cal_current_ua = -idd_cal * 1e6
 echo "power_mw = $&power_mw"
 echo "cal_current_ua = $&cal_current_ua"
+
+* supplies while en is low, before the release at 20 ns
+meas tran idd_off avg vdd#branch from=2n to=19n
+meas tran idd_cal_off avg vddc#branch from=2n to=19n
+let en_low_ua = -idd_off * 1e6
+let en_low_cal_ua = -idd_cal_off * 1e6
+echo "en_low_vdd_ua = $&en_low_ua"
+echo "en_low_vdd_cal_ua = $&en_low_cal_ua"
 
 wrdata cal.dat v(inp) v(inn) v(outp) v(outn)
 .endc

@@ -9,6 +9,7 @@
 .include cells/duty_gen.spice
 .include cells/delay_line.spice
 .include cells/replica.spice
+.include cells/replica_ota.spice
 .include cells/strongarm.spice
 .include cells/and_gate.spice
 .include cells/transmission_gate.spice
@@ -55,9 +56,12 @@ clp outp 0 2p
 cln outn 0 2p
 
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd outp outn en cal_done code0 code1 code2 code3 code4 code5
+save xdut.ph1 @n.xdut.xfilter.xa.xota.xm6p.nsg13_lv_nmos[ids] @n.xdut.xfilter.xa.xota.xm6n.nsg13_lv_nmos[ids] @n.xdut.xfilter.xa.xota.xm7p.nsg13_lv_pmos[ids] @n.xdut.xfilter.xa.xota.xm7n.nsg13_lv_pmos[ids]
+save @n.xdut.xfilter.xb.xota.xm6p.nsg13_lv_nmos[ids] @n.xdut.xfilter.xb.xota.xm6n.nsg13_lv_nmos[ids] @n.xdut.xfilter.xb.xota.xm7p.nsg13_lv_pmos[ids] @n.xdut.xfilter.xb.xota.xm7n.nsg13_lv_pmos[ids]
 tran 20p 2.44u 0 50p
 let tstop = 2.439e-6
 
@@ -65,6 +69,49 @@ meas tran t_done when v(cal_done)=0.6 rise=1
 let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
 meas tran code_found find bits at=$&tstop
 echo "code = $&code_found"
+
+* least output-stage current of either OTA while phase 1 loads it, over the record
+let ph2_or_off = 1 - (v(xdut.ph1) gt 0.5*v(vdd))
+let i0 = abs(@n.xdut.xfilter.xa.xota.xm6p.nsg13_lv_nmos[ids]) + ph2_or_off
+meas tran imin0 min i0 from=1.44u to=$&tstop
+let i1 = abs(@n.xdut.xfilter.xa.xota.xm6n.nsg13_lv_nmos[ids]) + ph2_or_off
+meas tran imin1 min i1 from=1.44u to=$&tstop
+let i2 = abs(@n.xdut.xfilter.xa.xota.xm7p.nsg13_lv_pmos[ids]) + ph2_or_off
+meas tran imin2 min i2 from=1.44u to=$&tstop
+let i3 = abs(@n.xdut.xfilter.xa.xota.xm7n.nsg13_lv_pmos[ids]) + ph2_or_off
+meas tran imin3 min i3 from=1.44u to=$&tstop
+let i4 = abs(@n.xdut.xfilter.xb.xota.xm6p.nsg13_lv_nmos[ids]) + ph2_or_off
+meas tran imin4 min i4 from=1.44u to=$&tstop
+let i5 = abs(@n.xdut.xfilter.xb.xota.xm6n.nsg13_lv_nmos[ids]) + ph2_or_off
+meas tran imin5 min i5 from=1.44u to=$&tstop
+let i6 = abs(@n.xdut.xfilter.xb.xota.xm7p.nsg13_lv_pmos[ids]) + ph2_or_off
+meas tran imin6 min i6 from=1.44u to=$&tstop
+let i7 = abs(@n.xdut.xfilter.xb.xota.xm7n.nsg13_lv_pmos[ids]) + ph2_or_off
+meas tran imin7 min i7 from=1.44u to=$&tstop
+let out_stage = imin0
+if imin1 < out_stage
+  let out_stage = imin1
+end
+if imin2 < out_stage
+  let out_stage = imin2
+end
+if imin3 < out_stage
+  let out_stage = imin3
+end
+if imin4 < out_stage
+  let out_stage = imin4
+end
+if imin5 < out_stage
+  let out_stage = imin5
+end
+if imin6 < out_stage
+  let out_stage = imin6
+end
+if imin7 < out_stage
+  let out_stage = imin7
+end
+let out_stage_min_ua = out_stage * 1e6
+echo "out_stage_min_ua = $&out_stage_min_ua"
 
 wrdata im3.dat v(outp) v(outn)
 .endc

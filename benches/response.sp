@@ -9,6 +9,7 @@
 .include cells/duty_gen.spice
 .include cells/delay_line.spice
 .include cells/replica.spice
+.include cells/replica_ota.spice
 .include cells/strongarm.spice
 .include cells/and_gate.spice
 .include cells/transmission_gate.spice

@@ -6,9 +6,10 @@ xpdinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Reference diode from ib, the unit of every vbp mirror (8 um / 1 um at 10 uA). The series switch
-* opens the pin in power-down so the bias block's sink starves.
+* opens the pin in power-down so the bias block's sink starves. It is an NMOS because vbp sits only
+* 0.50 V above ground at slow_cold, where a PMOS switch with its gate at ground passed 2.8 uA of the 10.
 xmbias vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u
-xmibsw vbp pd ib vdd sg13_lv_pmos w=4u l=0.13u
+xmibsw vbp pdb ib vss sg13_lv_nmos w=4u l=0.13u
 xmbpd vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * output-stage reference, 10 uA into a short PMOS diode

@@ -35,8 +35,22 @@ xdl4p rstd d3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsb1n rstdb rstd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsb1p rstdb rstd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* OTA, the biquad's own cell
-xota vgp vgn outp outn vocm ib pd vdd vss ota
+* Power-up flag: set by pd, cleared when the first ramp starts. The OTA's slow nodes are
+* shorted only in the reset cycles under the flag, so later trials reset with the OTA's own loops.
+xpf1pa pup int pf1m vdd sg13_lv_pmos w=1u l=0.13u
+xpf1pb pf1m pupb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpf1na pup int vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpf1nb pup pupb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpf2pa pupb pd pf2m vdd sg13_lv_pmos w=1u l=0.13u
+xpf2pb pf2m pup vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpf2na pupb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpf2nb pupb pup vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsettle rsta pup settle vdd vss and_gate
+xstln settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u
+xstlp settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* OTA
+xota vgp vgn outp outn vocm ib pd settle settleb vdd vss replica_ota
 
 * C_rep, two 1.06 pF units a side, and 1.20 pF preset capacitors (9/16 of C_rep)
 xcp1 outp vgn cap_cmim w=26.64u l=26.64u
@@ -48,10 +62,31 @@ xcqn qn vgp cap_cmim w=28.26u l=28.26u
 
 * Preset: each output steps by 9/16 of (pren - prep), so the ramp starts at -0.45 V.
 * qp sits on prep during reset and moves to pren, qn the other way round.
+* Both gates open from the ramp's start to the next reset, so the preset capacitors float
+* and leave the OTA's feedback factor at C_rep alone. A NOR latch set by int and cleared by
+* rstd holds that state through the strobe.
 xqp1 prep qp rstd rstdb vdd vss transmission_gate
-xqp2 pren qp rstdb rstd vdd vss transmission_gate
+xqp2 pren qp step stepb vdd vss transmission_gate
 xqn1 pren qn rstd rstdb vdd vss transmission_gate
-xqn2 prep qn rstdb rstd vdd vss transmission_gate
+xqn2 prep qn step stepb vdd vss transmission_gate
+
+* float latch
+xfl1pa fl rstd fl1m vdd sg13_lv_pmos w=1u l=0.13u
+xfl1pb fl1m flb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfl1na fl rstd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xfl1nb fl flb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xfl2pa flb int fl2m vdd sg13_lv_pmos w=1u l=0.13u
+xfl2pb fl2m fl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfl2na flb int vss vss sg13_lv_nmos w=0.5u l=0.13u
+xfl2nb flb fl vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* step gate: high after reset until the latch sets
+xstpa step rstd stm vdd sg13_lv_pmos w=1u l=0.13u
+xstpb stm fl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xstna step rstd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xstnb step fl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xstin stepb step vss vss sg13_lv_nmos w=0.5u l=0.13u
+xstip stepb step vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * Reset: 2 kohm from each output to its virtual ground clears C_rep with a 4 ns time constant.
 * 4 kohm from each virtual ground to vss divides the 0.45 V output CM down to 0.30 V, which keeps
@@ -65,9 +100,28 @@ xrcn rcn vss vss rppd w=1u l=15.34u b=0
 xscp rcp rsta vgn vss sg13_lv_nmos w=4u l=0.13u
 xscn rcn rsta vgp vss sg13_lv_nmos w=4u l=0.13u
 
-* input; inp feeds vgp so that outp - outn ramps upwards
-xinp inp vgp p1 p2 vss s2r g=0.125
-xinn inn vgn p1 p2 vss s2r g=0.125
+* Input branches: inp feeds vgp so that outp - outn ramps upwards. They are the S-2R pair at
+* g = 0.125 drawn out here, because the pair cell's resistors would be 0.31 um wide at that g.
+* Each unit is 0.5 um by 21.72 um, the resistance of the narrow unit at tt (within 0.12 % at the
+* other corners), and the switches are the pair cell's at g = 0.125.
+xr1p inp n1p vss rppd w=0.5u l=21.72u b=0
+xs1p n1p p1 vgp vss sg13_lv_nmos w=2.5u l=0.13u
+xr2ap inp m1p vss rppd w=0.5u l=21.72u b=0
+xr2bp m1p m2p vss rppd w=0.5u l=21.72u b=0
+xr2cp m2p m3p vss rppd w=0.5u l=21.72u b=0
+xr2dp m3p n2p vss rppd w=0.5u l=21.72u b=0
+xs2p n2p p2 vgp vss sg13_lv_nmos w=0.625u l=0.13u
+xr1n inn n1n vss rppd w=0.5u l=21.72u b=0
+xs1n n1n p1 vgn vss sg13_lv_nmos w=2.5u l=0.13u
+xr2an inn m1n vss rppd w=0.5u l=21.72u b=0
+xr2bn m1n m2n vss rppd w=0.5u l=21.72u b=0
+xr2cn m2n m3n vss rppd w=0.5u l=21.72u b=0
+xr2dn m3n n2n vss rppd w=0.5u l=21.72u b=0
+xs2n n2n p2 vgn vss sg13_lv_nmos w=0.625u l=0.13u
+cn1p n1p vss 5f
+cn2p n2p vss 5f
+cn1n n1n vss 5f
+cn2n n2n vss 5f
 
 * Dummy branches to vgpre bring the replica's branch conductance over C_rep to the mean of the
 * biquad's integrators (2.70 G over C): 0.125 * (2.695 * 1.285 - 1) = 0.308.

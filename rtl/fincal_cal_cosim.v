@@ -5,10 +5,17 @@
 
 module fincal_cal_cosim (
     input  [9:0]  din,   // {code_in[5:0], cal_bypass, comp, en, clk}
-    output [10:0] dout   // {cal_done, cal_pd, strobe, rep_int, rep_rst, code[5:0]}
+    output [10:0] dout   // {cal_done, cal_pd, strobe, rep_int, rep_rst_n, code[5:0]}
 );
+  wire rep_rst;
+
+  // d_cosim leaves its outputs at 0 in the operating point, so the reset leaves inverted and is
+  // turned back by an XSPICE inverter, which is evaluated there. The replica and comparator then
+  // start in reset, as the logic holds them while en is low.
   fincal_cal calibration (
       .clk(din[0]), .en(din[1]), .comp(din[2]), .cal_bypass(din[3]), .code_in(din[9:4]),
-      .code(dout[5:0]), .rep_rst(dout[6]), .rep_int(dout[7]), .strobe(dout[8]), .cal_pd(dout[9]),
+      .code(dout[5:0]), .rep_rst(rep_rst), .rep_int(dout[7]), .strobe(dout[8]), .cal_pd(dout[9]),
       .cal_done(dout[10]));
+
+  assign dout[6] = ~rep_rst;
 endmodule

@@ -34,6 +34,12 @@ The cal and im3 posts named their records as cal.dat and im3.dat and failed with
 ### Transient operating point after alterparam
 The response bench's third run (code 63), after alterparam and reset, failed its operating point (gmin and source stepping). Fixed by running the three codes in one transient, with the code pins stepped by PWL sources.
 
+### Replica reset released in the operating point
+The cal bench's operating point failed at slow_cold (gmin and source stepping, then "timestep too small" in the transient operating point), and at tt only the transient operating point found one. d_cosim does not evaluate its model in the operating point, so every logic output sat at 0 there, rep_rst included, while the sequencer holds rep_rst high as long as en is low. With the reset released and rep_int low, the replica's virtual grounds and the comparator's stored thresholds are held only by capacitors and open switches and have no DC path. Fixed in the co-simulation wrapper, which sends the reset out inverted, and in the bench's logic include, which inverts it back with an XSPICE inverter of 1 ps. XSPICE gates are evaluated in the operating point, so the replica and comparator now start in reset.
+
+### Code 0 found no two-tone fit at slow_hot
+The response bench's post stopped at slow_hot with "the response does not fit a second-order low-pass" for code 0. There the code-0 cutoff is about 1.7 MHz, so both tones lie in the stopband (3.7 and 0.9 mV at the output), and the ring that the tones start at t = 0 decays with about 170 ns. At the record's start (0.2 us) the ring was still 4 mV. A second-order low-pass at 1.7 MHz in Python gave the same failure from the same record, and a fit from 0.65 us was within 0.1 %. The same model gives -8.5 % at 2.67 MHz from the old record, so code 0 at tt read low as well. Fixed by holding code 0 for 0.45 us more before its segment, which makes the bench 1.8 us long.
+
 ## OTA, S-2R pair, integrator and biquad
 
 
@@ -78,6 +84,9 @@ An NMOS cascode under the first-stage outputs with Cc returned to its source dou
 
 ### Smaller Cc lost phase 2 first
 Cutting the Miller capacitance to 0.6 or 0.5 pF took A's phase-2 margin to 45 and 36 degrees at fast_cold. The S-2R branches load A's outputs 4 times more in phase 1, and the integrating capacitor puts the virtual ground's conductance on the output as well, so A's loop crossed 40 % higher in phase 2 than in phase 1. Fixed with a 1.2 kohm phase-2 load across A's outputs, which evens out the two loops, and A's compensation at 0.8 of the unit (0.64 pF). Width alone in the output stage, at the same current, gave nothing (335 against 330 MHz); 30 % more output current gave 0.5 % of cutoff but is outside the current budget.
+
+### PMOS bias switch starved the OTAs at the slow corners
+The power-down switch in series with the OTA's ib pin was a PMOS with its gate at pd, so ground when on. Its source is vbp, only 0.50 V above ground at slow_cold and 0.53 V at slow_hot, and it could not pass the reference. Fed from the bias block's NMOS sink, an OTA in resistive feedback drew 2.8 uA at slow_cold and 7.7 uA at slow_hot instead of 10 uA, with the sink's drain at 23 mV and 0.12 V. The block benches did not show it, because their ideal 10 uA sinks pulled ib below ground (-2.8 V at slow_cold) and forced the current. In the whole circuit the starved OTAs left the operating point at slow_cold without a solution, even with the replica in reset. Fixed with an NMOS switch gated by pdb, which gives 10.0 uA at slow_cold, 10.2 uA at slow_hot and 10.7 uA at tt (10.8 uA before).
 
 ### Floating T-network midpoints
 The midpoints of the T network had no DC path (capacitors on both sides, the DM resistor between them), and at slow_cold the operating point reported a singular matrix at the midpoint. Fixed with a centre tap on the DM resistor and 300 kohm from it to vss, which the DM signal does not see.
