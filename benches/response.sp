@@ -37,21 +37,25 @@ rinp inp_source2 inp 100
 rinn inn_source2 inn 100
 
 * Code pins and replica sequence from 50 ohm logic-level sources, in one run: code 0 from 0,
-* 32 from 0.45 us and 63 from 0.9 us. In each 0.45 us segment the replica resets for 90 ns,
+* 32 from 0.9 us and 63 from 1.35 us. In each 0.45 us segment the replica resets for 90 ns,
 * settles its preset for a period, integrates for exactly 16 periods and holds, and the filter
 * settles for 0.2 us before a 0.25 us tone record.
-vc5 c5s 0 pwl(0 0 450n 0 450.1n {vdd})
-vc40 c40s 0 pwl(0 0 900n 0 900.1n {vdd})
+* Code 0 runs 0.45 us longer, before its segment. The tones start at t = 0 and ring the filter
+* at its own cutoff, which for code 0 at the slow corners is about 1.7 MHz with a 170 ns decay.
+* After 0.2 us that ring was still 4 mV against an 8 MHz response of 0.9 mV, and the two-tone
+* fit found no second-order low-pass.
+vc5 c5s 0 pwl(0 0 900n 0 900.1n {vdd})
+vc40 c40s 0 pwl(0 0 1350n 0 1350.1n {vdd})
 rc0 c40s code0 50
 rc1 c40s code1 50
 rc2 c40s code2 50
 rc3 c40s code3 50
 rc4 c40s code4 50
 rc5 c5s code5 50
-vrst rsts 0 pwl(0 {vdd} 90.2n {vdd} 90.3n 0 450.2n 0 450.3n {vdd} 540.2n {vdd} 540.3n 0
-+ 900.2n 0 900.3n {vdd} 990.2n {vdd} 990.3n 0)
-vint ints 0 pwl(0 0 100.2n 0 100.3n {vdd} 260.2n {vdd} 260.3n 0 550.2n 0 550.3n {vdd} 710.2n {vdd} 710.3n 0
-+ 1000.2n 0 1000.3n {vdd} 1160.2n {vdd} 1160.3n 0)
+vrst rsts 0 pwl(0 {vdd} 540.2n {vdd} 540.3n 0 900.2n 0 900.3n {vdd} 990.2n {vdd} 990.3n 0
++ 1350.2n 0 1350.3n {vdd} 1440.2n {vdd} 1440.3n 0)
+vint ints 0 pwl(0 0 550.2n 0 550.3n {vdd} 710.2n {vdd} 710.3n 0 1000.2n 0 1000.3n {vdd} 1160.2n {vdd} 1160.3n 0
++ 1450.2n 0 1450.3n {vdd} 1610.2n {vdd} 1610.3n 0)
 rrst rsts rep_rst 50
 rint ints rep_int 50
 vstr strobe 0 0
@@ -70,7 +74,7 @@ xload_p comp_load comp vdd_cal vdd_cal sg13_lv_pmos w=1.12u l=0.13u
 set wr_singlescale
 set wr_vecnames
 save inp inn outp outn xdut.ph1 xdut.rop xdut.ron xdut.betap xdut.betan
-tran 20p 1.35u 0 50p
+tran 20p 1.8u 0 50p
 wrdata response.dat v(inp) v(inn) v(outp) v(outn) v(xdut.ph1) v(xdut.rop) v(xdut.ron) v(xdut.betap) v(xdut.betan)
 .endc
 .end

@@ -83,7 +83,8 @@ def figures(results):
 def main():
     parser = argparse.ArgumentParser(description="Response bench figures from its record of codes 0, 32 and 63.")
     parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "response.dat"))
-    parser.add_argument("--segment", type=float, default=0.45e-6, help="time each code is held, from 0 in code order")
+    parser.add_argument("--lead", type=float, default=0.45e-6, help="settling time before the first code's segment")
+    parser.add_argument("--segment", type=float, default=0.45e-6, help="time each code is held, from --lead in code order")
     parser.add_argument("--window", default="0.2e-6,0.45e-6", help="start,stop of the tone record in a segment, s")
     parser.add_argument("--ramp", default="99e-9,265e-9", help="times before and after the replica's 16 periods")
     parser.add_argument("--beta-time", type=float, default=95e-9, help="time at which beta*VREF is read, unloaded")
@@ -96,7 +97,7 @@ def main():
         columns = wrdata.read(arguments.file)
         results = {}
         for index, code in enumerate(CODES):
-            offset = index * arguments.segment
+            offset = arguments.lead + index * arguments.segment
             results[code] = measure_code(columns, arguments.file, tuple(offset + value for value in window),
                                          tuple(offset + value for value in ramp_times), offset + arguments.beta_time,
                                          arguments.replica_ratio)

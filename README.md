@@ -95,7 +95,7 @@ CPU seconds of one ngspice thread for each bench at tt, as measured in the devel
 |---|---|---|
 | cal | 2.05 us (now 1.76 us) | about 3000, the longest run |
 | im3 | 2.44 us | not measured; about 3500 by scaling the cal run |
-| response | 1.5 us (now 1.35 us) | 1065 |
+| response | 1.5 us (now 1.8 us) | 1065 |
 | duty | 64 codes | 540 at reltol 3e-4 (now 1e-3) |
 | comparator | one sample | about 30, 30 samples |
 | stability | | 16.5 |
