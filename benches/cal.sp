@@ -106,5 +106,6 @@ echo "en_low_vdd_ua = $&en_low_ua"
 echo "en_low_vdd_cal_ua = $&en_low_cal_ua"
 
 wrdata cal.dat v(inp) v(inn) v(outp) v(outn)
+rusage everything
 .endc
 .end

@@ -50,5 +50,6 @@ echo "idd_ua = $&idd_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata duty.txt v(vdd) v(clk) v(idx) v(ph1) v(ph2)
+rusage everything
 .endc
 .end

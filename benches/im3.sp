@@ -114,5 +114,6 @@ let out_stage_min_ua = out_stage * 1e6
 echo "out_stage_min_ua = $&out_stage_min_ua"
 
 wrdata im3.dat v(outp) v(outn)
+rusage everything
 .endc
 .end

@@ -76,5 +76,6 @@ set wr_vecnames
 save inp inn outp outn xdut.ph1 xdut.rop xdut.ron xdut.betap xdut.betan
 tran 20p 1.8u 0 50p
 wrdata response.dat v(inp) v(inn) v(outp) v(outn) v(xdut.ph1) v(xdut.rop) v(xdut.ron) v(xdut.betap) v(xdut.betan)
+rusage everything
 .endc
 .end

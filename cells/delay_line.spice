@@ -1,5 +1,5 @@
-* Current-starved delay line: 33 non-inverting stages with a tap after each
-.subckt delay_line in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 ib vdd vss
+* Current-starved delay line: 33 non-inverting stages with a tap after each, the far ones stopped by the tap select
+.subckt delay_line in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 sp3 sp4 ib vdd vss
 
 * bias
 * The bias block pulls 10 uA out of ib, so ib is the gate line of the PMOS starving devices.
@@ -14,6 +14,13 @@ xcbp vdd ib cap_cmim w=40u l=40u $ 2.4 pF, holds the line against the stages' ga
 xcbn vbn vss cap_cmim w=40u l=40u
 
 * stages: a starved inverter onto the ramp node r, then an inverter onto the tap
+* The output inverters of stages 9, 17 and 25 are NAND gates that the tap select turns off (sp3 and sp4
+* are its bits 3 and 4, and the selected tap is the select plus one). A stopped tap is held high, so every
+* stage after it holds still. They stop for a select below 8, 16 and 24, where the stage's own tap is not
+* selected and its starved half still runs as the load of the tap before it.
+* A stop switch in the starved path would slow its stage by its drop, and more so at the slow corners,
+* where its source sits at p well below the rail. A 2.2 um switch there moved a stage by 2.4 ps at tt and
+* by 25 ps at slow_cold, so the switches sit in the output inverters instead.
 xpc0 p0 ib vdd vdd sg13_lv_pmos w=8u l=0.3u $ starving source, 16 times the diode, at the rail
 xps0 r0 in p0 vdd sg13_lv_pmos w=1.5u l=0.13u $ input switch next to the ramp node, wide enough not to limit the current
 xns0 r0 in q0 vss sg13_lv_nmos w=0.6u l=0.13u
@@ -21,7 +28,7 @@ xnc0 q0 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u $ 12 times the NMOS diode
 xpo0 tap0 r0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ output inverter, sized with the starving ratio for equal rise and fall
 xno0 tap0 r0 vss vss sg13_lv_nmos w=0.7u l=0.13u
 cw0 tap0 vss 1f $ estimated wire load
-* stages 1 to 32 repeat stage 0
+* stages 1 to 32 repeat stage 0, with the stop switches in 9, 17 and 25
 xpc1 p1 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
 xps1 r1 tap0 p1 vdd sg13_lv_pmos w=1.5u l=0.13u
 xns1 r1 tap0 q1 vss sg13_lv_nmos w=0.6u l=0.13u
@@ -83,7 +90,11 @@ xps9 r9 tap8 p9 vdd sg13_lv_pmos w=1.5u l=0.13u
 xns9 r9 tap8 q9 vss sg13_lv_nmos w=0.6u l=0.13u
 xnc9 q9 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
 xpo9 tap9 r9 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno9 tap9 r9 vss vss sg13_lv_nmos w=0.7u l=0.13u
+xno9 tap9 r9 k9 vss sg13_lv_nmos w=0.7u l=0.13u
+xnk9a k9 sp3 vss vss sg13_lv_nmos w=16u l=0.13u $ stop switch, wide so its drop barely moves the falling tap
+xnk9b k9 sp4 vss vss sg13_lv_nmos w=16u l=0.13u
+xph9a tap9 sp3 h9 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, only holds a stopped tap high
+xph9b h9 sp4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 cw9 tap9 vss 1f
 xpc10 p10 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
 xps10 r10 tap9 p10 vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -139,7 +150,9 @@ xps17 r17 tap16 p17 vdd sg13_lv_pmos w=1.5u l=0.13u
 xns17 r17 tap16 q17 vss sg13_lv_nmos w=0.6u l=0.13u
 xnc17 q17 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
 xpo17 tap17 r17 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno17 tap17 r17 vss vss sg13_lv_nmos w=0.7u l=0.13u
+xno17 tap17 r17 k17 vss sg13_lv_nmos w=0.7u l=0.13u
+xnk17 k17 sp4 vss vss sg13_lv_nmos w=16u l=0.13u
+xph17 tap17 sp4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 cw17 tap17 vss 1f
 xpc18 p18 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
 xps18 r18 tap17 p18 vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -195,7 +208,11 @@ xps25 r25 tap24 p25 vdd sg13_lv_pmos w=1.5u l=0.13u
 xns25 r25 tap24 q25 vss sg13_lv_nmos w=0.6u l=0.13u
 xnc25 q25 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
 xpo25 tap25 r25 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno25 tap25 r25 vss vss sg13_lv_nmos w=0.7u l=0.13u
+xno25 tap25 r25 k25 vss sg13_lv_nmos w=0.7u l=0.13u
+xnk25a k25 sp3 j25 vss sg13_lv_nmos w=16u l=0.13u $ series pair
+xnk25b j25 sp4 vss vss sg13_lv_nmos w=16u l=0.13u
+xph25a tap25 sp3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xph25b tap25 sp4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 cw25 tap25 vss 1f
 xpc26 p26 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
 xps26 r26 tap25 p26 vdd sg13_lv_pmos w=1.5u l=0.13u

@@ -9,7 +9,7 @@ xpck2 ckin ckb vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 cwck ckin vss 1f $ estimated wire load
 
 * delay line
-xline ckin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 ib vdd vss delay_line
+xline ckin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 sp3 sp4 ib vdd vss delay_line
 
 * tap buffers: the tree loads only these, so a tap's load does not change with the selection
 xnu1 u1 tap1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, one per tap
@@ -84,72 +84,52 @@ xpr0 uref tap0 vdd vdd sg13_lv_pmos w=0.45u l=0.2u
 xnr1 uref tap1 vss vss sg13_lv_nmos w=0.15u l=0.2u
 xpr1 uref tap1 vdd vdd sg13_lv_pmos w=0.45u l=0.2u
 
-* code inputs
-xncd0a cn0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, static inputs
-xpcd0a cn0 code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd0b cp0 cn0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd0b cp0 cn0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd1a cn1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd1a cn1 code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd1b cp1 cn1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd1b cp1 cn1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd2a cn2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd2a cn2 code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd2b cp2 cn2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd2b cp2 cn2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd3a cn3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd3a cn3 code3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd3b cp3 cn3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd3b cp3 cn3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd4a cn4 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd4a cn4 code4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd4b cp4 cn4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd4b cp4 cn4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd5a cn5 code5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd5a cn5 code5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xncd5b cp5 cn5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpcd5b cp5 cn5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* tap select: s = code[4:0] XNOR code5, in pass devices straight from the code pins
+* A transmission gate passes code[i] with code5 high, and an inverter supplied from cn5 and code5 gives its
+* complement with code5 low. The code pins are static while a code is held, so their buffers drive these.
+xncd5 cn5 code5 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, static input
+xpcd5 cn5 code5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xtns0 code0 code5 sm0 vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, static
+xtps0 code0 cn5 sm0 vdd sg13_lv_pmos w=0.6u l=0.13u
+xpx0 sm0 code0 cn5 vdd sg13_lv_pmos w=0.6u l=0.13u
+xnx0 sm0 code0 code5 vss sg13_lv_nmos w=0.3u l=0.13u
+xtns1 code1 code5 sm1 vss sg13_lv_nmos w=0.3u l=0.13u
+xtps1 code1 cn5 sm1 vdd sg13_lv_pmos w=0.6u l=0.13u
+xpx1 sm1 code1 cn5 vdd sg13_lv_pmos w=0.6u l=0.13u
+xnx1 sm1 code1 code5 vss sg13_lv_nmos w=0.3u l=0.13u
+xtns2 code2 code5 sm2 vss sg13_lv_nmos w=0.3u l=0.13u
+xtps2 code2 cn5 sm2 vdd sg13_lv_pmos w=0.6u l=0.13u
+xpx2 sm2 code2 cn5 vdd sg13_lv_pmos w=0.6u l=0.13u
+xnx2 sm2 code2 code5 vss sg13_lv_nmos w=0.3u l=0.13u
+xtns3 code3 code5 sm3 vss sg13_lv_nmos w=0.3u l=0.13u
+xtps3 code3 cn5 sm3 vdd sg13_lv_pmos w=0.6u l=0.13u
+xpx3 sm3 code3 cn5 vdd sg13_lv_pmos w=0.6u l=0.13u
+xnx3 sm3 code3 code5 vss sg13_lv_nmos w=0.3u l=0.13u
+xtns4 code4 code5 sm4 vss sg13_lv_nmos w=0.3u l=0.13u
+xtps4 code4 cn5 sm4 vdd sg13_lv_pmos w=0.6u l=0.13u
+xpx4 sm4 code4 cn5 vdd sg13_lv_pmos w=0.6u l=0.13u
+xnx4 sm4 code4 code5 vss sg13_lv_nmos w=0.3u l=0.13u
 
-* tree selects: s = code[4:0] with code5 high, its complement with code5 low
-xtns0a cp0 cp5 sm0 vss sg13_lv_nmos w=0.4u l=0.13u $ static
-xtps0a cp0 cn5 sm0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xtns0b cn0 cn5 sm0 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps0b cn0 cp5 sm0 vdd sg13_lv_pmos w=0.8u l=0.13u
-xns0a sn0 sm0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* select drivers: sn = not s and sp = s, each sized for the tree gates it drives
+xns0a sn0 sm0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ 32 tree gates and the sp0 inverter
 xps0a sn0 sm0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns0b sp0 sn0 vss vss sg13_lv_nmos w=1u l=0.13u $ drives up to 32 gate pairs
+xns0b sp0 sn0 vss vss sg13_lv_nmos w=1u l=0.13u $ 32 tree gates
 xps0b sp0 sn0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xtns1a cp1 cp5 sm1 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps1a cp1 cn5 sm1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xtns1b cn1 cn5 sm1 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps1b cn1 cp5 sm1 vdd sg13_lv_pmos w=0.8u l=0.13u
-xns1a sn1 sm1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps1a sn1 sm1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns1b sp1 sn1 vss vss sg13_lv_nmos w=1u l=0.13u $ drives up to 32 gate pairs
-xps1b sp1 sn1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xtns2a cp2 cp5 sm2 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps2a cp2 cn5 sm2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xtns2b cn2 cn5 sm2 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps2b cn2 cp5 sm2 vdd sg13_lv_pmos w=0.8u l=0.13u
-xns2a sn2 sm2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps2a sn2 sm2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns2b sp2 sn2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives up to 32 gate pairs
-xps2b sp2 sn2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xtns3a cp3 cp5 sm3 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps3a cp3 cn5 sm3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xtns3b cn3 cn5 sm3 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps3b cn3 cp5 sm3 vdd sg13_lv_pmos w=0.8u l=0.13u
-xns3a sn3 sm3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps3a sn3 sm3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns3b sp3 sn3 vss vss sg13_lv_nmos w=1u l=0.13u $ drives up to 32 gate pairs
+xns1a sn1 sm1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ 16 tree gates, half of bit 0's load
+xps1a sn1 sm1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xns1b sp1 sn1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xps1b sp1 sn1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xns2a sn2 sm2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, 8 tree gates
+xps2a sn2 sm2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xns2b sp2 sn2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xps2b sp2 sn2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xns3a sn3 sm3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, 4 tree gates
+xps3a sn3 sm3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xns3b sp3 sn3 vss vss sg13_lv_nmos w=1u l=0.13u $ 4 tree gates and 32 um of stop switch gates
 xps3b sp3 sn3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xtns4a cp4 cp5 sm4 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps4a cp4 cn5 sm4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xtns4b cn4 cn5 sm4 vss sg13_lv_nmos w=0.4u l=0.13u
-xtps4b cn4 cp5 sm4 vdd sg13_lv_pmos w=0.8u l=0.13u
-xns4a sn4 sm4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xps4a sn4 sm4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xns4b sp4 sn4 vss vss sg13_lv_nmos w=1u l=0.13u $ drives up to 32 gate pairs
+xns4a sn4 sm4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, 2 tree gates
+xps4a sn4 sm4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xns4b sp4 sn4 vss vss sg13_lv_nmos w=1u l=0.13u $ 2 tree gates and 48 um of stop switch gates
 xps4b sp4 sn4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * tap tree: leaf i is tap i+1 (buffered and inverted), so OR mode reaches taps 1 to 32 and AND mode

@@ -40,6 +40,15 @@ The cal bench's operating point failed at slow_cold (gmin and source stepping, t
 ### Code 0 found no two-tone fit at slow_hot
 The response bench's post stopped at slow_hot with "the response does not fit a second-order low-pass" for code 0. There the code-0 cutoff is about 1.7 MHz, so both tones lie in the stopband (3.7 and 0.9 mV at the output), and the ring that the tones start at t = 0 decays with about 170 ns. At the record's start (0.2 us) the ring was still 4 mV. A second-order low-pass at 1.7 MHz in Python gave the same failure from the same record, and a fit from 0.65 us was within 0.1 %. The same model gives -8.5 % at 2.67 MHz from the old record, so code 0 at tt read low as well. Fixed by holding code 0 for 0.45 us more before its segment, which makes the bench 1.8 us long.
 
+### Power-down current was a settling tail
+After calibration vdd_cal drew 2.16 uA at tt and 2.24 uA at slow_hot, averaged from 100 to 380 ns after cal_done, against 1 uA. A replica-only deck that raised pd where cal_done rises followed the current down from 6.3 uA at 20 ns to 0.09 uA at 1 us at tt, nearly the same at slow_hot, while the class-AB gates climbed to the supply. So it was the gates recharging through Rb into Cx, not leakage. Fixed in the replica's own OTA cell, which pulls those gates to the supply in power-down: the same window then averages a few tens of nA at every corner in that deck.
+
+### The first xtrtol comparison was not a comparison of the simulator
+The calibration at tt with xtrtol = 7 ended at code 40 (+0.93 %) against code 41 (+1.74 %) with trtol = 1, slow_hot at code 56 against 57, and fast_cold at code 32 (+17.3 %) against 22, with the replica's outputs at ground in a trial. These runs started from an operating point that only the transient fallback found, with the replica's reset released and its virtual grounds floating (see the note on the reset in the operating point above), so the state they started from was not set by the circuit, and a different step control can reach a different one. That reading was not tested by itself; the comparison was made again after the fix.
+
+### A larger step did not save time
+The response bench at tt with a 50, 100 and 200 ps largest step took 1008, 1056 and 1066 s of CPU with 35,464, 32,723 and 31,880 accepted steps. The step is set by the truncation error at the delay line's and the phases' edges, not by its limit, and the larger limits added rejected steps. The duty at code 32 also moved by 0.13 % (50.153 against 50.089 %), more than the 0.1 % allowed, so the 50 ps limit stays.
+
 ## OTA, S-2R pair, integrator and biquad
 
 
