@@ -56,7 +56,6 @@ clp outp 0 2p
 cln outn 0 2p
 
 .control
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save vdd outp outn en cal_done code0 code1 code2 code3 code4 code5

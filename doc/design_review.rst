@@ -1,7 +1,7 @@
 FINCAL design review
 ====================
 
-The plan was reviewed against the specification before design work began, by reading it and working concrete cases through it by hand. Eight faults came out of that review (R1 to R8), and a second reading of the plan added two more (S1 and S2). Building the first cut of the whole circuit found three further faults (N1 to N3). The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure it gave. Figures marked "CI" come from the CI run of this landing (the results table of the README, with its date and commit); the others name the development run that made them.
+The plan was reviewed against the specification before design work began, by reading it and working concrete cases through it by hand. Eight faults came out of that review (R1 to R8), and a second reading of the plan added two more (S1 and S2). Building the first cut of the whole circuit found further faults (N1 to N4). The review of the first landing (L1 to L9) and of its revision (V1 to V6) follow them. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure it gave. Figures marked "CI" come from the CI run of this landing (the results table of the README, with its date and commit); the others name the development run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,78 @@ The plan was reviewed against the specification before design work began, by rea
      - serious
      - The replica and comparator stay on, in reset, while en is low, and power down when the calibration ends; the power-up wait is 8 cycles.
      - cal bench at every corner (development run on 2026-12-23 after the fix, and CI).
+   * - L1
+     - The CI at the edge of its time: a calibration run took about 55 minutes of one core and the landed CI 117 minutes here (162 on a clean clone elsewhere).
+     - serious
+     - xtrtol = 7 in the two decks with d_cosim, after the comparison in the failures notes. A larger largest step saved nothing (response bench at tt: 1008, 1056 and 1066 s at 50, 100 and 200 ps). The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63. The im3 bench stays one deck: a search deck of about 1.4 us and a record deck of 1 us after about 0.3 us of settling add up to more than the 2.44 us of one deck, at the same cost a step.
+     - README CPU table (CI). Still over the 60-minute target.
+   * - L2
+     - No operating point at slow_cold.
+     - serious
+     - Two causes, each enough. The OTA's PMOS bias switch could not pass the reference from vbp at 0.50 V (2.8 uA of 10 at slow_cold), now an NMOS. d_cosim holds its outputs at 0 in the operating point, which released the replica's reset and left its virtual grounds floating, now sent inverted and turned back by an XSPICE inverter.
+     - Operating point by source stepping, without the transient fallback, at all four corners (development op decks, 2026-12-23); cal, im3 and response print every figure at slow_cold (CI).
+   * - L3
+     - The replica-to-biquad trim is taken at tt alone.
+     - serious
+     - Not done. The block runs at each corner are not made and C_rep keeps its 13 % trim.
+     - response bench tracking_pct at every corner (CI); listed in signoff/pending (tracking).
+   * - L4
+     - The replica offset is open.
+     - serious
+     - Not done: neither the chopper nor the second search is built.
+     - fc_calibrated_mismatch, six samples (CI); listed in signoff/pending (offset_chop).
+   * - L5
+     - The replica OTA's power states.
+     - serious
+     - The replica's own OTA clamps its class-AB gates in power-down and shorts Rb and the slow CM resistor in the reset after a power-down. It still needs 17 cycles at tt and 25 to 35 at slow_cold to power up, so it stays on while en is low.
+     - cal bench: cal_current_ua -0.058 uA at tt, -0.046 at slow_hot, -0.071 at slow_cold, -0.062 at fast_cold (development runs), and en_low_vdd_ua and en_low_vdd_cal_ua (3312 and 1670 uA at tt); CI. The power-up is listed in signoff/pending (replica_power_up).
+   * - L6
+     - The stability bench misses the replica and copies the biquad.
+     - moderate
+     - Not done in the bench. The replica OTA's loops were measured in a development deck.
+     - Least margin 57.6 degrees (CM, power-up reset, fast_cold) in that deck; listed in signoff/pending (stability_loops).
+   * - L7
+     - Margins under 2 % on power and noise.
+     - moderate
+     - The stopped delay line saves about 25 % of the duty generator's current near code 32 (267.9 to 234.7 uA in the duty bench at tt).
+     - power 3.92 mW at tt (development run, xtrtol 7); power, noise and phase_margin (CI).
+   * - L8
+     - The least output-stage current is not printed.
+     - moderate
+     - The im3 bench saves the drain current of both output devices of both sides of A and B and prints the least while phase 1 is high over the record.
+     - im3 bench out_stage_min_ua: 62.8 uA at slow_cold (development run); every corner (CI).
+   * - L9
+     - No response figure at slow_hot.
+     - serious
+     - The tones ring the filter at its own cutoff from t = 0; code 0 now settles 0.45 us longer before its record. The operating point is fixed with L2.
+     - response bench at slow_hot: monotonic 1, fc 2.27, 3.54 and 5.45 MHz (development run); every corner (CI).
+   * - V1
+     - A replica OTA scaled to 1/8 loses its margin.
+     - serious
+     - The replica OTA keeps the biquad's core sizes, and the preset capacitors float from the start of the ramp to the next reset.
+     - Replica OTA margins in the development deck: least 57.6 degrees over power-up reset, trial reset and both ramp phases at four corners.
+   * - V2
+     - The reset network needs more current than a small OTA gives.
+     - serious
+     - The replica OTA keeps the biquad's output current. The start level at slow_cold is wrong (-0.346 V against -0.45 V), which is not understood yet.
+     - cal bench ramp_start: -0.450 V at tt, -0.413 V at slow_hot, -0.346 V at slow_cold (development runs); listed in signoff/pending (fc_calibrated, replica_ramp).
+   * - V3
+     - Chopper switches in the output path are nearly off at slow_cold.
+     - serious
+     - No chopper is built.
+     - Listed in signoff/pending (offset_chop).
+   * - V4
+     - The power-down figure is a settling tail.
+     - serious
+     - Confirmed in a replica-only deck (6.3 uA 20 ns after pd, 0.09 uA after 1 us, alike at tt and slow_hot) and fixed by the clamps of L5.
+     - cal_current_ua at every corner (CI). The re-enable run 50 ns after cal_done is not made.
+   * - V5
+     - The CPU budget does not close on xtrtol alone.
+     - serious
+     - As L1.
+     - README CPU table (CI).
+   * - V6
+     - The replica's resistors are narrower than the kit allows.
+     - serious
+     - The replica's input branches are drawn out with 0.5 um by 21.72 um units, equal to the old unit at tt and within 0.12 % at the other corners.
+     - tests/test_cells.py checks every rppd of the chip against 0.5 um (CI).

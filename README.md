@@ -14,26 +14,27 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with the figure measured here. The runs are named in the last column. Every figure is from the schematic with estimated wire loads, none from an extracted layout. The CI run of a landing prints its own table (build/signoff/fincal/spec/table.md) and its verdict. The CI run of this landing runs after this file was written, so no figure below is from it.
+The table gives each row of the specification with the figure measured here, from the schematic with estimated wire loads (no block is drawn yet). The runs are `signoff sim signoff/fincal.toml BENCH --corner C --samples 0` on 2026-12-23 at the commit named; "xtrtol 7" marks a cal or im3 run with `set xtrtol=7` added to its control section, which the committed decks do not carry (see CPU below). The mismatch samples and the whole CI were not run on this design.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| fc_calibrated | within 5 % | +1.74 % (code 41, 5.087 MHz); -1.54 % at slow_hot (code 57) | tt | `signoff sim signoff/fincal.toml cal --corner tt,slow_hot,slow_cold,fast_cold --samples 4` at commit d5220da, 2026-12-23 (slow_cold and fast_cold had not finished when this was written) |
-| fc_calibrated_mismatch | within 5 %, 6 samples | +0.33, +3.79 and +0.44 % (samples 1, 3, 4; 2, 5 and 6 not read) | tt | same run |
-| cal_time | at most 4 us | 1.36 us | tt | same run |
-| im3 | at most -55 dBc | -72.8 dBc uncalibrated (m = 0.49), -62.5 at slow_hot | tt | OTA development drive deck, 2026-12-23 |
-| noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench, 2026-12-23 |
-| phase_margin | at least 55 deg | 58.5 deg (57.6 at slow_hot) | tt | stability bench, 2026-12-23 |
-| power | at most 4 mW | 3.93 mW | tt | same run |
-| duty_span_low | at most 25 % | 14.50 % | tt | duty bench (reltol 3e-4), 2026-12-23 |
-| duty_span_high | at least 75 % | 82.57 % | tt | same |
-| replica_ramp | at least 0.8 V | 0.844 V; 0.804 V at slow_hot | tt | same run |
-| comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | comparator bench, 2026-12-23 |
-| power_down | at most 1 uA | 2.16 uA (2.24 at slow_hot) | tt | same run |
-| response_formula | within 10 % | -7.94 % (code 32, m = 50.2 %) | tt | response bench, 2026-12-23 |
-| response_monotonic | 1 | 1 (2.67, 4.60 and 6.38 MHz at codes 0, 32, 63) | tt | same |
+| fc_calibrated | within 5 % | +1.73 % (code 41, 5.086 MHz) at tt; with xtrtol 7: +0.92 % (code 40) at tt, -2.57 % (code 54) at slow_hot, -9.72 % (code 46) at slow_cold, +1.73 % (code 22) at fast_cold | all | cal at 70fc060 (tt, slow_cold), at 30e540c (slow_hot, fast_cold) |
+| fc_calibrated_mismatch | within 5 %, 6 samples | not run on this design | tt | |
+| cal_time | at most 4 us | 1.36 us at every corner | all | same runs |
+| im3 | at most -55 dBc | -77.5 dBc at slow_cold (code 46, xtrtol 7) | slow_cold | im3 at 3781c5f |
+| noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench at d5220da |
+| phase_margin | at least 55 deg | 58.5 deg at tt, 57.3 at slow_hot, 58.9 at slow_cold, 57.9 at fast_cold | all | stability with the NMOS bias switch |
+| power | at most 4 mW | 3.92 mW | tt | cal at 70fc060 |
+| duty_span_low | at most 25 % | 14.45 % at tt, 5.08 to 5.48 % at the other corners | all | duty at 30e540c |
+| duty_span_high | at least 75 % | 82.64 % at tt, 86.6 to 94.4 % at the other corners | all | same |
+| replica_ramp | at least 0.8 V | 0.845 V at tt, 0.815 V at slow_hot, 0.751 V at slow_cold, 0.854 V at fast_cold | all | the cal runs above |
+| comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | comparator bench at d5220da |
+| power_down | at most 1 uA | -0.059 uA at tt (a few tens of nA flow back into vdd_cal), -0.046 to -0.071 uA at the other corners | all | the cal runs above |
+| response_formula | within 10 % | -7.90 % (code 32, m = 50.1 %) | tt | response at 30e540c |
+| response_monotonic | 1 | 1 at tt, slow_hot, slow_cold and fast_cold (2.69, 4.60 and 6.38 MHz at tt) | all | response at 30e540c (tt), 3781c5f (slow_cold, fast_cold) and in a development clone with the same bench (slow_hot) |
 | model_agreement, logic and flow rows | | not built yet | | signoff/pending |
 
+While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset.
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending.
 
@@ -79,13 +80,13 @@ The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `co
 | clk | in | 100 MHz, 50 % duty, from 50 ohm |
 | ibias | in | 10 uA into the pin |
 | vref | in | 0.9 V (0.8 to 1.0 V), 250 uA while calibrating, none after |
-| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration |
+| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration; low for at least 30 cycles between two calibrations |
 | cal_bypass, code_in[5:0] | in | with cal_bypass high the duty code is code_in |
 | code[5:0], cal_done | out | the held code; cal_done is high once the code is valid |
 
 ## Calibration sequence
 
-While `en` is low the replica and comparator are on and held in reset, because the replica OTA's slow CM path needs microseconds to settle after a power-down. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
+While `en` is low the replica and comparator are on and held in reset. The replica's own OTA clamps its slow nodes when it powers down and shorts them in the first reset after a power-down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again (replica-only deck), so `en` must stay low for at least 30 cycles (0.3 us) between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
 
 ## CPU
 
