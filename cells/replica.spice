@@ -65,10 +65,12 @@ xcqn qn vgp cap_cmim w=28.26u l=28.26u
 * Both gates open from the ramp's start to the next reset, so the preset capacitors float
 * and leave the OTA's feedback factor at C_rep alone. A NOR latch set by int and cleared by
 * rstd holds that state through the strobe.
-xqp1 prep qp rstd rstdb vdd vss transmission_gate
-xqp2 pren qp step stepb vdd vss transmission_gate
-xqn1 pren qn rstd rstdb vdd vss transmission_gate
-xqn2 prep qn step stepb vdd vss transmission_gate
+* The preset gates have eight PMOS fingers. With one finger a gate is over 4 kohm on the 0.65 V
+* pren tap at slow_cold, and the charge step onto qp stopped 0.13 V short within its cycle.
+xqp1 prep qp rstd rstdb vdd vss transmission_gate fingers=8
+xqp2 pren qp step stepb vdd vss transmission_gate fingers=8
+xqn1 pren qn rstd rstdb vdd vss transmission_gate fingers=8
+xqn2 prep qn step stepb vdd vss transmission_gate fingers=8
 
 * float latch
 xfl1pa fl rstd fl1m vdd sg13_lv_pmos w=1u l=0.13u

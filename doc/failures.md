@@ -49,6 +49,9 @@ The calibration at tt with xtrtol = 7 ended at code 40 (+0.93 %) against code 41
 ### A larger step did not save time
 The response bench at tt with a 50, 100 and 200 ps largest step took 1008, 1056 and 1066 s of CPU with 35,464, 32,723 and 31,880 accepted steps. The step is set by the truncation error at the delay line's and the phases' edges, not by its limit, and the larger limits added rejected steps. The duty at code 32 also moved by 0.13 % (50.153 against 50.089 %), more than the 0.1 % allowed, so the 50 ps limit stays.
 
+### Preset gate too weak for the pren tap at slow_cold
+In the cal bench at slow_cold the replica's last ramp started at -0.346 V instead of -0.45 V, so the ramp over 16 periods was 0.751 V and the search ended at code 46 (-9.7 %). A replica-only deck with the bias block and the comparator gave the same start. The transmission gate that steps qp onto the 0.65 V pren tap has 0.44 V of gate drive on its NMOS at 1.08 V, and its PMOS, with the well at vdd, was over 4 kohm at -40 C (1.1 kohm at tt), so the charge step stopped 0.13 V short within its cycle. The reset was clear, the OTA settled and the taps right. Eight PMOS fingers in the four preset gates bring the start to -0.428 V in that deck at slow_cold and leave tt at -0.453 V; the rest is the reset's own tail (about 11 mV) and the step still 20 mV short.
+
 ## OTA, S-2R pair, integrator and biquad
 
 
@@ -150,6 +153,9 @@ Any lag at the pins reads as a lower two-tone cutoff, by about pi fc tau / Q. Cu
 - Failed: codes 2, 16 and 54 at slow_hot read about one step high and the next code one step low (monotonic 0, step ratio 2.08); slow_cold likewise (step ratio 2.35).
 - Cause: a tap edge already in the tree when the code changes still reaches ph1 up to 2.5 ns later at the slow corners, inside a window that began 2 ns after the change.
 - Fix: 14 ns holds (4 ns before the measured period) and the script's least hold raised to 1.35 periods. Both slow corners are then monotonic with step ratio 1.11.
+
+### Stop switches in the ramp path moved the duty
+The first stopped delay line put PMOS switches in the starving path of stages 10, 18 and 26, driven by the inverted select bits. A switch there drops voltage in series with the slow charging ramp of its stage and slows it: OR-mode codes moved by 0.13 % of period at tt, and with wider switches (2.2, 3.4 and 3 + 3 um) tt held at 0.049 % but 23 codes moved by up to 0.56 % at slow_cold. Fixed by turning the output inverters of stages 9, 17 and 25 into NAND gates on select bits 3 and 4, which hold a stopped tap high outside the ramp path. The duty bench then moved no code by 0.1 % of period at any corner (largest 0.098 % at slow_hot, code 59), and a static code-32 deck ran in 98.5 s against 152.5 s.
 
 ## Comparator
 
