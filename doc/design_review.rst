@@ -85,7 +85,7 @@ The plan was reviewed against the specification before design work began, by rea
    * - L1
      - The CI at the edge of its time: a calibration run took about 55 minutes of one core and the landed CI 117 minutes here (162 on a clean clone elsewhere).
      - serious
-     - xtrtol = 7 in the two decks with d_cosim, after the comparison in the failures notes. A larger largest step saved nothing (response bench at tt: 1008, 1056 and 1066 s at 50, 100 and 200 ps). The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63. The im3 bench stays one deck: a search deck of about 1.4 us and a record deck of 1 us after about 0.3 us of settling add up to more than the 2.44 us of one deck, at the same cost a step.
+     - Not closed. xtrtol is not adopted: no setting gave the same code and a cutoff within 0.1 % of trtol 1 (the failures notes). A larger largest step saved nothing (response bench at tt: 1008, 1056 and 1066 s at 50, 100 and 200 ps). The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63. The im3 bench stays one deck: a search deck of about 1.4 us and a record deck of 1 us after about 0.3 us of settling add up to more than the 2.44 us of one deck, at the same cost a step.
      - README CPU table (CI). Still over the 60-minute target.
    * - L2
      - No operating point at slow_cold.
@@ -135,8 +135,8 @@ The plan was reviewed against the specification before design work began, by rea
    * - V2
      - The reset network needs more current than a small OTA gives.
      - serious
-     - The replica OTA keeps the biquad's output current. The start level at slow_cold is wrong (-0.346 V against -0.45 V), which is not understood yet.
-     - cal bench ramp_start: -0.450 V at tt, -0.413 V at slow_hot, -0.346 V at slow_cold (development runs); listed in signoff/pending (fc_calibrated, replica_ramp).
+     - The replica OTA keeps the biquad's output current. The start level at slow_cold was -0.346 V against -0.45 V: the PMOS of the preset gates, 4 kohm on the 0.65 V tap at slow_cold, left the charge step short. Eight fingers in those gates.
+     - cal bench ramp_start with the fix (xtrtol 7): -0.450 V at tt, -0.443 V at slow_hot, -0.427 V at slow_cold, and the calibrated cutoff -0.20 % at slow_cold (development runs); every corner (CI).
    * - V3
      - Chopper switches in the output path are nearly off at slow_cold.
      - serious

@@ -18,16 +18,16 @@ The table gives each row of the specification with the figure measured here, fro
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| fc_calibrated | within 5 % | +1.73 % (code 41, 5.086 MHz) at tt; with xtrtol 7: +0.92 % (code 40) at tt, -2.57 % (code 54) at slow_hot, -9.72 % (code 46) at slow_cold, +1.73 % (code 22) at fast_cold | all | cal at 70fc060 (tt, slow_cold), at 30e540c (slow_hot, fast_cold) |
+| fc_calibrated | within 5 % | +1.75 % (code 41, 5.088 MHz) at tt before the preset fix; with the preset fix and xtrtol 7: +2.14 % (code 41) at tt, -0.12 % (code 56) at slow_hot, -0.20 % (code 53) at slow_cold | all | cal at 30e540c (trtol 1), at 7daf4e8 (tt) and with the fix in a clone of 9b1ba13 (slow_hot, slow_cold) |
 | fc_calibrated_mismatch | within 5 %, 6 samples | not run on this design | tt | |
-| cal_time | at most 4 us | 1.36 us at every corner | all | same runs |
-| im3 | at most -55 dBc | -77.5 dBc at slow_cold (code 46, xtrtol 7) | slow_cold | im3 at 3781c5f |
+| cal_time | at most 4 us | 1.36 us at every corner | all | the cal runs above |
+| im3 | at most -55 dBc | -80.6 dBc at tt (code 40, xtrtol 7, least output-stage current 101.6 uA), -77.5 dBc at slow_cold (code 46, before the preset fix, 62.8 uA) | tt, slow_cold | im3 at 30e540c (tt), 3781c5f (slow_cold) |
 | noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench at d5220da |
 | phase_margin | at least 55 deg | 58.5 deg at tt, 57.3 at slow_hot, 58.9 at slow_cold, 57.9 at fast_cold | all | stability with the NMOS bias switch |
 | power | at most 4 mW | 3.92 mW | tt | cal at 70fc060 |
 | duty_span_low | at most 25 % | 14.45 % at tt, 5.08 to 5.48 % at the other corners | all | duty at 30e540c |
 | duty_span_high | at least 75 % | 82.64 % at tt, 86.6 to 94.4 % at the other corners | all | same |
-| replica_ramp | at least 0.8 V | 0.845 V at tt, 0.815 V at slow_hot, 0.751 V at slow_cold, 0.854 V at fast_cold | all | the cal runs above |
+| replica_ramp | at least 0.8 V | with the preset fix and xtrtol 7: 0.847 V at tt, 0.841 V at slow_hot, 0.817 V at slow_cold (0.751 V before the fix) | all | the cal runs above |
 | comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | comparator bench at d5220da |
 | power_down | at most 1 uA | -0.059 uA at tt (a few tens of nA flow back into vdd_cal), -0.046 to -0.071 uA at the other corners | all | the cal runs above |
 | response_formula | within 10 % | -7.90 % (code 32, m = 50.1 %) | tt | response at 30e540c |

@@ -46,6 +46,9 @@ After calibration vdd_cal drew 2.16 uA at tt and 2.24 uA at slow_hot, averaged f
 ### The first xtrtol comparison was not a comparison of the simulator
 The calibration at tt with xtrtol = 7 ended at code 40 (+0.93 %) against code 41 (+1.74 %) with trtol = 1, slow_hot at code 56 against 57, and fast_cold at code 32 (+17.3 %) against 22, with the replica's outputs at ground in a trial. These runs started from an operating point that only the transient fallback found, with the replica's reset released and its virtual grounds floating (see the note on the reset in the operating point above), so the state they started from was not set by the circuit, and a different step control can reach a different one. That reading was not tested by itself; the comparison was made again after the fix.
 
+### xtrtol moved the calibration
+With the operating point fixed, the calibration at tt at commit 30e540c ended at code 41 and 5.0877 MHz with trtol 1 (3033 s of CPU, 87,303 accepted steps). xtrtol 7 ended at code 40 and 5.0467 MHz (1530 s): the replica's ramp came out 0.31 % larger (0.84746 against 0.84484 V), enough to pass a last decision that sat 2.6 mV from the threshold. xtrtol 3 (2202 s) and xtrtol 7 with reltol 5e-4 (2077 s) both ended at code 41, but 0.16 % and 0.17 % high. At slow_hot xtrtol 7 and trtol 1 both ended at code 54, with the cutoff 0.93 % apart (4.8715 against 4.8267 MHz). None of these meets the same code with a cutoff within 0.1 %, so the decks keep trtol 1, and the CI does not fit its time.
+
 ### A larger step did not save time
 The response bench at tt with a 50, 100 and 200 ps largest step took 1008, 1056 and 1066 s of CPU with 35,464, 32,723 and 31,880 accepted steps. The step is set by the truncation error at the delay line's and the phases' edges, not by its limit, and the larger limits added rejected steps. The duty at code 32 also moved by 0.13 % (50.153 against 50.089 %), more than the 0.1 % allowed, so the 50 ps limit stays.
 
