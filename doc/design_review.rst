@@ -116,7 +116,7 @@ The plan was reviewed against the specification before design work began, by rea
      - Margins under 2 % on power and noise.
      - moderate
      - The stopped delay line saves about 25 % of the duty generator's current near code 32 (267.9 to 234.7 uA in the duty bench at tt).
-     - power 3.92 mW at tt (development run, xtrtol 7); power, noise and phase_margin (CI).
+     - power 3.87 mW at tt (cal at 30e540c, trtol 1), 3.92 mW before; noise and phase_margin not rerun.
    * - L8
      - The least output-stage current is not printed.
      - moderate

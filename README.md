@@ -18,16 +18,16 @@ The table gives each row of the specification with the figure measured here, fro
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| fc_calibrated | within 5 % | +1.75 % (code 41, 5.088 MHz) at tt before the preset fix; with the preset fix and xtrtol 7: +2.14 % (code 41) at tt, -0.12 % (code 56) at slow_hot, -0.20 % (code 53) at slow_cold | all | cal at 30e540c (trtol 1), at 7daf4e8 (tt) and with the fix in a clone of 9b1ba13 (slow_hot, slow_cold) |
+| fc_calibrated | within 5 % | +1.75 % (code 41, 5.088 MHz) at tt before the preset fix; with the preset fix and xtrtol 7: +2.14 % (code 41) at tt, -0.12 % (code 56) at slow_hot, -0.20 % (code 53) at slow_cold, +1.73 % (code 22) at fast_cold | all | cal at 30e540c (trtol 1), at 7daf4e8 (tt, fast_cold) and with the fix in a clone of 9b1ba13 (slow_hot, slow_cold) |
 | fc_calibrated_mismatch | within 5 %, 6 samples | not run on this design | tt | |
 | cal_time | at most 4 us | 1.36 us at every corner | all | the cal runs above |
-| im3 | at most -55 dBc | -80.6 dBc at tt (code 40, xtrtol 7, least output-stage current 101.6 uA), -77.5 dBc at slow_cold (code 46, before the preset fix, 62.8 uA) | tt, slow_cold | im3 at 30e540c (tt), 3781c5f (slow_cold) |
+| im3 | at most -55 dBc | -80.6 dBc at tt (code 40, xtrtol 7, least output-stage current 101.6 uA), -79.9 dBc at slow_hot (code 56, 108.2 uA), -77.5 dBc at slow_cold (code 46, before the preset fix, 62.8 uA) | tt, slow_hot, slow_cold | im3 at 30e540c (tt), 7daf4e8 (slow_hot), 3781c5f (slow_cold) |
 | noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench at d5220da |
 | phase_margin | at least 55 deg | 58.5 deg at tt, 57.3 at slow_hot, 58.9 at slow_cold, 57.9 at fast_cold | all | stability with the NMOS bias switch |
-| power | at most 4 mW | 3.92 mW | tt | cal at 70fc060 |
+| power | at most 4 mW | 3.87 mW (3.92 before the stopped delay line) | tt | cal at 30e540c, trtol 1 (70fc060) |
 | duty_span_low | at most 25 % | 14.45 % at tt, 5.08 to 5.48 % at the other corners | all | duty at 30e540c |
 | duty_span_high | at least 75 % | 82.64 % at tt, 86.6 to 94.4 % at the other corners | all | same |
-| replica_ramp | at least 0.8 V | with the preset fix and xtrtol 7: 0.847 V at tt, 0.841 V at slow_hot, 0.817 V at slow_cold (0.751 V before the fix) | all | the cal runs above |
+| replica_ramp | at least 0.8 V | with the preset fix and xtrtol 7: 0.847 V at tt, 0.841 V at slow_hot, 0.817 V at slow_cold (0.751 V before the fix), 0.853 V at fast_cold | all | the cal runs above |
 | comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | comparator bench at d5220da |
 | power_down | at most 1 uA | -0.059 uA at tt (a few tens of nA flow back into vdd_cal), -0.046 to -0.071 uA at the other corners | all | the cal runs above |
 | response_formula | within 10 % | -7.90 % (code 32, m = 50.1 %) | tt | response at 30e540c |
@@ -57,9 +57,10 @@ The machine needs ngspice 45, Verilator, `signoff` and the IHP kit under `PDK_RO
 | `s2r` | cells/s2r.spice | one S-2R pair, R1 = 1.5 kohm at g = 1 with its phase-1 switch, R2 = 4 R1 with a quarter-width phase-2 switch |
 | `integrator` | cells/integrator.spice | OTA, two cap_cmim C, input and CM-shift branches |
 | `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping, feedback and isolation |
-| `delay_line` | cells/delay_line.spice | 33 current-starved non-inverting stages and a dummy stage |
+| `delay_line` | cells/delay_line.spice | 33 current-starved non-inverting stages; stages 9, 17 and 25 hold their tap high, and so stop the line behind it, for a select below 8, 16 and 24 |
 | `duty_gen` | cells/duty_gen.spice | delay line, tap mux with a matched clock path, AND/OR, non-overlap and switch drivers |
-| `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset and charge preset |
+| `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset, charge preset with floating preset capacitors during the ramp, power-up flag |
+| `replica_ota` | cells/replica_ota.spice | the replica's OTA: the biquad's core with its class-AB gates clamped in power-down and its slow nodes shorted in the first reset after a power-down |
 | `strongarm` | cells/strongarm.spice | threshold storage, two preamplifier stages, StrongARM latch, SR output latch, power-down |
 | `bias` | cells/bias.spice | IBIAS mirrors, the fixed VOCM levels and the 18-unit VREF string |
 | `and_gate`, `transmission_gate`, `logic_buffer` | cells/ | small gates of the replica's control and the logic pins |
@@ -90,19 +91,20 @@ While `en` is low the replica and comparator are on and held in reset. The repli
 
 ## CPU
 
-CPU seconds of one ngspice thread for each bench at tt, as measured in the development runs (the CI run's own times were not read). The machine has 8 cores and signoff runs one bench run a core.
+CPU seconds of one ngspice thread (ngspice's `rusage everything`) from the development runs of 2026-12-23, each with about eight runs sharing the machine's 8 cores, as in CI.
 
-| bench | simulated | CPU s at tt |
-|---|---|---|
-| cal | 2.05 us (now 1.76 us) | about 3000, the longest run |
-| im3 | 2.44 us | not measured; about 3500 by scaling the cal run |
-| response | 1.5 us (now 1.8 us) | 1065 |
-| duty | 64 codes | 540 at reltol 3e-4 (now 1e-3) |
-| comparator | one sample | about 30, 30 samples |
-| stability | | 16.5 |
-| noise | | 10.2 |
+| bench | simulated | setting | CPU s | accepted steps | run |
+|---|---|---|---|---|---|
+| cal | 1.76 us | trtol 1 (the committed deck) | 3033 at tt, 3481 at slow_hot | 87,303 and 83,526 | cal at 30e540c |
+| cal | 1.76 us | xtrtol 7 | 1530 at tt | 45,922 | same commit |
+| cal | 1.76 us | xtrtol 3 | 2202 at tt | 60,889 | same commit |
+| cal | 1.76 us | xtrtol 7, reltol 5e-4 | 2077 at tt | 57,241 | same commit |
+| im3 | 2.44 us | xtrtol 7 | 2205 at tt | 63,508 | im3 at 30e540c |
+| response | 1.8 us | no logic, trtol 7 | 1757 at tt | 46,982 | response at 30e540c |
+| response | 1.35 us | 50, 100, 200 ps largest step | 1008, 1056, 1066 at tt | 35,464, 32,723, 31,880 | response at 208ce34 |
+| duty | 64 codes | | 495 at tt, 536 to 584 elsewhere | about 47,600 | duty at 30e540c |
 
-The longest run is over the plan's 20 minutes and the whole CI is estimated at about 100 minutes on 8 cores against the plan's 45. The whole circuit costs about 1400 s of CPU a simulated microsecond with the logic in d_cosim (about 700 s without it, about 400 s for the filter and duty generator alone), because about 700 PSP devices are evaluated at every step and the delay line's edges fill every clock period. What would shorten it: stopping the delay-line stages beyond the selected tap, driving the logic's clock from a digital source rather than through a bridge on the analog clock, and taking the uncalibrated records from the model once it exists.
+The committed decks run at trtol 1, because xtrtol changed the calibration by a code or its cutoff by more than 0.1 % (doc/failures.md), and a calibration run then costs about 50 minutes of one core. Ten such runs, four im3 runs of about 70 minutes and the rest make about 1,100 CPU minutes, so the whole CI needs about 140 minutes on 8 cores, over its 120-minute limit and far over the 60 minutes the plan asks. The CI run of commit ab9899e on a clean clone is described below.
 
 ## Documents
 
