@@ -136,7 +136,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The reset network needs more current than a small OTA gives.
      - serious
      - The replica OTA keeps the biquad's output current. The start level at slow_cold was -0.346 V against -0.45 V: the PMOS of the preset gates, 4 kohm on the 0.65 V tap at slow_cold, left the charge step short. Eight fingers in those gates.
-     - cal bench ramp_start with the fix (xtrtol 7): -0.450 V at tt, -0.443 V at slow_hot, -0.427 V at slow_cold, and the calibrated cutoff -0.20 % at slow_cold (development runs); every corner (CI).
+     - cal bench ramp_start with the fix (xtrtol 7): -0.450 V at tt, -0.443 V at slow_hot, -0.427 V at slow_cold (development runs). Stopped CI run of ab9899e at trtol 1: calibrated cutoff +1.75, +0.12, +0.12 and +2.00 % at tt, slow_hot, slow_cold and fast_cold, replica_ramp 0.830 V or more.
    * - V3
      - Chopper switches in the output path are nearly off at slow_cold.
      - serious

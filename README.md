@@ -14,7 +14,7 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with the figure measured here, from the schematic with estimated wire loads (no block is drawn yet). The runs are `signoff sim signoff/fincal.toml BENCH --corner C --samples 0` on 2026-12-23 at the commit named; "xtrtol 7" marks a cal or im3 run with `set xtrtol=7` added to its control section, which the committed decks do not carry (see CPU below). The mismatch samples and the whole CI were not run on this design.
+The table gives each row of the specification with the figure measured here, from the schematic with estimated wire loads (no block is drawn yet). The runs are `signoff sim signoff/fincal.toml BENCH --corner C --samples 0` on 2026-12-23 at the commit named; "xtrtol 7" marks a cal or im3 run with `set xtrtol=7` added to its control section, which the committed decks do not carry (see CPU below). The whole CI did not finish on this design (see CPU).
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
@@ -104,7 +104,20 @@ CPU seconds of one ngspice thread (ngspice's `rusage everything`) from the devel
 | response | 1.35 us | 50, 100, 200 ps largest step | 1008, 1056, 1066 at tt | 35,464, 32,723, 31,880 | response at 208ce34 |
 | duty | 64 codes | | 495 at tt, 536 to 584 elsewhere | about 47,600 | duty at 30e540c |
 
-The committed decks run at trtol 1, because xtrtol changed the calibration by a code or its cutoff by more than 0.1 % (doc/failures.md), and a calibration run then costs about 50 minutes of one core. Ten such runs, four im3 runs of about 70 minutes and the rest make about 1,100 CPU minutes, so the whole CI needs about 140 minutes on 8 cores, over its 120-minute limit and far over the 60 minutes the plan asks. The CI run of commit ab9899e on a clean clone is described below.
+The committed decks run at trtol 1, because xtrtol changed the calibration by a code or its cutoff by more than 0.1 % (doc/failures.md), and a calibration run then costs about 50 minutes of one core. Ten such runs, four im3 runs of about 70 minutes and the rest make about 1,100 CPU minutes, so the whole CI needs about 140 minutes on 8 cores, over its 120-minute limit and far over the 60 minutes the plan asks. The CI run of commit ab9899e on a clean clone (`.ci/run` with an empty HOME, 2026-12-23) installed, built the d_cosim library and passed pytest (74 tests), then ran the calibration bench's ten runs at trtol 1 and was stopped after 57 minutes, while the last two mismatch samples, im3 and duty were running, so it gave no verdict. Its finished runs:
+
+| cal run | code | fc_error_pct | replica_ramp | cal_current_ua | CPU s |
+|---|---|---|---|---|---|
+| tt | 41 | +1.75 | 0.844 V | -0.083 | 2766 |
+| slow_hot | 57 | +0.12 | 0.833 V | -0.062 | 3038 |
+| slow_cold | 54 | +0.12 | 0.830 V | -0.094 | 3121 |
+| fast_cold | 22 | +2.00 | 0.855 V | -0.086 | 3226 |
+| tt sample 1 | 42 | +2.50 | 0.851 V | -0.083 | 2719 |
+| tt sample 2 | 42 | +2.99 | 0.850 V | -0.085 | 3078 |
+| tt sample 3 | 39 | -0.74 | 0.835 V | -0.081 | 2695 |
+| tt sample 4 | 42 | +2.43 | 0.855 V | -0.084 | 3136 |
+
+The calibrated cutoff spans +0.12 to +2.00 % over the four corners (1.88 % wide) and -0.74 to +2.99 % over the first four mismatch samples. Power at tt was 3.87 mW.
 
 ## Documents
 
