@@ -19,7 +19,7 @@ The table gives each row of the specification with the figure measured here, fro
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
 | fc_calibrated | within 5 % | +1.75 % (code 41, 5.088 MHz) at tt before the preset fix; with the preset fix and xtrtol 7: +2.14 % (code 41) at tt, -0.12 % (code 56) at slow_hot, -0.20 % (code 53) at slow_cold, +1.73 % (code 22) at fast_cold | all | cal at 30e540c (trtol 1), at 7daf4e8 (tt, fast_cold) and with the fix in a clone of 9b1ba13 (slow_hot, slow_cold) |
-| fc_calibrated_mismatch | within 5 %, 6 samples | not run on this design | tt | |
+| fc_calibrated_mismatch | within 5 %, 6 samples | +2.50, +2.99, -0.74 and +2.43 % (samples 1 to 4; 5 and 6 stopped) | tt | stopped CI run of ab9899e, trtol 1 |
 | cal_time | at most 4 us | 1.36 us at every corner | all | the cal runs above |
 | im3 | at most -55 dBc | -80.6 dBc at tt (code 40, xtrtol 7, least output-stage current 101.6 uA), -79.9 dBc at slow_hot (code 56, 108.2 uA), -77.5 dBc at slow_cold (code 46, before the preset fix, 62.8 uA) | tt, slow_hot, slow_cold | im3 at 30e540c (tt), 7daf4e8 (slow_hot), 3781c5f (slow_cold) |
 | noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench at d5220da |
