@@ -88,26 +88,10 @@ meas tran imin6 min i6 from=1.44u to=$&tstop
 let i7 = abs(@n.xdut.xfilter.xb.xota.xm7n.nsg13_lv_pmos[ids]) + ph2_or_off
 meas tran imin7 min i7 from=1.44u to=$&tstop
 let out_stage = imin0
-if imin1 < out_stage
-  let out_stage = imin1
-end
-if imin2 < out_stage
-  let out_stage = imin2
-end
-if imin3 < out_stage
-  let out_stage = imin3
-end
-if imin4 < out_stage
-  let out_stage = imin4
-end
-if imin5 < out_stage
-  let out_stage = imin5
-end
-if imin6 < out_stage
-  let out_stage = imin6
-end
-if imin7 < out_stage
-  let out_stage = imin7
+foreach n 1 2 3 4 5 6 7
+  if imin$n < out_stage
+    let out_stage = imin$n
+  end
 end
 let out_stage_min_ua = out_stage * 1e6
 echo "out_stage_min_ua = $&out_stage_min_ua"
