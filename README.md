@@ -104,7 +104,7 @@ CPU seconds of one ngspice thread (ngspice's `rusage everything`) from the devel
 | response | 1.35 us | 50, 100, 200 ps largest step | 1008, 1056, 1066 at tt | 35,464, 32,723, 31,880 | response at 208ce34 |
 | duty | 64 codes | | 495 at tt, 536 to 584 elsewhere | about 47,600 | duty at 30e540c |
 
-The committed decks run at trtol 1, because xtrtol changed the calibration by a code or its cutoff by more than 0.1 % (doc/failures.md), and a calibration run then costs about 50 minutes of one core. Ten such runs, four im3 runs of about 70 minutes and the rest make about 1,100 CPU minutes, so the whole CI needs about 140 minutes on 8 cores, over its 120-minute limit and far over the 60 minutes the plan asks. The CI run of commit ab9899e on a clean clone (`.ci/run` with an empty HOME, 2026-12-23) installed, built the d_cosim library and passed pytest (74 tests), then ran the calibration bench's ten runs at trtol 1 and was stopped after 57 minutes, while the last two mismatch samples, im3 and duty were running, so it gave no verdict. Its finished runs:
+The committed decks run at trtol 1, because xtrtol changed the calibration by a code or its cutoff by more than 0.1 % (doc/failures.md), and a calibration run then costs about 50 minutes of one core. Ten such runs, four im3 runs of about 70 minutes and the rest make about 1,100 CPU minutes, so the whole CI needs about 140 minutes on 8 cores, over its 120-minute limit and far over the 60 minutes the plan asks. The CI run of commit ab9899e on a clean clone (`.ci/run` with an empty HOME, 2026-12-23) installed, built the d_cosim library and passed pytest (74 tests), then ran the calibration bench's ten runs at trtol 1 and was stopped after 57 minutes, while the last two mismatch samples, im3 and duty were running, so it gave no verdict. The later commits (README, pending and the im3 bench's loop that finds the least output-stage current) were not run through CI: by the measured runs a whole CI needs about 140 minutes, past the 120-minute limit. Its finished runs:
 
 | cal run | code | fc_error_pct | replica_ramp | cal_current_ua | CPU s |
 |---|---|---|---|---|---|
