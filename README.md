@@ -23,7 +23,7 @@ The table gives each row of the specification with the figure measured here, fro
 | cal_time | at most 4 us | 1.36 us at every corner | all | the cal runs above |
 | im3 | at most -55 dBc | -80.6 dBc at tt (code 40, xtrtol 7, least output-stage current 101.6 uA), -79.9 dBc at slow_hot (code 56, 108.2 uA), -77.5 dBc at slow_cold (code 46, before the preset fix, 62.8 uA) | tt, slow_hot, slow_cold | im3 at 30e540c (tt), 7daf4e8 (slow_hot), 3781c5f (slow_cold) |
 | noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench at d5220da |
-| phase_margin | at least 55 deg | 58.5 deg at tt, 57.3 at slow_hot, 58.9 at slow_cold, 57.9 at fast_cold | all | stability with the NMOS bias switch |
+| phase_margin | at least 55 deg | 58.5 deg at tt, 57.3 at slow_hot, 58.9 at slow_cold, 57.9 at fast_cold | all | stability bench in a development clone of 208ce34 with the NMOS bias switch of 70fc060 |
 | power | at most 4 mW | 3.87 mW (3.92 before the stopped delay line) | tt | cal at 30e540c, trtol 1 (70fc060) |
 | duty_span_low | at most 25 % | 14.45 % at tt, 5.08 to 5.48 % at the other corners | all | duty at 30e540c |
 | duty_span_high | at least 75 % | 82.64 % at tt, 86.6 to 94.4 % at the other corners | all | same |
