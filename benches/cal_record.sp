@@ -1,0 +1,73 @@
+* FINCAL cal record: the calibrated circuit, with the code that the search found held on its pins
+* and the logic's other pins at their values after calibration (cal_pd high). scripts/calibrate.py
+* puts the kit header, the cells and the code's bits (bit0 to bit5) above this text.
+* Two tones of 25 mV peak differential each, coherent over the 0.25 us record from 0.35 us,
+* which is seven decay times of the filter's ring at 5 MHz after the tones start at t = 0.
+
+.option method=gear reltol=1e-3
+.param period=10n
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddc vdd_cal 0 {vdd}
+vref vref_source 0 0.9
+rref vref_source vref 10
+iib 0 ibias 10u
+
+* clock, 50 ohm with 100 ps edges
+vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
+rclk clk_source clk 50
+
+* logic pins after calibration, from 50 ohm sources as the logic's outputs
+vc0 c0s 0 {bit0*vdd}
+vc1 c1s 0 {bit1*vdd}
+vc2 c2s 0 {bit2*vdd}
+vc3 c3s 0 {bit3*vdd}
+vc4 c4s 0 {bit4*vdd}
+vc5 c5s 0 {bit5*vdd}
+rc0 c0s code0 50
+rc1 c1s code1 50
+rc2 c2s code2 50
+rc3 c3s code3 50
+rc4 c4s code4 50
+rc5 c5s code5 50
+vrst rep_rst 0 0
+vint rep_int 0 0
+vstr strobe 0 0
+vpd cal_pd_source 0 {vdd}
+rpd cal_pd_source cal_pd 50
+
+vinp inp_source 0 dc 0.3 sin(0.3 12.5m 4meg)
+vinp2 inp_source2 inp_source sin(0 12.5m 8meg)
+vinn inn_source 0 dc 0.3 sin(0.3 -12.5m 4meg)
+vinn2 inn_source2 inn_source sin(0 -12.5m 8meg)
+rinp inp_source2 inp 100
+rinn inn_source2 inn 100
+
+xdut inp inn outp outn clk ibias vref code0 code1 code2 code3 code4 code5
++ rep_rst rep_int strobe cal_pd comp vdd vdd_cal 0 fincal
+
+* loads: the outputs, and the logic's input on comp
+clp outp 0 2p
+cln outn 0 2p
+xload_n comp_load comp 0 0 sg13_lv_nmos w=0.74u l=0.13u
+xload_p comp_load comp vdd_cal vdd_cal sg13_lv_pmos w=1.12u l=0.13u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save inp inn outp outn vdd#branch vddc#branch
+tran 20p 0.6u 0 50p
+
+* supplies in normal operation, over the record
+meas tran idd avg vdd#branch from=0.35u to=0.6u
+meas tran idd_cal avg vddc#branch from=0.35u to=0.6u
+let power_mw = -(idd + idd_cal) * v(vdd)[0] * 1e3
+let cal_current_ua = -idd_cal * 1e6
+echo "power_mw = $&power_mw"
+echo "cal_current_ua = $&cal_current_ua"
+
+wrdata cal.dat v(inp) v(inn) v(outp) v(outn)
+rusage everything
+.endc
+.end
