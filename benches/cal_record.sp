@@ -1,5 +1,5 @@
 * FINCAL cal record: the calibrated circuit, with the code that the search found held on its pins
-* and the logic's other pins at their values after calibration (cal_pd high). scripts/calibrate.py
+* and the logic's other pins at their values after calibration (cal_pd high) from 5 ns. scripts/calibrate.py
 * puts the kit header, the cells and the code's bits (bit0 to bit5) above this text.
 * Two tones of 25 mV peak differential each, coherent over the 0.25 us record from 0.35 us,
 * which is seven decay times of the filter's ring at 5 MHz after the tones start at t = 0.
@@ -18,23 +18,28 @@ iib 0 ibias 10u
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 rclk clk_source clk 50
 
-* logic pins after calibration, from 50 ohm sources as the logic's outputs
-vc0 c0s 0 {bit0*vdd}
-vc1 c1s 0 {bit1*vdd}
-vc2 c2s 0 {bit2*vdd}
-vc3 c3s 0 {bit3*vdd}
-vc4 c4s 0 {bit4*vdd}
-vc5 c5s 0 {bit5*vdd}
+* logic pins, from 50 ohm sources as the logic's outputs
+vc0 c0s 0 pwl(0 0 5n 0 5.1n {bit0*vdd})
+vc1 c1s 0 pwl(0 0 5n 0 5.1n {bit1*vdd})
+vc2 c2s 0 pwl(0 0 5n 0 5.1n {bit2*vdd})
+vc3 c3s 0 pwl(0 0 5n 0 5.1n {bit3*vdd})
+vc4 c4s 0 pwl(0 0 5n 0 5.1n {bit4*vdd})
+vc5 c5s 0 pwl(0 0 5n 0 5.1n {bit5*vdd})
 rc0 c0s code0 50
 rc1 c1s code1 50
 rc2 c2s code2 50
 rc3 c3s code3 50
 rc4 c4s code4 50
 rc5 c5s code5 50
-vrst rep_rst 0 0
+* The operating point is taken with the pins as the logic holds them before a search: code 0, the
+* replica in reset and powered. With the found code and cal_pd high from the start, the operating
+* point of mismatch sample 1 failed. At 5 ns the pins step to the logic's state after calibration:
+* the found code, reset released and cal_pd high.
+vrst rst_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+rrst rst_source rep_rst 50
 vint rep_int 0 0
 vstr strobe 0 0
-vpd cal_pd_source 0 {vdd}
+vpd cal_pd_source 0 pwl(0 0 5n 0 5.1n {vdd})
 rpd cal_pd_source cal_pd 50
 
 vinp inp_source 0 dc 0.3 sin(0.3 12.5m 4meg)
