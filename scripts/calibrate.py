@@ -92,6 +92,11 @@ def simulate(name, deck, directory):
         for line in text.splitlines():
             if marker in line and "XSPICE time is behind" not in line:
                 raise RunError(f"{log}: {line.strip()}")
+    return printed_figures(text, log)
+
+
+def printed_figures(text, log):
+    """The 'name = number' lines of a run's log."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
@@ -101,6 +106,13 @@ def simulate(name, deck, directory):
             except ValueError:
                 raise RunError(f"{log}: {line.strip()} is not a number") from None
     return figures
+
+
+def found_code(value):
+    """The code that the search left on the code pins, read in units of vdd."""
+    if abs(value - round(value)) > 0.05 or not 0 <= round(value) <= 63:
+        raise RunError(f"the search ended on code pins that read {value:g}, not a code from 0 to 63")
+    return int(round(value))
 
 
 def require(figures, names, run):
@@ -117,10 +129,7 @@ def run(bench):
         f"FINCAL {bench} search", {"tone": settings["tone"], "f1": settings["f1"], "f2": settings["f2"]},
         ["benches/fincal_cal_cosim.inc", "benches/search.sp"]), directory)
     require(search, SEARCH_FIGURES, "search")
-    code = search["code"]
-    if abs(code - round(code)) > 0.05 or not 0 <= round(code) <= 63:
-        raise RunError(f"the search ended on code pins that read {code:g}, not a code from 0 to 63")
-    code = int(round(code))
+    code = found_code(search["code"])
 
     bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
     record = simulate("record", compose(f"FINCAL {bench} record at code {code}", bits,
