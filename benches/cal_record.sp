@@ -61,7 +61,7 @@ xload_p comp_load comp vdd_cal vdd_cal sg13_lv_pmos w=1.12u l=0.13u
 .control
 set wr_singlescale
 set wr_vecnames
-save inp inn outp outn vdd#branch vddc#branch
+save vdd inp inn outp outn vdd#branch vddc#branch
 tran 20p 0.6u 0 50p
 
 * supplies in normal operation, over the record

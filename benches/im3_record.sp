@@ -60,7 +60,7 @@ xload_p comp_load comp vdd_cal vdd_cal sg13_lv_pmos w=1.12u l=0.13u
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn xdut.ph1
+save vdd outp outn xdut.ph1
 save @n.xdut.xfilter.xa.xota.xm6p.nsg13_lv_nmos[ids] @n.xdut.xfilter.xa.xota.xm6n.nsg13_lv_nmos[ids] @n.xdut.xfilter.xa.xota.xm7p.nsg13_lv_pmos[ids] @n.xdut.xfilter.xa.xota.xm7n.nsg13_lv_pmos[ids]
 save @n.xdut.xfilter.xb.xota.xm6p.nsg13_lv_nmos[ids] @n.xdut.xfilter.xb.xota.xm6n.nsg13_lv_nmos[ids] @n.xdut.xfilter.xb.xota.xm7p.nsg13_lv_pmos[ids] @n.xdut.xfilter.xb.xota.xm7n.nsg13_lv_pmos[ids]
 tran 20p 1.35u 0 50p

@@ -46,7 +46,7 @@ cln outn 0 2p
 .control
 * ngspice lowers trtol to 1 for XSPICE devices; 3 gave the same code as 1 at tt (README, CPU)
 set xtrtol=3
-save en cal_done rep_int code0 code1 code2 code3 code4 code5 xdut.rop xdut.ron vdd#branch vddc#branch
+save vdd en cal_done rep_int code0 code1 code2 code3 code4 code5 xdut.rop xdut.ron vdd#branch vddc#branch
 tran 20p 1.41u 0 50p
 
 * calibration time, and the code 10 ns after cal_done

@@ -52,6 +52,12 @@ With the operating point fixed, the calibration at tt at commit 30e540c ended at
 ### A larger step did not save time
 The response bench at tt with a 50, 100 and 200 ps largest step took 1008, 1056 and 1066 s of CPU with 35,464, 32,723 and 31,880 accepted steps. The step is set by the truncation error at the delay line's and the phases' edges, not by its limit, and the larger limits added rejected steps. The duty at code 32 also moved by 0.13 % (50.153 against 50.089 %), more than the 0.1 % allowed, so the 50 ps limit stays.
 
+### Power-down current read below zero
+With the clamps of the replica's own OTA, the cal bench gave cal_current_ua between -0.06 and -0.09 uA at every corner and sample in the stopped CI run of ab9899e (averaged from 100 ns after cal_done to the end of the run). The row holds a current of at most 1 uA, and signoff counts a figure that meets a lone maximum only by being negative as a failure, so the row failed while the README listed it as met. A negative average means charge flowing back into vdd_cal while the replica's nodes settle into power-down. A deck at tt that starts in power-down, with the clock running, averages +0.019 uA on vdd_cal from 100 to 200 ns. The cal bench now takes the supply currents in the record run, from 0.35 to 0.6 us, where power-down began at 5 ns, and the search run prints the first 20 ns after cal_done on its own as after_done_vdd_cal_ua.
+
+### Record run's operating point in power-down
+The first record deck held the found code and cal_pd high from time zero. Its operating point failed for mismatch sample 1 at tt (gmin and source stepping failed, then the transient fallback stopped on a too-small step), while the nominal deck needed source stepping. In power-down the replica's preset and integrating nodes have no DC path. The record deck now takes its operating point with the pins as the logic holds them before a search (code 0, reset, powered), which every search run has converged from, and steps them to the state after calibration at 5 ns.
+
 ### Preset gate too weak for the pren tap at slow_cold
 In the cal bench at slow_cold the replica's last ramp started at -0.346 V instead of -0.45 V, so the ramp over 16 periods was 0.751 V and the search ended at code 46 (-9.7 %). A replica-only deck with the bias block and the comparator gave the same start. The transmission gate that steps qp onto the 0.65 V pren tap has 0.44 V of gate drive on its NMOS at 1.08 V, and its PMOS, with the well at vdd, was over 4 kohm at -40 C (1.1 kohm at tt), so the charge step stopped 0.13 V short within its cycle. The reset was clear, the OTA settled and the taps right. Eight PMOS fingers in the four preset gates bring the start to -0.428 V in that deck at slow_cold and leave tt at -0.453 V; the rest is the reset's own tail (about 11 mV) and the step still 20 mV short.
 
