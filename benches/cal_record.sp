@@ -5,6 +5,8 @@
 * which is seven decay times of the filter's ring at 5 MHz after the tones start at t = 0.
 
 .option method=gear reltol=1e-3
+* trtol 1 as in a run with the logic: at code 41 at tt the default of 7 read the cutoff 0.39 % higher
+.option trtol=1
 .param period=10n
 
 * supplies and references
