@@ -13,6 +13,7 @@ cells that signoff gives in $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
 Both runs instance the circuit in the same order, so each mismatch sample draws the same devices
 in both. The figures of both runs, and the cutoff or IM3 from the record, go to standard output.
+`reenable` is a run outside CI whose search calibrates twice, with en low for 30 cycles between.
 """
 
 import argparse
@@ -28,18 +29,24 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 BENCHES = {
     "cal": {
-        "tone": 25e-3, "f1": 4e6, "f2": 8e6,
+        "search": "benches/search.sp", "tone": 25e-3, "f1": 4e6, "f2": 8e6,
         "record": "benches/cal_record.sp", "data": "cal.dat", "window": (0.35e-6, 0.6e-6),
     },
     "im3": {
-        "tone": 250e-3, "f1": 2e6, "f2": 3e6,
+        "search": "benches/search.sp", "tone": 250e-3, "f1": 2e6, "f2": 3e6,
         "record": "benches/im3_record.sp", "data": "im3.dat", "window": (0.35e-6, 1.35e-6),
+    },
+    # run outside CI: a second calibration that starts soon after the first
+    "reenable": {
+        "search": "benches/reenable.sp", "tone": 25e-3, "f1": 4e6, "f2": 8e6,
+        "record": "benches/cal_record.sp", "data": "cal.dat", "window": (0.35e-6, 0.6e-6),
     },
 }
 TARGET_HZ = 5e6
 SEARCH_FIGURES = ("cal_time_us", "code", "ramp_v", "ramp_ratio_8_16", "replica_low_v",
                   "en_low_vdd_ua", "en_low_vdd_cal_ua", "after_done_vdd_cal_ua")
-RECORD_FIGURES = {"cal": ("power_mw", "cal_current_ua"), "im3": ("out_stage_min_ua",)}
+RECORD_FIGURES = {"cal": ("power_mw", "cal_current_ua"), "im3": ("out_stage_min_ua",),
+                  "reenable": ("power_mw", "cal_current_ua")}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 
@@ -127,7 +134,7 @@ def run(bench):
 
     search = simulate("search", compose(
         f"FINCAL {bench} search", {"tone": settings["tone"], "f1": settings["f1"], "f2": settings["f2"]},
-        ["benches/fincal_cal_cosim.inc", "benches/search.sp"]), directory)
+        ["benches/fincal_cal_cosim.inc", settings["search"]]), directory)
     require(search, SEARCH_FIGURES, "search")
     code = found_code(search["code"])
 
@@ -144,7 +151,9 @@ def run(bench):
     figures = {name: search[name] for name in SEARCH_FIGURES}
     figures["code"] = code
     figures.update({name: record[name] for name in RECORD_FIGURES[bench]})
-    if bench == "cal":
+    if "first_code" in search:
+        figures["first_code"] = found_code(search["first_code"])
+    if settings["record"] == "benches/cal_record.sp":
         stimulus = tones.differential(columns, "v(inp),v(inn)", path)
         fc, q, h0 = tones.cutoff(time, stimulus, output, frequencies, *settings["window"])
         figures.update({"fc_mhz": fc / 1e6, "q": float(q), "h0": float(h0),
