@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test calibrate clean
+.PHONY: all cosim test calibrate crossings clean
 
 all: cosim
 
@@ -26,6 +26,10 @@ test: all
 # one calibration of the whole circuit on transistors at typical
 calibrate: all
 	signoff sim signoff/fincal.toml cal --corner tt --samples 0
+
+# short block benches at the corner crossings, outside CI (doc/design_review.rst)
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

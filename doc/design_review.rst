@@ -157,3 +157,148 @@ The plan was reviewed against the specification before design work began, by rea
      - serious
      - The replica's input branches are drawn out with 0.5 um by 21.72 um units, equal to the old unit at tt and within 0.12 % at the other corners.
      - tests/test_cells.py checks every rppd of the chip against 0.5 um (CI).
+
+Corner crossings
+----------------
+
+The locked corners pair slow transistors with slow passives and fast with fast. The specification's ranges (1.08 to 1.32 V, -40 to 85 C) also allow the crossings, so we ran each block's shortest bench once, outside CI, at fast transistors hot at low supply and at slow or fast transistors against the opposite resistor and capacitor corner. Slow and cold is the locked corner slow_cold and needs no extra run. The whole-circuit benches (cal, im3 and response) were not run.
+
+These runs were made on 2026-12-23 at commit 43bc70f, with the stability bench as it was then. Each deck is the locked corners' header with the kit's MOS, resistor and capacitor sections of the crossing, followed by every cell and the bench, and runs at nominal (seed 1, no mismatch) on one ngspice thread. The HBT and diode sections follow the MOS process, although no cell uses either device. `make crossings` (scripts/crossings.py) writes the decks, runs them two at a time and applies the bench's own post script. Its decks reproduce the signoff runs at the locked corners (phase margin 58.8 deg at slow_cold and 57.3 deg at slow_hot, and the comparator's fast_cold figures to the last digit).
+
+The comparator's row is the offset sigma over 30 mismatch samples, which a nominal run cannot give. At the crossings the comparator is counted as deciding correctly when its bisection settles inside the bench's 16 mV range and it resolves 1 mV either side of that point the right way within the 5 ns strobe. The noise row holds at slow_hot only, so its figure is given here for comparison. CPU is ngspice's own user and system time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 42 12 12
+
+   * - Crossing
+     - Bench
+     - Figures
+     - Row
+     - CPU (s)
+   * - ff, 1.08 V, 85 C, passives typ
+     - duty
+     - 16.2 to 80.5 %, monotonic, span 3.27 ns
+     - met
+     - 480
+   * -
+     - comparator
+     - decides, offset -0.03 mV, 0.75 ns, 72.7 uA active, 95 nA powered down
+     - decides
+     - 36
+   * -
+     - stability
+     - pm_min 59.4 deg (integrator B, CM, phase 2)
+     - met
+     - 4.9
+   * -
+     - noise
+     - 100.7 uVrms
+     - slow_hot only
+     - 2.9
+   * - ss, 1.08 V, -40 C, res/cap bcs
+     - duty
+     - 5.1 to 94.4 %, monotonic, span 4.53 ns
+     - met
+     - 470
+   * -
+     - comparator
+     - decides, offset 0.09 mV, 1.27 ns, 72.9 uA active, 0.9 nA powered down
+     - decides
+     - 34
+   * -
+     - stability
+     - pm_min 53.6 deg (integrator B, CM, phase 2)
+     - **missed**
+     - 18.3
+   * -
+     - noise
+     - 78.4 uVrms
+     - slow_hot only
+     - 11.0
+   * - ss, 1.08 V, 85 C, res/cap bcs
+     - duty
+     - 5.4 to 92.2 %, monotonic, span 4.40 ns
+     - met
+     - 433
+   * -
+     - comparator
+     - decides, offset 0.09 mV, 1.21 ns, 73.6 uA active, 4.4 nA powered down
+     - decides
+     - 34
+   * -
+     - stability
+     - pm_min 52.8 deg (integrator B, CM, phase 2)
+     - **missed**
+     - 6.5
+   * -
+     - noise
+     - 101.5 uVrms
+     - slow_hot only
+     - 5.3
+   * - ff, 1.32 V, -40 C, res/cap wcs
+     - duty
+     - 5.4 to 86.6 %, monotonic, span 4.15 ns
+     - met
+     - 440
+   * -
+     - comparator
+     - decides, offset 0.53 mV, 0.51 ns, 85.5 uA active, 4.9 nA powered down
+     - decides
+     - 34
+   * -
+     - stability
+     - pm_min 63.1 deg (integrator A, DM, phase 2)
+     - met
+     - 16.4
+   * -
+     - noise
+     - 75.6 uVrms
+     - slow_hot only
+     - 9.6
+   * - ff, 1.32 V, 85 C, res/cap wcs
+     - duty
+     - 17.1 to 77.3 %, monotonic, span 3.07 ns
+     - met
+     - 431
+   * -
+     - comparator
+     - decides, offset 0.22 mV, 0.50 ns, 86.4 uA active, 118 nA powered down
+     - decides
+     - 36
+   * -
+     - stability
+     - pm_min 63.5 deg (integrator B, CM, phase 2)
+     - met
+     - 3.8
+   * -
+     - noise
+     - 97.9 uVrms
+     - slow_hot only
+     - 2.6
+   * - ff, 1.08 V, 85 C, res/cap bcs
+     - duty
+     - 16.2 to 80.5 %, monotonic, span 3.27 ns
+     - met
+     - 457
+   * -
+     - comparator
+     - decides, offset -0.09 mV, 0.75 ns, 79.9 uA active, 95 nA powered down
+     - decides
+     - 38
+   * -
+     - stability
+     - pm_min 55.3 deg (integrator B, DM, phase 2)
+     - met
+     - 3.8
+   * -
+     - noise
+     - 100.5 uVrms
+     - slow_hot only
+     - 2.3
+
+The 24 runs took about 3,000 CPU seconds, nine tenths of it in the duty bench.
+
+The OTA's phase margin misses its 55 deg row with slow transistors and fast passives, at 53.6 deg cold and 52.8 deg hot. The capacitor corner causes most of it. At ss, 1.08 V and -40 C the margin is 58.8 deg with wcs resistors and capacitors, 57.4 deg with only the resistors at bcs and 54.9 deg with only the capacitors at bcs. The MIM capacitors are 10 % smaller at bcs, which shrinks the Miller T and CM-sense capacitors, so integrator B's CM crossover in phase 2 rises from 44.6 MHz at slow_cold to 51.0 MHz while the slow transistors leave the output pole where it was. The ff, 1.08 V, 85 C crossing with bcs passives keeps only 0.3 deg. The OTA is not mended yet, so the case stands in signoff/pending (crossing_phase_margin).
+
+Every other block works at every crossing. The duty generator meets both rows everywhere, but fast transistors at 85 C give the narrowest span, 3.07 ns at 1.32 V with wcs passives, which is below the 3.2 ns that case R7 gives for every corner. At that crossing the top duty is 77.3 % and the noise bench finds that 5.0 MHz needs 73.9 % (m_star in its static-phase estimate), so the top code leaves the calibration 3.4 points of duty. The noise estimate is 100.5 to 101.5 uVrms at three of the 85 C crossings, against 98.2 uVrms at slow_hot, where its row holds. It weights the two static phases by that duty, and phase 2 is the noisier one (113 to 138 uVrms against about 79 uVrms in phase 1 at 85 C). A corner that needs a short phase 1, such as bcs passives (42 to 43 % duty), or that raises the phase-2 noise, such as fast transistors at 1.08 V, therefore ends up higher than slow_hot. The comparator's current after power-down rises to 95 to 118 nA with fast transistors at 85 C, against at most 5 nA elsewhere. That is still well inside the 1 uA that the power-down row allows the replica and comparator together, but fast and hot is not a locked corner, so no CI run checks it.

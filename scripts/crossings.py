@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Short benches at the corner crossings that signoff's locked corners leave out."""
+
+import argparse
+import csv
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    optional: bool = False
+
+    @property
+    def devices(self):
+        """HBT and diode corners follow the MOS process, although no cell uses either."""
+        return {"tt": ("typ", "tt"), "ss": ("wcs", "ss"), "ff": ("bcs", "ff")}[self.process]
+
+    def describe(self):
+        passives = f"res/cap {self.res}" if self.res == self.cap else f"res {self.res}, cap {self.cap}"
+        return f"{self.process}, {self.vdd:.2f} V, {self.temp:g} C, {passives}"
+
+
+CROSSINGS = [
+    Crossing("ff_lowv_hot", "ff", 1.08, 85, "typ", "typ"),
+    Crossing("ss_bcs_cold", "ss", 1.08, -40, "bcs", "bcs"),
+    Crossing("ss_bcs_hot", "ss", 1.08, 85, "bcs", "bcs"),
+    Crossing("ff_wcs_cold", "ff", 1.32, -40, "wcs", "wcs"),
+    Crossing("ff_wcs_hot", "ff", 1.32, 85, "wcs", "wcs"),
+    Crossing("ff_lowv_hot_bcs", "ff", 1.08, 85, "bcs", "bcs", optional=True),
+]
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    deck: str
+    post: str = ""
+
+
+# shortest first, so a partial run still covers every crossing
+BENCHES = [
+    Bench("comparator", "benches/comparator.sp"),
+    Bench("stability", "benches/stability.sp", "scripts/pm.py"),
+    Bench("noise", "benches/noise.sp", "scripts/noise.py"),
+    Bench("duty", "benches/duty.sp", "scripts/duty.py"),
+]
+
+# (figure, low, high, note). The noise row is locked at slow_hot only. The comparator's row is a
+# sigma over mismatch samples, so a nominal run only checks that the bisection stays inside its
+# +-16 mV range and that the 1 mV decisions come within the 5 ns strobe.
+ROWS = {
+    "duty": [("duty_min_pct", None, 25, ""), ("duty_max_pct", 75, None, ""), ("monotonic", 1, None, "")],
+    "stability": [("pm_min_deg", 55, None, "")],
+    "noise": [("vn_in_uvrms", None, 100, "row at slow_hot only")],
+    "comparator": [("offset_mv", -15.9, 15.9, "decides"), ("decision_ns", 0, 5, "decides")],
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {kit}/osdi/mosvar.osdi
+osdi {kit}/osdi/psp103.osdi
+osdi {kit}/osdi/psp103_nqs.osdi
+osdi {kit}/osdi/r3_cmc.osdi
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+def header(crossing):
+    hbt, dio = crossing.devices
+    models = KIT / "models"
+    return "\n".join([
+        f"* crossing {crossing.name}: {crossing.describe()}",
+        f".lib {models}/cornerMOSlv.lib mos_{crossing.process}",
+        f".lib {models}/cornerMOShv.lib mos_{crossing.process}",
+        f".lib {models}/cornerRES.lib res_{crossing.res}",
+        f".lib {models}/cornerCAP.lib cap_{crossing.cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{dio}",
+        f".include {models}/sg13g2_bondpad.lib",
+        ".option seed=1",
+        f".temp {crossing.temp:g}",
+        f".param vdd={crossing.vdd:g}",
+    ])
+
+
+def cells():
+    """Every cell of the library; the bench's own .include lines are dropped in their favour."""
+    return "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+
+
+def deck(crossing, bench):
+    title, *body = (ROOT / bench.deck).read_text().splitlines()
+    body = [line for line in body if not re.match(r"\s*\.include\s+cells/", line, re.IGNORECASE)]
+    return "\n".join([title, header(crossing), cells(), *body]) + "\n"
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def judge(bench, found):
+    """('figure', 'met' or 'missed' or 'no figure') for each row of the bench."""
+    verdicts = []
+    for name, low, high, note in ROWS[bench.name]:
+        value = found.get(name)
+        if value is None:
+            verdicts.append((name, "no figure"))
+            continue
+        met = (low is None or value >= low) and (high is None or value <= high)
+        label = "met" if met else "missed"
+        verdicts.append((name, f"{label} ({note})" if note else label))
+    return verdicts
+
+
+def simulate(crossing, bench, out):
+    """Run the deck and its post script in the crossing's own folder; ngspice's CPU time goes to status.json."""
+    folder = out / crossing.name / bench.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(crossing, bench))
+    for stale in ("post.log", "status.json"):
+        (folder / stale).unlink(missing_ok=True)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(out / "spice"))
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, wait_status, usage = os.wait4(process.pid, 0)
+    status = {"ngspice": os.waitstatus_to_exitcode(wait_status), "post": 0,
+              "cpu_s": round(usage.ru_utime + usage.ru_stime, 1)}
+
+    if bench.post and status["ngspice"] == 0:
+        result = subprocess.run([sys.executable, bench.post], cwd=ROOT, capture_output=True, text=True,
+                                env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+        (folder / "post.log").write_text(result.stdout + result.stderr)
+        status["post"] = result.returncode
+    (folder / "status.json").write_text(json.dumps(status) + "\n")
+
+
+def collect(crossing, bench, out):
+    """The record of one finished run, read back from its folder."""
+    folder = out / crossing.name / bench.name
+    if not (folder / "status.json").is_file():
+        return None
+    status = json.loads((folder / "status.json").read_text())
+    log_text = (folder / "run.log").read_text(errors="replace")
+    post_path = folder / "post.log"
+    post_text = post_path.read_text(errors="replace") if post_path.is_file() else ""
+
+    # ngspice can exit 0 after an error in the control section. A failed gmin stepping is followed
+    # by source stepping, which reports its own failure.
+    errors = [line.strip() for line in log_text.splitlines()
+              if re.search(r"\berror\b|timestep too small|failed", line, re.IGNORECASE)
+              and not re.search(r"gmin stepping failed", line, re.IGNORECASE)]
+    found = figures(log_text) | figures(post_text)
+    return {
+        "crossing": crossing.name,
+        "corner": crossing.describe(),
+        "bench": bench.name,
+        "status": status["ngspice"] or status["post"],
+        "cpu_s": status["cpu_s"],
+        "figures": found,
+        "verdicts": judge(bench, found),
+        "errors": errors[:5],
+    }
+
+
+def run(crossing, bench, out, lock):
+    simulate(crossing, bench, out)
+    record = collect(crossing, bench, out)
+    with lock:
+        print(f"{crossing.name:16s} {bench.name:11s} {record['cpu_s']:7.1f} s  status {record['status']}  "
+              + "  ".join(f"{name} {verdict}" for name, verdict in record["verdicts"]), flush=True)
+    return record
+
+
+def write_table(records, path):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["crossing", "corner", "bench", "status", "cpu_s", "verdicts", "errors", "figures"])
+        for record in records:
+            writer.writerow([
+                record["crossing"], record["corner"], record["bench"], record["status"], record["cpu_s"],
+                "; ".join(f"{name} {verdict}" for name, verdict in record["verdicts"]),
+                " | ".join(record["errors"]),
+                "; ".join(f"{name}={value:.6g}" for name, value in record["figures"].items()),
+            ])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--crossing", action="append", help="a crossing by name (default: all but the optional)")
+    parser.add_argument("--bench", action="append", help="a bench by name (default: all)")
+    parser.add_argument("--deck-only", action="store_true", help="write the decks without running them")
+    parser.add_argument("--report", action="store_true", help="rebuild the table from finished runs")
+    arguments = parser.parse_args()
+
+    crossings = [c for c in CROSSINGS if (c.name in arguments.crossing if arguments.crossing else not c.optional)]
+    benches = [b for b in BENCHES if not arguments.bench or b.name in arguments.bench]
+    unknown = set(arguments.crossing or []) - {c.name for c in CROSSINGS}
+    unknown |= set(arguments.bench or []) - {b.name for b in BENCHES}
+    if unknown:
+        parser.error(f"unknown crossing or bench: {', '.join(sorted(unknown))}")
+
+    out = arguments.out.resolve()
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / ".spiceinit").write_text(SPICEINIT.format(kit=KIT, root=ROOT))
+    if shutil.which("ngspice") is None:
+        sys.exit("ngspice is not on the path")
+
+    jobs = [(crossing, bench) for bench in benches for crossing in crossings]
+    if arguments.deck_only:
+        for crossing, bench in jobs:
+            folder = out / crossing.name / bench.name
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(deck(crossing, bench))
+        return
+
+    if arguments.report:
+        records = [record for record in (collect(*job, out) for job in jobs) if record]
+    else:
+        lock = threading.Lock()
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            records = list(pool.map(lambda job: run(*job, out, lock), jobs))
+    table = out / "results.csv"
+    write_table(records, table)
+    print(f"table in {table}")
+    sys.exit(1 if any(record["status"] for record in records) else 0)
+
+
+if __name__ == "__main__":
+    main()
