@@ -29,7 +29,7 @@ einn sn cm diff 0 -0.5
 rinp sp inp 100 noisy=0
 rinn sn inn 100 noisy=0
 
-xdut inp inn outp outn vocma vocmb iba ibb ph1 ph2 vdd 0 biquad
+xdut inp inn outp outn ap an ap an bp bn bp bn vocma vocmb iba ibb ph1 ph2 vdd 0 biquad
 
 * output load
 clp outp 0 2p

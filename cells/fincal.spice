@@ -18,14 +18,14 @@ xbpd cal_pd pd vdd_cal vss logic_buffer
 xbias ibias vref pd iba ibb ibr ibd vocma vocmb vocmr vgpre prep pren betap betan vdd vdd_cal vss bias
 
 * filter
-xfilter inp inn outp outn vocma vocmb iba ibb ph1 ph2 vdd vss biquad
+xfilter inp inn outp outn ap an ap an bp bn bp bn vocma vocmb iba ibb ph1 ph2 vdd vss biquad
 
 * phases
 xduty clk c0 c1 c2 c3 c4 c5 ibd ph1 ph2 vdd vss duty_gen
 
 * calibration front end: the replica starts 9/16 of alpha VREF below its CM and the
 * comparator holds pren - prep (+alpha VREF/2) as its threshold
-xreplica betap betan rop ron vgpre prep pren vocmr ibr ph1 ph2 rst int pd vdd_cal vss replica
+xreplica betap betan rop ron rop ron vgpre prep pren vocmr ibr ph1 ph2 rst int pd vdd_cal vss replica
 xcomparator rop ron pren prep rst str pd decision vdd_cal vss strongarm
 
 * decision to the logic

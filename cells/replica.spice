@@ -1,5 +1,5 @@
 * Replica S-2R integrator of the calibration: ramp of beta*VREF over 16 periods from a charge preset
-.subckt replica inp inn outp outn vgpre prep pren vocm ib ph1 ph2 rst int pd vdd vss
+.subckt replica inp inn outp outn drvp drvn vgpre prep pren vocm ib ph1 ph2 rst int pd vdd vss
 
 * The replica runs at 1/8 of the biquad's unit (R1 = 12 kohm), so the string's tap resistance
 * (about 0.3 kohm) stays small beside R1. The preset capacitors are 9/16 of C_rep, so the ramp
@@ -49,8 +49,9 @@ xsettle rsta pup settle vdd vss and_gate
 xstln settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u
 xstlp settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* OTA
-xota vgp vgn outp outn vocm ib pd settle settleb vdd vss replica_ota
+* OTA. Its outputs drvp/drvn are ports apart from outp/outn, the C_rep side, so that the
+* stability testbench can open them. The parent ties each pair.
+xota vgp vgn drvp drvn vocm ib pd settle settleb vdd vss replica_ota
 
 * C_rep, two 1.06 pF units a side, and 1.20 pF preset capacitors (9/16 of C_rep)
 xcp1 outp vgn cap_cmim w=26.64u l=26.64u
