@@ -110,8 +110,8 @@ The plan was reviewed against the specification before design work began, by rea
    * - L6
      - The stability bench misses the replica and copies the biquad.
      - moderate
-     - Not done in the bench. The replica OTA's loops were measured in a development deck.
-     - Least margin 57.6 degrees (CM, power-up reset, fast_cold) in that deck; listed in signoff/pending (stability_loops).
+     - The bench instances the biquad, and the replica with the comparator on its outputs, through probe ports that the biquad and replica cells now have between each OTA output and the network it drives. It measures the replica OTA's DM and CM loops in trial reset, power-up reset and ramp, each in both static phases. In the ramp a DM-only 200 kohm across each C_rep and 10 Mohm pulls on the floating preset plates and storage gates hold the operating point; plain resistors across C_rep gave a second operating point with the input pair cut off. The chopper states do not exist yet.
+     - stability bench at 1f43c0e (development runs): pm_min_deg 58.17 at tt (replica CM, power-up reset), 57.31 at slow_hot (B CM, phase 2), 58.85 at slow_cold, 57.51 at fast_cold (replica CM, power-up reset), with no transient-fallback operating point; every corner (CI). The chopper states are listed in signoff/pending (stability_loops).
    * - L7
      - Margins under 2 % on power and noise.
      - moderate
@@ -131,7 +131,7 @@ The plan was reviewed against the specification before design work began, by rea
      - A replica OTA scaled to 1/8 loses its margin.
      - serious
      - The replica OTA keeps the biquad's core sizes, and the preset capacitors float from the start of the ramp to the next reset.
-     - Replica OTA margins in the development deck: least 57.6 degrees over power-up reset, trial reset and both ramp phases at four corners.
+     - stability bench (as L6): the replica's least margin is 58.17 degrees at tt and 57.51 at fast_cold (CM, power-up reset); in the ramp 60.69 degrees or more (development runs at 1f43c0e); every corner (CI).
    * - V2
      - The reset network needs more current than a small OTA gives.
      - serious
