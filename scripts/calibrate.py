@@ -19,6 +19,7 @@ in both. The figures of both runs, and the cutoff or IM3 from the record, go to 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -85,13 +86,18 @@ def simulate(name, deck, directory):
     log = os.path.join(directory, f"{name}.log")
     with open(path, "w") as stream:
         stream.write(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = read_text(log)
-    # the CPU summary of each run goes to this bench's log
+
+    # CPU of the run from the kernel (ngspice's own timers read the wall clock)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{name}: CPU time (seconds) = {seconds:.0f}", file=sys.stderr)
     for line in text.splitlines():
-        if line.startswith(("Total elapsed time", "Accepted timepoints", "Rejected timepoints")):
+        if line.startswith(("Accepted timepoints", "Rejected timepoints")):
             print(f"{name}: {line.strip()}", file=sys.stderr)
     if status != 0:
         raise RunError(f"{log}: ngspice exited with {status}")

@@ -1,111 +1,0 @@
-* FINCAL cal: calibration of the whole circuit with its logic, then the two-tone cutoff
-.include cells/fincal.spice
-.include cells/logic_buffer.spice
-.include cells/bias.spice
-.include cells/biquad.spice
-.include cells/integrator.spice
-.include cells/ota.spice
-.include cells/s2r.spice
-.include cells/duty_gen.spice
-.include cells/delay_line.spice
-.include cells/replica.spice
-.include cells/replica_ota.spice
-.include cells/strongarm.spice
-.include cells/and_gate.spice
-.include cells/transmission_gate.spice
-.include benches/fincal_cal_cosim.inc
-
-.option method=gear reltol=1e-3
-.param period=10n
-
-* supplies and references
-vdd vdd 0 {vdd}
-vddc vdd_cal 0 {vdd}
-vref vref_source 0 0.9
-rref vref_source vref 10
-iib 0 ibias 10u
-
-* clock, 50 ohm with 100 ps edges
-vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
-rclk clk_source clk 50
-
-* enable released at 20 ns; the logic pins idle at their calibration values
-ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
-ren en_source en 50
-vbypass cal_bypass 0 0
-vci0 code_in0 0 0
-vci1 code_in1 0 0
-vci2 code_in2 0 0
-vci3 code_in3 0 0
-vci4 code_in4 0 0
-vci5 code_in5 0 0
-
-* two tones of 25 mV peak differential each, coherent over the 0.25 us record that closes the run
-vinp inp_source 0 dc 0.3 sin(0.3 12.5m 4meg)
-vinp2 inp_source2 inp_source sin(0 12.5m 8meg)
-vinn inn_source 0 dc 0.3 sin(0.3 -12.5m 4meg)
-vinn2 inn_source2 inn_source sin(0 -12.5m 8meg)
-rinp inp_source2 inp 100
-rinn inn_source2 inn 100
-
-xdut inp inn outp outn clk ibias vref code0 code1 code2 code3 code4 code5
-+ rep_rst rep_int strobe cal_pd comp vdd vdd_cal 0 fincal
-
-* output load
-clp outp 0 2p
-cln outn 0 2p
-
-.control
-set wr_singlescale
-set wr_vecnames
-save vdd inp inn outp outn en cal_done rep_int code0 code1 code2 code3 code4 code5 xdut.rop xdut.ron vdd#branch vddc#branch
-tran 20p 1.76u 0 50p
-let tstop = 1.759e-6
-
-* calibration time and code
-meas tran t_enable when v(en)=0.6 rise=1
-meas tran t_done when v(cal_done)=0.6 rise=1
-let cal_time_us = (t_done - t_enable) * 1e6
-echo "cal_time_us = $&cal_time_us"
-let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
-meas tran code_found find bits at=$&tstop
-echo "code = $&code_found"
-
-* replica ramp in the last search step (the sixth integration), and at its half-way point
-meas tran t_ramp_start when v(rep_int)=0.6 rise=6
-meas tran t_ramp_stop when v(rep_int)=0.6 fall=6
-let ramp = v(xdut.rop) - v(xdut.ron)
-meas tran ramp_start find ramp at=$&t_ramp_start
-meas tran ramp_stop find ramp at=$&t_ramp_stop
-let t_half = (t_ramp_start + t_ramp_stop) / 2
-meas tran ramp_half find ramp at=$&t_half
-let ramp_v = abs(ramp_stop - ramp_start)
-let ramp_ratio = (ramp_half - ramp_start) / (ramp_stop - ramp_start)
-echo "ramp_v = $&ramp_v"
-echo "ramp_ratio_8_16 = $&ramp_ratio"
-meas tran rop_min min v(xdut.rop) from=150n to=$&t_done
-meas tran ron_min min v(xdut.ron) from=150n to=$&t_done
-let replica_low = min(rop_min, ron_min)
-echo "replica_low_v = $&replica_low"
-
-* supplies after calibration
-let t_power = t_done + 100n
-meas tran idd avg vdd#branch from=$&t_power to=$&tstop
-meas tran idd_cal avg vddc#branch from=$&t_power to=$&tstop
-let power_mw = -(idd + idd_cal) * v(vdd)[0] * 1e3
-let cal_current_ua = -idd_cal * 1e6
-echo "power_mw = $&power_mw"
-echo "cal_current_ua = $&cal_current_ua"
-
-* supplies while en is low, before the release at 20 ns
-meas tran idd_off avg vdd#branch from=2n to=19n
-meas tran idd_cal_off avg vddc#branch from=2n to=19n
-let en_low_ua = -idd_off * 1e6
-let en_low_cal_ua = -idd_cal_off * 1e6
-echo "en_low_vdd_ua = $&en_low_ua"
-echo "en_low_vdd_cal_ua = $&en_low_cal_ua"
-
-wrdata cal.dat v(inp) v(inn) v(outp) v(outn)
-rusage everything
-.endc
-.end
