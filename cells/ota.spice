@@ -50,15 +50,17 @@ xcxn s1n g7n cap_cmim w=20u l=20u
 xrbp vbo g7p vss rppd w=0.5u l=97u b=5
 xrbn vbo g7n vss rppd w=0.5u l=97u b=5
 
-* Miller compensation as a T: the 385 ohm nulling resistor, then two 1.6 pF in series (0.8 pF
+* Miller compensation as a T: the 455 ohm nulling resistor, then two 1.6 pF in series (0.8 pF
 * near the crossover) whose midpoints are joined by 5 kohm. In DM each midpoint sees 2.5 kohm to
 * ground, which adds a zero at 20 MHz and a second integration below it, so the OTA has about
 * 11 dB more gain at 5 MHz at the same crossover and margin. CM drives no current through the
 * resistor and sees the plain series capacitance. cc scales the capacitors and keeps the zero.
-xrzp s1p zp vss rppd w=1u l=1.25u b=0
+* We use 455 ohm rather than 385 because the stronger left-half-plane zero keeps B's DM loop in
+* phase 2 at 56 degrees with slow transistors and bcs passives, where 385 ohm gave 54.
+xrzp s1p zp vss rppd w=1u l=1.5u b=0
 xccp zp mp cap_cmim w={32.7u*sqrt(cc)} l={32.7u*sqrt(cc)}
 xcc1p mp outp cap_cmim w={32.7u*sqrt(cc)} l={32.7u*sqrt(cc)}
-xrzn s1n zn vss rppd w=1u l=1.25u b=0
+xrzn s1n zn vss rppd w=1u l=1.5u b=0
 xccn zn mn cap_cmim w={32.7u*sqrt(cc)} l={32.7u*sqrt(cc)}
 xcc1n mn outn cap_cmim w={32.7u*sqrt(cc)} l={32.7u*sqrt(cc)}
 xrtp mp mt vss rppd w=1u l={9.5u/cc} b=0
@@ -68,10 +70,12 @@ xrtn mt mn vss rppd w=1u l={9.5u/cc} b=0
 * at slow_cold. 300 kohm from the centre tap to vss holds them and sits at a DM null.
 xrtdc mt vss vss rppd w=0.5u l=97u b=5
 
-* CM sense, 15 kohm and 200 fF per side. The capacitors keep the divider flat against the error
-* amplifier's input capacitance up to the CM crossover.
-xrcmp outp vcms vss rppd w=0.5u l=29u b=0
-xrcmn outn vcms vss rppd w=0.5u l=29u b=0
+* CM sense, 60 kohm and 200 fF per side. Against the error amplifier's input capacitance the
+* divider has a pole-zero pair. With 15 kohm it sat at the CM crossover, where it cost B's CM loop
+* 3.6 degrees in phase 2 with slow transistors and bcs passives. At 60 kohm it lies near 13 MHz,
+* below the crossover, and the resistors load the outputs less in DM.
+xrcmp outp vcms vss rppd w=0.5u l=116u b=0
+xrcmn outn vcms vss rppd w=0.5u l=116u b=0
 xccmp outp vcms cap_cmim w=11.5u l=11.5u
 xccmn outn vcms cap_cmim w=11.5u l=11.5u
 

@@ -299,6 +299,8 @@ The comparator's row is the offset sigma over 30 mismatch samples, which a nomin
 
 The 24 runs took about 3,000 CPU seconds, nine tenths of it in the duty bench.
 
-The OTA's phase margin misses its 55 deg row with slow transistors and fast passives, at 53.6 deg cold and 52.8 deg hot. The capacitor corner causes most of it. At ss, 1.08 V and -40 C the margin is 58.8 deg with wcs resistors and capacitors, 57.4 deg with only the resistors at bcs and 54.9 deg with only the capacitors at bcs. The MIM capacitors are 10 % smaller at bcs, which shrinks the Miller T and CM-sense capacitors, so integrator B's CM crossover in phase 2 rises from 44.6 MHz at slow_cold to 51.0 MHz while the slow transistors leave the output pole where it was. The ff, 1.08 V, 85 C crossing with bcs passives keeps only 0.3 deg. The OTA is not mended yet, so the case stands in signoff/pending (crossing_phase_margin).
+The OTA's phase margin misses its 55 deg row with slow transistors and fast passives, at 53.6 deg cold and 52.8 deg hot. The capacitor corner causes most of it. At ss, 1.08 V and -40 C the margin is 58.8 deg with wcs resistors and capacitors, 57.4 deg with only the resistors at bcs and 54.9 deg with only the capacitors at bcs. The MIM capacitors are 10 % smaller at bcs, which shrinks the Miller T and CM-sense capacitors, so integrator B's CM crossover in phase 2 rises from 44.6 MHz at slow_cold to 51.0 MHz while the slow transistors leave the output pole where it was. The ff, 1.08 V, 85 C crossing with bcs passives keeps only 0.3 deg. The OTA was then mended (next paragraph).
 
 Every other block works at every crossing. The duty generator meets both rows everywhere, but fast transistors at 85 C give the narrowest span, 3.07 ns at 1.32 V with wcs passives, which is below the 3.2 ns that case R7 gives for every corner. At that crossing the top duty is 77.3 % and the noise bench finds that 5.0 MHz needs 73.9 % (m_star in its static-phase estimate), so the top code leaves the calibration 3.4 points of duty. The noise estimate is 100.5 to 101.5 uVrms at three of the 85 C crossings, against 98.2 uVrms at slow_hot, where its row holds. It weights the two static phases by that duty, and phase 2 is the noisier one (113 to 138 uVrms against about 79 uVrms in phase 1 at 85 C). A corner that needs a short phase 1, such as bcs passives (42 to 43 % duty), or that raises the phase-2 noise, such as fast transistors at 1.08 V, therefore ends up higher than slow_hot. The comparator's current after power-down rises to 95 to 118 nA with fast transistors at 85 C, against at most 5 nA elsewhere. That is still well inside the 1 uA that the power-down row allows the replica and comparator together, but fast and hot is not a locked corner, so no CI run checks it.
+
+The mend is in the OTA's CM sense and nulling resistors. The CM sense divider (15 kohm with 200 fF per side) has a pole-zero pair against the error amplifier's input capacitance, and it sat near 53 MHz, at the CM crossover. At 60 kohm it lies near 13 MHz, below the crossover, and the resistors load the outputs less in DM. Lowering the CM crossover instead made the margin worse (50.9 degrees with a wider CM diode). The same crossing also showed integrator B's DM loop in phase 2 at 54.3 degrees at ss, 1.08 V, 85 C with bcs passives, and a 455 ohm nulling resistor in place of 385 ohm lifts it by about 2.3 degrees. The OTA's current is unchanged and its DM unity-gain frequency rose by 3 to 8 %. The least margins became 56.3 degrees at ss, 1.08 V, 85 C with bcs passives, 57.3 at -40 C and 57.2 at ff, 1.08 V, 85 C with bcs passives, and at the locked corners 63.9 at tt, 61.7 at slow_hot, 62.1 at slow_cold and 58.1 at fast_cold for the biquad's loops (development runs, 2026-12-24). The project's configuration keeps these three crossings as the row phase_margin_crossings, run by the crossings bench.

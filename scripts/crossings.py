@@ -220,6 +220,8 @@ def main():
     parser.add_argument("--bench", action="append", help="a bench by name (default: all)")
     parser.add_argument("--deck-only", action="store_true", help="write the decks without running them")
     parser.add_argument("--report", action="store_true", help="rebuild the table from finished runs")
+    parser.add_argument("--figures", action="store_true",
+                        help="print each row's figure per crossing, and the least phase margin, as signoff reads them")
     arguments = parser.parse_args()
 
     crossings = [c for c in CROSSINGS if (c.name in arguments.crossing if arguments.crossing else not c.optional)]
@@ -252,7 +254,28 @@ def main():
     table = out / "results.csv"
     write_table(records, table)
     print(f"table in {table}")
-    sys.exit(1 if any(record["status"] for record in records) else 0)
+    failed = [record for record in records if record["status"] or record["errors"]]
+    if arguments.figures:
+        failed += print_figures(records)
+    sys.exit(1 if failed else 0)
+
+
+def print_figures(records):
+    """Figures as 'name = value' lines; returns the records that lack one."""
+    missing, margins = [], []
+    for record in records:
+        for name, *_ in ROWS[record["bench"]]:
+            value = record["figures"].get(name)
+            if value is None:
+                print(f"error: {record['crossing']} {record['bench']} printed no {name}", file=sys.stderr)
+                missing.append(record)
+                continue
+            print(f"{name}_{record['crossing']} = {value:.6g}")
+            if name == "pm_min_deg":
+                margins.append(value)
+    if margins and not missing:
+        print(f"pm_min_deg = {min(margins):.6g}")
+    return missing
 
 
 if __name__ == "__main__":
