@@ -58,6 +58,15 @@ With the clamps of the replica's own OTA, the cal bench gave cal_current_ua betw
 ### Record run's operating point in power-down
 The first record deck held the found code and cal_pd high from time zero. Its operating point failed for mismatch sample 1 at tt (gmin and source stepping failed, then the transient fallback stopped on a too-small step), while the nominal deck needed source stepping. In power-down the replica's preset and integrating nodes have no DC path. The record deck now takes its operating point with the pins as the logic holds them before a search (code 0, reset, powered), which every search run has converged from, and steps them to the state after calibration at 5 ns.
 
+### The calibration split into a search and a record
+The whole calibration in one deck ran at trtol 1 (ngspice lowers it for any XSPICE device), 3033 s of CPU at tt. cal and im3 now run as command benches through scripts/calibrate.py: a search deck with the logic, at xtrtol 3, which stops 30 ns after cal_done, and a record deck without the logic that holds the found code. At tt the search ended at code 41 as the trtol 1 run did, in 1300 s (48,977 accepted steps). The cal record at the default trtol read 5.1073 MHz at code 41 at tt against 5.0877 MHz from the trtol 1 run (+0.39 %), and at trtol 1 it read 5.0886 MHz (+0.018 %), so the cal record runs at trtol 1. The im3 record keeps the default. In the CI run of cac6dc6 (stopped after the cal records) xtrtol 3 also gave the trtol 1 codes at mismatch samples 1 to 3, but one code lower at slow_hot (56 against 57) and slow_cold (53 against 54), where a last decision sits close to the threshold.
+
+### Stability bench: a second operating point in the ramp
+With plain 200 kohm resistors across C_rep to give the ramp state a DC path, source stepping failed in phase 2 at every corner and ngspice fell back to a transient operating point, which at slow_cold left the replica OTA with no gain. A resistor also ties the virtual grounds' CM to the outputs' CM, which C_rep does not do at DC, and through the OTA's tail that allows a solution with the input pair cut off (at slow_cold with 20 kohm the outputs sat near 1.07 V). The bench now carries only the DM part of those resistors, as behavioural sources, and pulls the floating preset plates and storage gates to their stored levels through 10 Mohm.
+
+### OTA margin at slow transistors with fast passives
+At ss, 1.08 V with bcs resistors and capacitors the least OTA margin was 53.6 degrees at -40 C and 52.8 at 85 C (integrator B, CM, phase 2), and B's DM loop in phase 2 was 54.3 at 85 C. The CM sense divider's pole-zero pair sat at the CM crossover (about 53 MHz); lowering the crossover with a wider CM diode made it worse (50.9 degrees). The CM sense resistors went from 15 to 60 kohm and the nulling resistors from 385 to 455 ohm, with no change in current.
+
 ### Preset gate too weak for the pren tap at slow_cold
 In the cal bench at slow_cold the replica's last ramp started at -0.346 V instead of -0.45 V, so the ramp over 16 periods was 0.751 V and the search ended at code 46 (-9.7 %). A replica-only deck with the bias block and the comparator gave the same start. The transmission gate that steps qp onto the 0.65 V pren tap has 0.44 V of gate drive on its NMOS at 1.08 V, and its PMOS, with the well at vdd, was over 4 kohm at -40 C (1.1 kohm at tt), so the charge step stopped 0.13 V short within its cycle. The reset was clear, the OTA settled and the taps right. Eight PMOS fingers in the four preset gates bring the start to -0.428 V in that deck at slow_cold and leave tt at -0.453 V; the rest is the reset's own tail (about 11 mV) and the step still 20 mV short.
 
