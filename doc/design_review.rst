@@ -85,8 +85,8 @@ The plan was reviewed against the specification before design work began, by rea
    * - L1
      - The CI at the edge of its time: a calibration run took about 55 minutes of one core and the landed CI 117 minutes here (162 on a clean clone elsewhere).
      - serious
-     - Not closed. xtrtol is not adopted: no setting gave the same code and a cutoff within 0.1 % of trtol 1 (the failures notes). A larger largest step saved nothing (response bench at tt: 1008, 1056 and 1066 s at 50, 100 and 200 ps). The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63. The im3 bench stays one deck: a search deck of about 1.4 us and a record deck of 1 us after about 0.3 us of settling add up to more than the 2.44 us of one deck, at the same cost a step.
-     - README CPU table (CI). Still over the 60-minute target.
+     - Partly closed. cal and im3 are command benches: a search with the logic at xtrtol 3 that stops 30 ns after cal_done, and a record without the logic at the found code (the cal record at trtol 1, the im3 record at the default). xtrtol 3 gave the trtol 1 code at tt, with the cutoff within 0.02 % of the trtol 1 run; xtrtol 7 did not (code 40 against 41). A larger largest step saved nothing (1008, 1056 and 1066 s at 50, 100 and 200 ps in the response bench at tt). The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63.
+     - README CPU table (CI run of bf19152). A calibration run is still over 30 minutes of one core and the CI over 60 minutes; listed in signoff/pending (cpu_budget).
    * - L2
      - No operating point at slow_cold.
      - serious
@@ -105,8 +105,8 @@ The plan was reviewed against the specification before design work began, by rea
    * - L5
      - The replica OTA's power states.
      - serious
-     - The replica's own OTA clamps its class-AB gates in power-down and shorts Rb and the slow CM resistor in the reset after a power-down. It still needs 17 cycles at tt and 25 to 35 at slow_cold to power up, so it stays on while en is low.
-     - cal bench: cal_current_ua -0.058 uA at tt, -0.046 at slow_hot, -0.071 at slow_cold, -0.062 at fast_cold (development runs), and en_low_vdd_ua and en_low_vdd_cal_ua (3312 and 1670 uA at tt); CI. The power-up is listed in signoff/pending (replica_power_up).
+     - The replica's own OTA clamps its class-AB gates in power-down and shorts Rb and the slow CM resistor in the reset after a power-down. It still needs 17 cycles at tt and 25 to 35 at slow_cold to power up, so it stays on while en is low. The supply currents are now taken in the record run, 0.35 to 0.6 us after power-down.
+     - cal bench cal_current_ua and en_low_vdd_ua, en_low_vdd_cal_ua at every corner (README, CI run of bf19152). At slow_cold vdd_cal reads about -0.02 uA, a current into the pin, which fails the row by its sign; listed in signoff/pending (power_down), and the power-up in replica_power_up.
    * - L6
      - The stability bench misses the replica and copies the biquad.
      - moderate
@@ -145,13 +145,13 @@ The plan was reviewed against the specification before design work began, by rea
    * - V4
      - The power-down figure is a settling tail.
      - serious
-     - Confirmed in a replica-only deck (6.3 uA 20 ns after pd, 0.09 uA after 1 us, alike at tt and slow_hot) and fixed by the clamps of L5.
-     - cal_current_ua at every corner (CI). The re-enable run 50 ns after cal_done is not made.
+     - Confirmed in a replica-only deck (6.3 uA 20 ns after pd, 0.09 uA after 1 us, alike at tt and slow_hot) and fixed by the clamps of L5. A negative tail remains at slow_cold (L5).
+     - cal_current_ua at every corner (CI run of bf19152). Re-enable run at tt (scripts/calibrate.py reenable at 79c12f2, outside CI): en low from 50 ns after cal_done for 30 cycles, the second calibration ended at code 41 as the first, with the last ramp 0.8454 V in both.
    * - V5
      - The CPU budget does not close on xtrtol alone.
      - serious
-     - As L1.
-     - README CPU table (CI).
+     - As L1: im3 runs as a search deck and a record deck without d_cosim. The duty generator's device count is unchanged.
+     - README CPU table (CI run of bf19152).
    * - V6
      - The replica's resistors are narrower than the kit allows.
      - serious
