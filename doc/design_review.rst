@@ -106,12 +106,12 @@ The plan was reviewed against the specification before design work began, by rea
      - The replica OTA's power states.
      - serious
      - The replica's own OTA clamps its class-AB gates in power-down and shorts Rb and the slow CM resistor in the reset after a power-down. It still needs 17 cycles at tt and 25 to 35 at slow_cold to power up, so it stays on while en is low. The supply currents are now taken in the record run, 0.35 to 0.6 us after power-down.
-     - cal bench cal_current_ua and en_low_vdd_ua, en_low_vdd_cal_ua at every corner (README, CI run of bf19152). At slow_cold vdd_cal reads about -0.02 uA, a current into the pin, which fails the row by its sign; listed in signoff/pending (power_down), and the power-up in replica_power_up.
+     - cal bench cal_current_ua and en_low_vdd_ua, en_low_vdd_cal_ua at every corner (README, CI run of bf19152). The row is met (largest +0.025 uA at slow_hot), but at slow_cold and fast_cold vdd_cal reads -0.020 and -0.009 uA, a current into the pin; listed in signoff/pending (power_down_tail), and the power-up in replica_power_up.
    * - L6
      - The stability bench misses the replica and copies the biquad.
      - moderate
      - The bench instances the biquad, and the replica with the comparator on its outputs, through probe ports that the biquad and replica cells now have between each OTA output and the network it drives. It measures the replica OTA's DM and CM loops in trial reset, power-up reset and ramp, each in both static phases. In the ramp a DM-only 200 kohm across each C_rep and 10 Mohm pulls on the floating preset plates and storage gates hold the operating point; plain resistors across C_rep gave a second operating point with the input pair cut off. The chopper states do not exist yet.
-     - stability bench at 1f43c0e (development runs): pm_min_deg 58.17 at tt (replica CM, power-up reset), 57.31 at slow_hot (B CM, phase 2), 58.85 at slow_cold, 57.51 at fast_cold (replica CM, power-up reset), with no transient-fallback operating point; every corner (CI). The chopper states are listed in signoff/pending (stability_loops).
+     - stability bench at 1f43c0e (development runs): pm_min_deg 58.17 at tt (replica CM, power-up reset), 57.31 at slow_hot (B CM, phase 2), 58.85 at slow_cold, 57.51 at fast_cold (replica CM, power-up reset), with no transient-fallback operating point. With the mended OTA (CI run of bf19152): 58.17, 59.54, 62.07 and 57.51. The chopper states are listed in signoff/pending (stability_loops).
    * - L7
      - Margins under 2 % on power and noise.
      - moderate
@@ -121,7 +121,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The least output-stage current is not printed.
      - moderate
      - The im3 bench saves the drain current of both output devices of both sides of A and B and prints the least while phase 1 is high over the record.
-     - im3 bench out_stage_min_ua: 62.8 uA at slow_cold (development run); every corner (CI).
+     - im3 bench out_stage_min_ua (CI run of bf19152): 106.6 uA at tt, 113.0 at slow_hot, 67.0 at slow_cold, 98.3 at fast_cold.
    * - L9
      - No response figure at slow_hot.
      - serious
@@ -157,6 +157,33 @@ The plan was reviewed against the specification before design work began, by rea
      - serious
      - The replica's input branches are drawn out with 0.5 um by 21.72 um units, equal to the old unit at tt and within 0.12 % at the other corners.
      - tests/test_cells.py checks every rppd of the chip against 0.5 um (CI).
+
+Error budget of the calibrated cutoff
+-------------------------------------
+
+The architecture budgets the calibrated cutoff as quantization ±0.75 %, comparator 1.1 % (3 sigma), replica-to-biquad mismatch 1 %, systematic tracking ±1.5 % and measurement 0.3 %, 4.65 % in all against the 5 % of the specification. The table puts the measured terms beside it. The figures come from the CI run of bf19152 (cal and response benches) unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Term
+     - Budget
+     - Measured
+   * - Corner spread (tracking)
+     - ±1.5 %
+     - -1.13 % (slow_cold) to +2.05 % (fast_cold), 3.18 % wide, so ±1.59 % about +0.46 %. Over budget by 0.09 %. The biquad's loss against its formula is not yet matched in the replica by design (signoff/pending, tracking).
+   * - Mismatch spread (comparator, replica OTA and replica-to-biquad)
+     - 2.1 % (1.1 + 1 %)
+     - Six samples at tt from -0.68 to +3.05 %, mean +1.62 % and sigma 1.69 %, so 3 sigma is about 5 %. The replica OTA's offset (L4) is the known cause, and its chopper is not built (signoff/pending, offset_chop).
+   * - Quantization
+     - ±0.75 %
+     - 1.15 % of 5.0 MHz a code near code 41 at tt (4.60 MHz at code 32, 6.39 MHz at code 63, response bench), so rounding gives ±0.58 %.
+   * - Measurement
+     - 0.3 %
+     - The cal record at trtol 1 read 5.0886 MHz at code 41 at tt against 5.0877 MHz from the earlier whole run at trtol 1 (+0.02 %), and its window from 0.25 us against 0.35 us differed by 0.06 % at mismatch sample 1 (development runs, 2026-12-24). At ngspice's default trtol the same record read +0.39 %.
+
+Summed linearly the measured terms give 1.59 + 5.0 + 0.58 + 0.08, about 7.3 %, against 4.65 % budgeted, and the mismatch term alone is over its budget by more than twice. The six samples still land inside ±5 %, because they are six draws and not the 3-sigma tail.
 
 Corner crossings
 ----------------

@@ -14,27 +14,28 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with the figure measured here, from the schematic with estimated wire loads (no block is drawn yet). The runs are `signoff sim signoff/fincal.toml BENCH --corner C --samples 0` on 2026-12-23 at the commit named; "xtrtol 7" marks a cal or im3 run with `set xtrtol=7` added to its control section, which the committed decks do not carry (see CPU below). The whole CI did not finish on this design (see CPU).
+The table gives each row of the specification with its figure from the CI run of commit bf19152 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24), on the schematic with estimated wire loads (no block is drawn yet). A row that is not met stands in signoff/pending.
 
-| row | limit | figure | corner | run |
+| row | limit | figure | corner | met |
 |---|---|---|---|---|
-| fc_calibrated | within 5 % | +1.75 % (code 41, 5.088 MHz) at tt before the preset fix; with the preset fix and xtrtol 7: +2.14 % (code 41) at tt, -0.12 % (code 56) at slow_hot, -0.20 % (code 53) at slow_cold, +1.73 % (code 22) at fast_cold | all | cal at 30e540c (trtol 1), at 7daf4e8 (tt, fast_cold) and with the fix in a clone of 9b1ba13 (slow_hot, slow_cold) |
-| fc_calibrated_mismatch | within 5 %, 6 samples | +2.50, +2.99, -0.74 and +2.43 % (samples 1 to 4; 5 and 6 stopped) | tt | stopped CI run of ab9899e, trtol 1 |
-| cal_time | at most 4 us | 1.36 us at every corner | all | the cal runs above |
-| im3 | at most -55 dBc | -80.6 dBc at tt (code 40, xtrtol 7, least output-stage current 101.6 uA), -79.9 dBc at slow_hot (code 56, 108.2 uA), -77.5 dBc at slow_cold (code 46, before the preset fix, 62.8 uA) | tt, slow_hot, slow_cold | im3 at 30e540c (tt), 7daf4e8 (slow_hot), 3781c5f (slow_cold) |
-| noise | at most 100 uVrms | 98.2 uVrms | slow_hot | noise bench at d5220da |
-| phase_margin | at least 55 deg | 58.5 deg at tt, 57.3 at slow_hot, 58.9 at slow_cold, 57.9 at fast_cold | all | stability bench in a development clone of 208ce34 with the NMOS bias switch of 70fc060 |
-| power | at most 4 mW | 3.87 mW (3.92 before the stopped delay line) | tt | cal at 30e540c, trtol 1 (70fc060) |
-| duty_span_low | at most 25 % | 14.45 % at tt, 5.08 to 5.48 % at the other corners | all | duty at 30e540c |
-| duty_span_high | at least 75 % | 82.64 % at tt, 86.6 to 94.4 % at the other corners | all | same |
-| replica_ramp | at least 0.8 V | with the preset fix and xtrtol 7: 0.847 V at tt, 0.841 V at slow_hot, 0.817 V at slow_cold (0.751 V before the fix), 0.853 V at fast_cold | all | the cal runs above |
-| comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | comparator bench at d5220da |
-| power_down | at most 1 uA | -0.059 uA at tt (a few tens of nA flow back into vdd_cal), -0.046 to -0.071 uA at the other corners | all | the cal runs above |
-| response_formula | within 10 % | -7.90 % (code 32, m = 50.1 %) | tt | response at 30e540c |
-| response_monotonic | 1 | 1 at tt, slow_hot, slow_cold and fast_cold (2.69, 4.60 and 6.38 MHz at tt) | all | response at 30e540c (tt), 3781c5f (slow_cold, fast_cold) and in a development clone with the same bench (slow_hot) |
-| model_agreement, logic and flow rows | | not built yet | | signoff/pending |
+| fc_calibrated | within 5 % | +1.82 % (code 41) at tt, -1.04 % (code 56) at slow_hot, -1.13 % (code 53) at slow_cold, +2.05 % (code 22) at fast_cold | all | yes |
+| fc_calibrated_mismatch | within 5 %, 6 samples | +2.56, +3.05, -0.68, +2.48, +2.70 and -0.40 % (codes 42, 42, 39, 42, 42 and 39) | tt | yes |
+| cal_time | at most 4 us | 1.36 us | all | yes |
+| im3 | at most -55 dBc | -88.2 dBc at tt, -82.1 at slow_hot, -74.3 at slow_cold, -89.7 at fast_cold | all | yes |
+| noise | at most 100 uVrms | 98.2 uVrms | slow_hot | yes |
+| phase_margin | at least 55 deg | 58.2 deg at tt, 59.5 at slow_hot, 62.1 at slow_cold, 57.5 at fast_cold (the least is the replica OTA's CM loop in the reset after a power-up, except at slow_cold, where it is integrator A's DM loop in phase 2) | all | yes |
+| power | at most 4 mW | 3.89 mW | tt | yes |
+| duty_span_low | at most 25 % | 14.44 % at tt, 5.44 % at slow_hot, 5.08 % at slow_cold, 5.48 % at fast_cold | all | yes |
+| duty_span_high | at least 75 % | 82.64 % at tt, 92.18 % at slow_hot, 94.45 % at slow_cold, 86.56 % at fast_cold | all | yes |
+| replica_ramp | at least 0.8 V | 0.845 V at tt, 0.841 at slow_hot, 0.816 at slow_cold, 0.854 at fast_cold | all | yes |
+| comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | yes |
+| power_down | at most 1 uA | +0.0006 uA at tt, +0.025 at slow_hot, -0.020 at slow_cold, -0.009 at fast_cold | all | yes; the negative figures are a current into vdd_cal while the replica's nodes settle, an open item in signoff/pending (power_down_tail) |
+| response_formula | within 10 % | -7.89 % (code 32, m = 50.1 %) | tt | yes |
+| response_monotonic | 1 | 1 at every corner (2.69, 4.60 and 6.39 MHz at codes 0, 32 and 63 at tt; 2.29, 3.54, 5.46 at slow_hot; 2.09, 3.59, 5.77 at slow_cold; 3.27, 5.87, 8.08 at fast_cold) | all | yes |
+| phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg, least over ss with bcs passives at 1.08 V, -40 and 85 C and ff at 1.08 V, 85 C with bcs passives | three crossings | yes |
+| model_agreement, logic and flow rows | | not built yet | | pending |
 
-While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset.
+The least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 106.6 uA at tt, 113.0 uA at slow_hot, 67.0 uA at slow_cold and 98.3 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt (re-enable run, doc/design_review.rst, V4).
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending.
 
@@ -46,6 +47,7 @@ The machine needs ngspice 45, Verilator, `signoff` and the IHP kit under `PDK_RO
 |---|---|
 | one calibration of the whole circuit on transistors at typical, printing the code found, the calibration time and the cutoff it gives | `python3 -m pip install -r requirements.txt && make calibrate` |
 | the tests as CI runs them | `python3 -m pip install -r requirements.txt && make test` |
+| the short benches at the corner crossings, outside CI | `make crossings` |
 
 `make test` builds the d_cosim library from rtl/, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
 
@@ -53,13 +55,13 @@ The machine needs ngspice 45, Verilator, `signoff` and the IHP kit under `PDK_RO
 
 | cell | file | contents |
 |---|---|---|
-| `ota` | cells/ota.spice | two-stage Miller fully differential OTA, PMOS input pair, class-AB output, T-shaped Miller compensation, resistive-sense CMFB, power-down |
+| `ota` | cells/ota.spice | two-stage Miller fully differential OTA, PMOS input pair, class-AB output, T-shaped Miller compensation, resistive-sense CMFB (60 kohm), power-down |
 | `s2r` | cells/s2r.spice | one S-2R pair, R1 = 1.5 kohm at g = 1 with its phase-1 switch, R2 = 4 R1 with a quarter-width phase-2 switch |
 | `integrator` | cells/integrator.spice | OTA, two cap_cmim C, input and CM-shift branches |
-| `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping, feedback and isolation |
+| `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping, feedback and isolation; each OTA output is a port apart from the network it drives, for the stability bench's probes |
 | `delay_line` | cells/delay_line.spice | 33 current-starved non-inverting stages; stages 9, 17 and 25 hold their tap high, and so stop the line behind it, for a select below 8, 16 and 24 |
 | `duty_gen` | cells/duty_gen.spice | delay line, tap mux with a matched clock path, AND/OR, non-overlap and switch drivers |
-| `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset, charge preset with floating preset capacitors during the ramp, power-up flag |
+| `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset, charge preset with floating preset capacitors during the ramp, power-up flag; OTA outputs as probe ports |
 | `replica_ota` | cells/replica_ota.spice | the replica's OTA: the biquad's core with its class-AB gates clamped in power-down and its slow nodes shorted in the first reset after a power-down |
 | `strongarm` | cells/strongarm.spice | threshold storage, two preamplifier stages, StrongARM latch, SR output latch, power-down |
 | `bias` | cells/bias.spice | IBIAS mirrors, the fixed VOCM levels and the 18-unit VREF string |
@@ -68,6 +70,23 @@ The machine needs ngspice 45, Verilator, `signoff` and the IHP kit under `PDK_RO
 | `fincal_cal` | rtl/fincal_cal.sv | the SAR sequence, code hold and bypass |
 
 The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `code_in` and `cal_done`, because the sequencer runs in d_cosim beside it rather than inside the SPICE netlist: its pins are `inp inn outp outn clk ibias vref code0..code5 rep_rst rep_int strobe cal_pd comp vdd vdd_cal vss`, and each logic pin passes two inverters. The benches connect it to `fincal_cal` through benches/fincal_cal_cosim.inc.
+
+## Benches
+
+| bench | what it runs | figures |
+|---|---|---|
+| cal | scripts/calibrate.py: benches/search.sp, the whole circuit calibrating through its logic in d_cosim until 30 ns after cal_done, then benches/cal_record.sp, the same circuit without the logic at the code found, with two 25 mV tones at 4 and 8 MHz and a 0.25 us record from 0.35 us | code, cal_time_us, ramp_v, fc_error_pct, power_mw, cal_current_ua, supply currents with en low |
+| im3 | the same search with two 250 mV tones at 2 and 3 MHz, then benches/im3_record.sp, a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
+| response | codes 0, 32 and 63 on their pins in one 1.8 us run, without the logic | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
+| duty | the duty generator alone at all 64 codes | duty_min_pct, duty_max_pct, steps |
+| comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
+| noise | the biquad in static phase 1 and phase 2 (.noise), weighted by the duty for 5.0 MHz | vn_in_uvrms |
+| stability | the biquad's and the replica's OTA loops, DM and CM, in static phases and in the replica's reset, power-up reset and ramp | pm_min_deg and every loop's margin |
+| crossings | scripts/crossings.py: the stability bench at ss with bcs passives (1.08 V, -40 and 85 C) and at ff, 1.08 V, 85 C with bcs passives, where the margin ran shortest | pm_min_deg |
+
+The search and the record share the kit header and the cells that signoff gives, so a mismatch sample draws the same devices in both (checked on device thresholds at sample 1). The record takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). The cal record runs at trtol 1, as a deck with the logic does, because ngspice's default trtol read the cutoff 0.39 % higher at code 41 at tt. The search runs at xtrtol 3.
+
+`make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
 
 ## Pins of the filter as a block
 
@@ -91,33 +110,25 @@ While `en` is low the replica and comparator are on and held in reset. The repli
 
 ## CPU
 
-CPU seconds of one ngspice thread (ngspice's `rusage everything`) from the development runs of 2026-12-23, each with about eight runs sharing the machine's 8 cores, as in CI.
+The whole CI of commit bf19152 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores) took 104.5 minutes of wall time, with 659 minutes of user CPU. For its first 55 minutes one more ngspice run (the re-enable run) shared the cores. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them) and from process times sampled every 15 s for the decks.
 
-| bench | simulated | setting | CPU s | accepted steps | run |
+| bench | run | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| cal | 1.76 us | trtol 1 (the committed deck) | 3033 at tt, 3481 at slow_hot | 87,303 and 83,526 | cal at 30e540c |
-| cal | 1.76 us | xtrtol 7 | 1530 at tt | 45,922 | same commit |
-| cal | 1.76 us | xtrtol 3 | 2202 at tt | 60,889 | same commit |
-| cal | 1.76 us | xtrtol 7, reltol 5e-4 | 2077 at tt | 57,241 | same commit |
-| im3 | 2.44 us | xtrtol 7 | 2205 at tt | 63,508 | im3 at 30e540c |
-| response | 1.8 us | no logic, trtol 7 | 1757 at tt | 46,982 | response at 30e540c |
-| response | 1.35 us | 50, 100, 200 ps largest step | 1008, 1056, 1066 at tt | 35,464, 32,723, 31,880 | response at 208ce34 |
-| duty | 64 codes | | 495 at tt, 536 to 584 elsewhere | about 47,600 | duty at 30e540c |
+| cal | search, 1.41 us with the logic, xtrtol 3 | 1391 | 1421 | 1450 | 1579 |
+| cal | record, 0.6 us, trtol 1 | 778 | 933 | 989 | 810 |
+| cal | mismatch samples 1 to 6, search + record | 2204, 2284, 2059, 2294, 2344, 1878 | | | |
+| im3 | search, 1.41 us with the logic, xtrtol 3 | 1341 | 1345 | 1388 | 1501 |
+| im3 | record, 1.35 us | 815 | 883 | 857 | 898 |
+| response | 1.8 us | 1282 | 1074 | 1056 | 1511 |
+| duty | 64 codes | 434 | 459 | 491 | 500 |
+| stability | 24 loops | 6 | 15 | 29 | 6 |
+| comparator | 30 samples | 683 in all, at most 32 a sample | | | |
+| crossings | stability at ss_bcs_cold, ss_bcs_hot, ff_lowv_hot_bcs | 28.5, 14.7, 13.7 (kernel, from the script) | | | |
+| noise | .noise in both phases | not sampled (under 15 s) | | | |
 
-The committed decks run at trtol 1, because xtrtol changed the calibration by a code or its cutoff by more than 0.1 % (doc/failures.md), and a calibration run then costs about 50 minutes of one core. Ten such runs, four im3 runs of about 70 minutes and the rest make about 1,100 CPU minutes, so the whole CI needs about 140 minutes on 8 cores, over its 120-minute limit and far over the 60 minutes the plan asks. The CI run of commit ab9899e on a clean clone (`.ci/run` with an empty HOME, 2026-12-23) installed, built the d_cosim library and passed pytest (74 tests), then ran the calibration bench's ten runs at trtol 1 and was stopped after 57 minutes, while the last two mismatch samples, im3 and duty were running, so it gave no verdict. The later commits (README, pending and the im3 bench's loop that finds the least output-stage current) were not run through CI: by the measured runs a whole CI needs about 140 minutes, past the 120-minute limit. Its finished runs:
+A calibration run (search and record) costs 1,880 to 2,440 s of one core, against 3,033 s for the one-deck bench at trtol 1 at tt before, and an im3 run 2,150 to 2,400 s, where the one-deck im3 took 2,205 s at tt at xtrtol 7 and was not timed at trtol 1. That is still over the 30 minutes a run and the 60-minute CI of the plan (signoff/pending, cpu_budget). An accepted search step costs about 28 ms at tt (1391 s for 48,977 accepted and 14,756 rejected steps) for the whole circuit's roughly 800 transistors, 500 of them in the duty generator; in the trtol 1 run at 30e540c the matrix load took four fifths of the time.
 
-| cal run | code | fc_error_pct | replica_ramp | cal_current_ua | CPU s |
-|---|---|---|---|---|---|
-| tt | 41 | +1.75 | 0.844 V | -0.083 | 2766 |
-| slow_hot | 57 | +0.12 | 0.833 V | -0.062 | 3038 |
-| slow_cold | 54 | +0.12 | 0.830 V | -0.094 | 3121 |
-| fast_cold | 22 | +2.00 | 0.855 V | -0.086 | 3226 |
-| tt sample 1 | 42 | +2.50 | 0.851 V | -0.083 | 2719 |
-| tt sample 2 | 42 | +2.99 | 0.850 V | -0.085 | 3078 |
-| tt sample 3 | 39 | -0.74 | 0.835 V | -0.081 | 2695 |
-| tt sample 4 | 42 | +2.43 | 0.855 V | -0.084 | 3136 |
-
-The calibrated cutoff spans +0.12 to +2.00 % over the four corners (1.88 % wide) and -0.74 to +2.99 % over the first four mismatch samples. Power at tt was 3.87 mW.
+The search runs at xtrtol 3, chosen from these full calibrations at tt at commit 30e540c: trtol 1 gave code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40 in 1530 s, xtrtol 3 code 41 in 2202 s. Against the trtol 1 CI run of ab9899e the xtrtol 3 searches of this CI found the same code at tt and at mismatch samples 1 to 4, one code lower at slow_hot (56 against 57) and slow_cold (53 against 54), and the same code 22 at fast_cold. A larger largest step (100 or 200 ps) saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34), so it stays at 50 ps.
 
 ## Documents
 
