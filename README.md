@@ -29,7 +29,7 @@ The table gives each row of the specification with its figure from the CI run of
 | duty_span_high | at least 75 % | 82.64 % at tt, 92.18 % at slow_hot, 94.45 % at slow_cold, 86.56 % at fast_cold | all | yes |
 | replica_ramp | at least 0.8 V | 0.845 V at tt, 0.841 at slow_hot, 0.816 at slow_cold, 0.854 at fast_cold | all | yes |
 | comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | yes |
-| power_down | at most 1 uA | +0.0006 uA at tt, +0.025 at slow_hot, -0.020 at slow_cold, -0.009 at fast_cold | all | yes; the negative figures are a current into vdd_cal while the replica's nodes settle, an open item in signoff/pending (power_down_tail) |
+| power_down | at most 1 uA | +0.0006 uA at tt, +0.025 at slow_hot, -0.020 at slow_cold, -0.009 at fast_cold | all | yes; the negative figures are a current into vdd_cal while the replica's and comparator's floating nodes rise after power-down, an open item in signoff/pending (power_down_tail) |
 | response_formula | within 10 % | -7.89 % (code 32, m = 50.1 %) | tt | yes |
 | response_monotonic | 1 | 1 at every corner (2.69, 4.60 and 6.39 MHz at codes 0, 32 and 63 at tt; 2.29, 3.54, 5.46 at slow_hot; 2.09, 3.59, 5.77 at slow_cold; 3.27, 5.87, 8.08 at fast_cold) | all | yes |
 | phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg, least over ss with bcs passives at 1.08 V, -40 and 85 C and ff at 1.08 V, 85 C with bcs passives | three crossings | yes |

@@ -53,7 +53,7 @@ With the operating point fixed, the calibration at tt at commit 30e540c ended at
 The response bench at tt with a 50, 100 and 200 ps largest step took 1008, 1056 and 1066 s of CPU with 35,464, 32,723 and 31,880 accepted steps. The step is set by the truncation error at the delay line's and the phases' edges, not by its limit, and the larger limits added rejected steps. The duty at code 32 also moved by 0.13 % (50.153 against 50.089 %), more than the 0.1 % allowed, so the 50 ps limit stays.
 
 ### Power-down current read below zero
-With the clamps of the replica's own OTA, the cal bench gave cal_current_ua between -0.06 and -0.09 uA at every corner and sample in the stopped CI run of ab9899e (averaged from 100 ns after cal_done to the end of the run). The row holds a current of at most 1 uA, and signoff counts a figure that meets a lone maximum only by being negative as a failure, so the row failed while the README listed it as met. A negative average means charge flowing back into vdd_cal while the replica's nodes settle into power-down. A deck at tt that starts in power-down, with the clock running, averages +0.019 uA on vdd_cal from 100 to 200 ns. The cal bench now takes the supply currents in the record run, from 0.35 to 0.6 us, where power-down began at 5 ns, and the search run prints the first 20 ns after cal_done on its own as after_done_vdd_cal_ua. In the CI run of bf19152 that reads +0.0006 uA at tt and +0.025 uA at slow_hot, but still -0.020 uA at slow_cold and -0.009 uA at fast_cold. A deck at slow_cold with the clock stopped after power-down reads the reverse current growing from 5.9 to 9.3 nA between 0.12 and 0.16 us, so it is not pumped by the phases. Floating nodes in power-down (the replica's virtual grounds and the comparator's storage gates) are the suspected cause; this is not confirmed and not fixed.
+With the clamps of the replica's own OTA, the cal bench gave cal_current_ua between -0.06 and -0.09 uA at every corner and sample in the stopped CI run of ab9899e (averaged from 100 ns after cal_done to the end of the run). The row holds a current of at most 1 uA, and signoff counts a figure that meets a lone maximum only by being negative as a failure, so the row failed while the README listed it as met. A negative average means charge flowing back into vdd_cal while the replica's nodes settle into power-down. A deck at tt that starts in power-down, with the clock running, averages +0.019 uA on vdd_cal from 100 to 200 ns. The cal bench now takes the supply currents in the record run, from 0.35 to 0.6 us, where power-down began at 5 ns, and the search run prints the first 20 ns after cal_done on its own as after_done_vdd_cal_ua. In the CI run of bf19152 that reads +0.0006 uA at tt and +0.025 uA at slow_hot, but still -0.020 uA at slow_cold and -0.009 uA at fast_cold. A deck at slow_cold (code 53) with the clock stopped after 100 ns reads the reverse current at 17 and 20 nA from 0.2 to 0.3 and 0.3 to 0.4 us, so it is not pumped by the phases. Over the same time the nodes that float in power-down rise: the replica's outputs by 28 and 34 mV, its virtual grounds by 19 and 15 mV and the comparator's storage gates by 26 and 31 mV, one of them from -0.11 V. Their capacitance to vdd_cal returns charge to the pin as they rise. Where the charge comes from (the string taps sit at VREF in power-down) is not confirmed, and the nodes are not held yet.
 
 ### Record run's operating point in power-down
 The first record deck held the found code and cal_pd high from time zero. Its operating point failed for mismatch sample 1 at tt (gmin and source stepping failed, then the transient fallback stopped on a too-small step), while the nominal deck needed source stepping. In power-down the replica's preset and integrating nodes have no DC path. The record deck now takes its operating point with the pins as the logic holds them before a search (code 0, reset, powered), which every search run has converged from, and steps them to the state after calibration at 5 ns.
