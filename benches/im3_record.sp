@@ -1,21 +1,8 @@
 * FINCAL im3 record: the calibrated circuit, with the code that the search found held on its pins
 * and the logic's other pins at their values after calibration (cal_pd high) from 5 ns. scripts/calibrate.py
-* puts the kit header, the cells and the code's bits (bit0 to bit5) above this text.
+* puts the kit header, the cells, the code's bits (bit0 to bit5)
+* and the circuit (benches/fincal_circuit.inc) above this text.
 * Two tones of 250 mV peak differential each, coherent over the 1 us record from 0.35 us.
-
-.option method=gear reltol=1e-3
-.param period=10n
-
-* supplies and references
-vdd vdd 0 {vdd}
-vddc vdd_cal 0 {vdd}
-vref vref_source 0 0.9
-rref vref_source vref 10
-iib 0 ibias 10u
-
-* clock, 50 ohm with 100 ps edges
-vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
-rclk clk_source clk 50
 
 * logic pins, from 50 ohm sources as the logic's outputs
 vc0 c0s 0 pwl(0 0 5n 0 5.1n {bit0*vdd})
@@ -41,19 +28,7 @@ vstr strobe 0 0
 vpd cal_pd_source 0 pwl(0 0 5n 0 5.1n {vdd})
 rpd cal_pd_source cal_pd 50
 
-vinp inp_source 0 dc 0.3 sin(0.3 125m 2meg)
-vinp2 inp_source2 inp_source sin(0 125m 3meg)
-vinn inn_source 0 dc 0.3 sin(0.3 -125m 2meg)
-vinn2 inn_source2 inn_source sin(0 -125m 3meg)
-rinp inp_source2 inp 100
-rinn inn_source2 inn 100
-
-xdut inp inn outp outn clk ibias vref code0 code1 code2 code3 code4 code5
-+ rep_rst rep_int strobe cal_pd comp vdd vdd_cal 0 fincal
-
-* loads: the outputs, and the logic's input on comp
-clp outp 0 2p
-cln outn 0 2p
+* the logic's input on comp
 xload_n comp_load comp 0 0 sg13_lv_nmos w=0.74u l=0.13u
 xload_p comp_load comp vdd_cal vdd_cal sg13_lv_pmos w=1.12u l=0.13u
 

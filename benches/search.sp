@@ -1,21 +1,7 @@
 * FINCAL search: the whole circuit calibrates through its logic, which runs in d_cosim.
 * scripts/calibrate.py runs it and puts the kit header, the cells, the logic
-* (benches/fincal_cal_cosim.inc) and the tones (tone, f1, f2) above this text. The search stops
+* (benches/fincal_cal_cosim.inc) and the circuit (benches/fincal_circuit.inc) above this text. The search stops
 * 30 ns after cal_done; the filter is then measured at the code found, in a run without the logic.
-
-.option method=gear reltol=1e-3
-.param period=10n
-
-* supplies and references
-vdd vdd 0 {vdd}
-vddc vdd_cal 0 {vdd}
-vref vref_source 0 0.9
-rref vref_source vref 10
-iib 0 ibias 10u
-
-* clock, 50 ohm with 100 ps edges
-vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
-rclk clk_source clk 50
 
 * enable released at 20 ns; the logic pins idle at their calibration values
 ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -27,21 +13,6 @@ vci2 code_in2 0 0
 vci3 code_in3 0 0
 vci4 code_in4 0 0
 vci5 code_in5 0 0
-
-* the bench's two tones stay on through the search, as in operation
-vinp inp_source 0 dc 0.3 sin(0.3 {tone/2} {f1})
-vinp2 inp_source2 inp_source sin(0 {tone/2} {f2})
-vinn inn_source 0 dc 0.3 sin(0.3 {-tone/2} {f1})
-vinn2 inn_source2 inn_source sin(0 {-tone/2} {f2})
-rinp inp_source2 inp 100
-rinn inn_source2 inn 100
-
-xdut inp inn outp outn clk ibias vref code0 code1 code2 code3 code4 code5
-+ rep_rst rep_int strobe cal_pd comp vdd vdd_cal 0 fincal
-
-* output load
-clp outp 0 2p
-cln outn 0 2p
 
 .control
 * ngspice lowers trtol to 1 for XSPICE devices; 3 gave the same code as 1 at tt (README, CPU)

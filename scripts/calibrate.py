@@ -28,26 +28,22 @@ import wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+CUTOFF = {"tone": 25e-3, "f1": 4e6, "f2": 8e6, "record": "benches/cal_record.sp", "data": "cal.dat",
+          "window": (0.35e-6, 0.6e-6), "measure": "cutoff", "figures": ("power_mw", "cal_current_ua")}
 BENCHES = {
-    "cal": {
-        "search": "benches/search.sp", "tone": 25e-3, "f1": 4e6, "f2": 8e6,
-        "record": "benches/cal_record.sp", "data": "cal.dat", "window": (0.35e-6, 0.6e-6),
-    },
+    "cal": {"search": "benches/search.sp", **CUTOFF},
     "im3": {
         "search": "benches/search.sp", "tone": 250e-3, "f1": 2e6, "f2": 3e6,
         "record": "benches/im3_record.sp", "data": "im3.dat", "window": (0.35e-6, 1.35e-6),
+        "measure": "im3", "figures": ("out_stage_min_ua",),
     },
     # run outside CI: a second calibration that starts soon after the first
-    "reenable": {
-        "search": "benches/reenable.sp", "tone": 25e-3, "f1": 4e6, "f2": 8e6,
-        "record": "benches/cal_record.sp", "data": "cal.dat", "window": (0.35e-6, 0.6e-6),
-    },
+    "reenable": {"search": "benches/reenable.sp", **CUTOFF},
 }
 TARGET_HZ = 5e6
 SEARCH_FIGURES = ("cal_time_us", "code", "ramp_v", "ramp_ratio_8_16", "replica_low_v",
                   "en_low_vdd_ua", "en_low_vdd_cal_ua", "after_done_vdd_cal_ua")
-RECORD_FIGURES = {"cal": ("power_mw", "cal_current_ua"), "im3": ("out_stage_min_ua",),
-                  "reenable": ("power_mw", "cal_current_ua")}
+CIRCUIT = "benches/fincal_circuit.inc"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 
@@ -138,16 +134,16 @@ def run(bench):
     settings = BENCHES[bench]
     directory = environment("SIGNOFF_DIR")
 
-    search = simulate("search", compose(
-        f"FINCAL {bench} search", {"tone": settings["tone"], "f1": settings["f1"], "f2": settings["f2"]},
-        ["benches/fincal_cal_cosim.inc", settings["search"]]), directory)
+    stimulus = {name: settings[name] for name in ("tone", "f1", "f2")}
+    search = simulate("search", compose(f"FINCAL {bench} search", stimulus,
+                                        ["benches/fincal_cal_cosim.inc", CIRCUIT, settings["search"]]), directory)
     require(search, SEARCH_FIGURES, "search")
     code = found_code(search["code"])
 
     bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
-    record = simulate("record", compose(f"FINCAL {bench} record at code {code}", bits,
-                                        [settings["record"]]), directory)
-    require(record, RECORD_FIGURES[bench], "record")
+    record = simulate("record", compose(f"FINCAL {bench} record at code {code}", {**stimulus, **bits},
+                                        [CIRCUIT, settings["record"]]), directory)
+    require(record, settings["figures"], "record")
 
     path = os.path.join(directory, settings["data"])
     columns = wrdata.read(path)
@@ -156,12 +152,12 @@ def run(bench):
     frequencies = [settings["f1"], settings["f2"]]
     figures = {name: search[name] for name in SEARCH_FIGURES}
     figures["code"] = code
-    figures.update({name: record[name] for name in RECORD_FIGURES[bench]})
+    figures.update({name: record[name] for name in settings["figures"]})
     if "first_code" in search:
         figures["first_code"] = found_code(search["first_code"])
-    if settings["record"] == "benches/cal_record.sp":
-        stimulus = tones.differential(columns, "v(inp),v(inn)", path)
-        fc, q, h0 = tones.cutoff(time, stimulus, output, frequencies, *settings["window"])
+    if settings["measure"] == "cutoff":
+        source = tones.differential(columns, "v(inp),v(inn)", path)
+        fc, q, h0 = tones.cutoff(time, source, output, frequencies, *settings["window"])
         figures.update({"fc_mhz": fc / 1e6, "q": float(q), "h0": float(h0),
                         "fc_error_pct": float(100 * (fc / TARGET_HZ - 1))})
     else:

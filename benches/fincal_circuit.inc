@@ -1,0 +1,32 @@
+* FINCAL circuit shared by the search and record decks: supplies, clock, the bench's two tones
+* (tone, f1, f2 from scripts/calibrate.py) and the analog top with its output load.
+* The analog top must stay the first subcircuit instance, so every deck draws its mismatch alike.
+
+.option method=gear reltol=1e-3
+.param period=10n
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddc vdd_cal 0 {vdd}
+vref vref_source 0 0.9
+rref vref_source vref 10
+iib 0 ibias 10u
+
+* clock, 50 ohm with 100 ps edges
+vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
+rclk clk_source clk 50
+
+* two tones, each of tone/2 peak differential
+vinp inp_source 0 dc 0.3 sin(0.3 {tone/2} {f1})
+vinp2 inp_source2 inp_source sin(0 {tone/2} {f2})
+vinn inn_source 0 dc 0.3 sin(0.3 {-tone/2} {f1})
+vinn2 inn_source2 inn_source sin(0 {-tone/2} {f2})
+rinp inp_source2 inp 100
+rinn inn_source2 inn 100
+
+xdut inp inn outp outn clk ibias vref code0 code1 code2 code3 code4 code5
++ rep_rst rep_int strobe cal_pd comp vdd vdd_cal 0 fincal
+
+* output load
+clp outp 0 2p
+cln outn 0 2p
