@@ -84,7 +84,7 @@ The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `co
 | stability | the biquad's and the replica's OTA loops, DM and CM, in static phases and in the replica's reset, power-up reset and ramp | pm_min_deg and every loop's margin |
 | crossings | scripts/crossings.py: the stability bench at ss with bcs passives (1.08 V, -40 and 85 C) and at ff, 1.08 V, 85 C with bcs passives, where the margin ran shortest | pm_min_deg |
 
-The search and the record share the kit header and the cells that signoff gives, so a mismatch sample draws the same devices in both (checked on device thresholds at sample 1). The record takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). The cal record runs at trtol 1, as a deck with the logic does, because ngspice's default trtol read the cutoff 0.39 % higher at code 41 at tt. The search runs at xtrtol 3.
+The search and the record share the kit header and the cells that signoff gives, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). The record takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). The cal record runs at trtol 1, as a deck with the logic does, because ngspice's default trtol read the cutoff 0.39 % higher at code 41 at tt, and trtol 1 read it within 0.02 % of the earlier one-deck run at trtol 1 (development record runs of 43bc70f, 2026-12-24). The search runs at xtrtol 3.
 
 `make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
 
@@ -106,11 +106,11 @@ The search and the record share the kit header and the cells that signoff gives,
 
 ## Calibration sequence
 
-While `en` is low the replica and comparator are on and held in reset. The replica's own OTA clamps its slow nodes when it powers down and shorts them in the first reset after a power-down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again (replica-only deck), so `en` must stay low for at least 30 cycles (0.3 us) between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
+While `en` is low the replica and comparator are on and held in reset. The replica's own OTA clamps its slow nodes when it powers down and shorts them in the first reset after a power-down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again (replica-only development deck, 2026-12-23), so `en` must stay low for at least 30 cycles (0.3 us) between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
 
 ## CPU
 
-The whole CI of commit bf19152 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores) took 104.5 minutes of wall time, with 659 minutes of user CPU. For its first 55 minutes one more ngspice run (the re-enable run) shared the cores. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them) and from process times sampled every 15 s for the decks.
+The whole CI of commit bf19152 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores) took 104.5 minutes of wall time, with 659 minutes of user CPU. For its first 55 minutes one more ngspice run (the re-enable run) shared the cores. Its only failure was a stale row in signoff/pending, removed since. The later commits change no circuit; they share one circuit file among the search and record decks, with the same elements in the composed decks, and edit documents and signoff/pending. The whole CI of the final commit was started on 2026-12-24 at 03:31 and had not finished when this was written, so the minutes above are those of bf19152. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them) and from process times sampled every 15 s for the decks.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
