@@ -110,7 +110,7 @@ While `en` is low the replica and comparator are on and held in reset. The repli
 
 ## CPU
 
-The whole CI of commit bf19152 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores) took 104.5 minutes of wall time, with 659 minutes of user CPU. For its first 55 minutes one more ngspice run (the re-enable run) shared the cores. Its only failure was a stale row in signoff/pending, removed since. The later commits change no circuit; they share one circuit file among the search and record decks, with the same elements in the composed decks, and edit documents and signoff/pending. The whole CI of the final commit was started on 2026-12-24 at 03:31 and had not finished when this was written, so the minutes above are those of bf19152. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them) and from process times sampled every 15 s for the decks.
+The whole CI of commit bf19152 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores) took 104.5 minutes of wall time, with 659 minutes of user CPU. For its first 55 minutes one more ngspice run (the re-enable run) shared the cores. Its only failure was a stale row in signoff/pending, removed since. The later commits change no circuit; they share one circuit file among the search and record decks, with the same elements in the composed decks, and edit documents and signoff/pending. The whole CI of commit 7394452, the last one that changes a file CI runs, was started on 2026-12-24 at 03:31 on a clean clone and had not finished when this was written, so the minutes above are those of bf19152. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them) and from process times sampled every 15 s for the decks.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
