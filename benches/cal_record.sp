@@ -8,6 +8,8 @@
 * trtol 1 as in a run with the logic: at code 41 at tt the default of 7 read the cutoff 0.39 % higher
 .option trtol=1
 
+.option method=gear reltol=1e-3
+
 * logic pins, from 50 ohm sources as the logic's outputs
 vc0 c0s 0 pwl(0 0 5n 0 5.1n {bit0*vdd})
 vc1 c1s 0 pwl(0 0 5n 0 5.1n {bit1*vdd})

@@ -1,8 +1,8 @@
-* FINCAL circuit shared by the search and record decks: supplies, clock, the bench's two tones
+* FINCAL circuit shared by the calibration and record decks: supplies, clock, the bench's two tones
 * (tone, f1, f2 from scripts/calibrate.py) and the analog top with its output load.
 * The analog top must stay the first subcircuit instance, so every deck draws its mismatch alike.
+* Each deck sets its own integration method.
 
-.option method=gear reltol=1e-3
 .param period=10n
 
 * supplies and references

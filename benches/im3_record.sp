@@ -4,6 +4,10 @@
 * and the circuit (benches/fincal_circuit.inc) above this text.
 * Two tones of 250 mV peak differential each, coherent over the 1 us record from 0.35 us.
 
+* Gear, because the trapezoidal rule read IM3 at -67.6 dBc at code 41 at tt against -86.0 with
+* gear on the same circuit. The cause of the difference was not examined.
+.option method=gear reltol=1e-3
+
 * logic pins, from 50 ohm sources as the logic's outputs
 vc0 c0s 0 pwl(0 0 5n 0 5.1n {bit0*vdd})
 vc1 c1s 0 pwl(0 0 5n 0 5.1n {bit1*vdd})

@@ -3,6 +3,8 @@
 * up. Run outside CI by scripts/calibrate.py reenable, which puts the kit header, the cells, the
 * logic and the tones (tone, f1, f2) above this text.
 
+.option method=gear reltol=1e-3
+
 * enable released at 20 ns, dropped at 1.43 us and released again at 1.73 us
 ven en_source 0 pwl(0 0 20n 0 20.1n {vdd} 1430n {vdd} 1430.1n 0 1730n 0 1730.1n {vdd})
 ren en_source en 50

@@ -85,8 +85,8 @@ The plan was reviewed against the specification before design work began, by rea
    * - L1
      - The CI at the edge of its time: a calibration run took about 55 minutes of one core and the landed CI 117 minutes here (162 on a clean clone elsewhere).
      - serious
-     - Partly closed. cal and im3 are command benches: a search with the logic at xtrtol 3 that stops 30 ns after cal_done, and a record without the logic at the found code (the cal record at trtol 1, the im3 record at the default). xtrtol 3 gave the trtol 1 code at tt, with the cutoff within 0.02 % of the trtol 1 run; xtrtol 7 did not (code 40 against 41). A larger largest step saved nothing (1008, 1056 and 1066 s at 50, 100 and 200 ps in the response bench at tt). The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63.
-     - README CPU table (CI run of bf19152). A calibration run is still over 30 minutes of one core and the CI over 60 minutes; listed in signoff/pending (cpu_budget).
+     - cal and im3 are command benches around one calibration deck: the whole circuit with the logic, its search at xtrtol 3 up to cal_done, then on at trtol 1 with the code held for the cutoff record. The im3 bench reads the same calibration run (one run for each corner and sample, kept under a digest of the deck) and adds a record without the logic at the found code. xtrtol 3 gave the trtol 1 code at tt; xtrtol 7 did not (code 40 against 41), and trtol 3 in the record read the cutoff 0.16 % high. The trapezoidal rule in place of gear took 28 % less CPU for the calibration at tt (1487 against 2057 s, development runs of 2026-12-24) with the same code 41 and the cutoff 0.03 % higher. A larger largest step saved nothing (1008, 1056 and 1066 s at 50, 100 and 200 ps in the response bench at tt), nor did a smaller one in the record (30 and 40 ps), nor a looser vntol and abstol. The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63.
+     - README CPU table (CI).
    * - L2
      - No operating point at slow_cold.
      - serious

@@ -1,22 +1,30 @@
-"""Calibrate the whole circuit through its logic, then measure the filter at the code found.
+"""Calibrate the whole circuit through its logic, and measure the filter at the code found.
 
 signoff runs this as the command of the cal and im3 benches, once for each corner and mismatch
-sample. Two ngspice runs share the kit header (corner, temperature and mismatch seed) and the
-cells that signoff gives in $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+sample. The decks share the kit header (corner, temperature and mismatch seed) and the cells that
+signoff gives in $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
-1. benches/search.sp: the whole circuit with the calibration logic in d_cosim, from the release of
-   en to 30 ns after cal_done. It prints the code, the calibration time and the replica's figures.
-2. benches/cal_record.sp or benches/im3_record.sp: the same circuit without the logic, its code
-   pins held at the code found and cal_pd high, as the logic leaves them. The tone record and the
-   supply currents come from this run, which has no XSPICE device and so runs at ngspice's own
-   trtol.
+1. benches/cal.sp, the calibration: the whole circuit with the calibration logic in d_cosim, from
+   the release of en to cal_done, then on with the code held for a record of two small tones. It
+   prints the code, the calibration time, the replica's figures and the supplies after power-down,
+   and the cutoff comes from its record.
+2. For im3, benches/im3_record.sp: the same circuit without the logic, its code pins held at the
+   code found and cal_pd high, as the logic leaves them, with two large tones.
 
-Both runs instance the circuit in the same order, so each mismatch sample draws the same devices
-in both. The figures of both runs, and the cutoff or IM3 from the record, go to standard output.
-`reenable` is a run outside CI whose search calibrates twice, with en low for 30 cycles between.
+Both instance the circuit in the same order, so each mismatch sample draws the same devices in
+both. The calibration is the same deck in both benches, so at one corner and sample it is simulated
+once: the first bench to reach it runs it in build/calibration/KEY/, under a lock, and the other waits
+for it and reads its log and record. KEY is a digest of the deck with the kit header, the cells and
+the logic library read in, so a change to any of them, another corner or another mismatch seed
+makes another run. Each run's folder gets a copy of the files that it used.
+
+`reenable` is a run outside CI whose search calibrates twice, with en low for 30 cycles between,
+and whose record (benches/cal_record.sp) runs without the logic at the second code.
 """
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
 import resource
@@ -28,23 +36,35 @@ import wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-CUTOFF = {"tone": 25e-3, "f1": 4e6, "f2": 8e6, "record": "benches/cal_record.sp", "data": "cal.dat",
-          "window": (0.35e-6, 0.6e-6), "measure": "cutoff", "figures": ("power_mw", "cal_current_ua")}
+# The calibration runs with the cal record's small tones at the input, in both benches.
+CALIBRATION = {"deck": "benches/cal.sp", "tone": 25e-3, "f1": 4e6, "f2": 8e6,
+               "trtol": ("Override trtol to 3", "Reducing trtol to 1")}
 BENCHES = {
-    "cal": {"search": "benches/search.sp", **CUTOFF},
+    "cal": {"tone": 25e-3, "f1": 4e6, "f2": 8e6, "data": "cal.dat", "record_us": 0.25,
+            "measure": "cutoff", "figures": ("power_mw", "cal_current_ua")},
     "im3": {
-        "search": "benches/search.sp", "tone": 250e-3, "f1": 2e6, "f2": 3e6,
-        "record": "benches/im3_record.sp", "data": "im3.dat", "window": (0.35e-6, 1.35e-6),
-        "measure": "im3", "figures": ("out_stage_min_ua",),
+        "tone": 250e-3, "f1": 2e6, "f2": 3e6, "record": "benches/im3_record.sp", "data": "im3.dat",
+        "window": (0.35e-6, 1.35e-6), "measure": "im3", "figures": ("out_stage_min_ua",),
     },
     # run outside CI: a second calibration that starts soon after the first
-    "reenable": {"search": "benches/reenable.sp", **CUTOFF},
+    "reenable": {
+        "calibration": {"deck": "benches/reenable.sp", "tone": 25e-3, "f1": 4e6, "f2": 8e6,
+                        "trtol": ("Override trtol to 3",)},
+        "tone": 25e-3, "f1": 4e6, "f2": 8e6, "record": "benches/cal_record.sp", "data": "cal.dat",
+        "window": (0.35e-6, 0.6e-6), "measure": "cutoff", "figures": ("power_mw", "cal_current_ua"),
+    },
 }
 TARGET_HZ = 5e6
 SEARCH_FIGURES = ("cal_time_us", "code", "ramp_v", "ramp_ratio_8_16", "replica_low_v",
                   "en_low_vdd_ua", "en_low_vdd_cal_ua", "after_done_vdd_cal_ua")
 CIRCUIT = "benches/fincal_circuit.inc"
+LOGIC = "benches/fincal_cal_cosim.inc"
+LIBRARY = "build/cosim/fincal_cal_cosim.so"
+STORE = "build/calibration"
+KEPT = ("lock", "finished")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+INCLUDE = re.compile(r"^\.include (\S+)\s*$")
+FAILURES = ("Transient op started", "Error:", "ERROR", "aborted", "imestep too small")
 
 
 class RunError(Exception):
@@ -77,7 +97,7 @@ def compose(title, parameters, parts):
 
 
 def simulate(name, deck, directory):
-    """Run one deck in batch mode; returns its figures, or raises on any sign of failure."""
+    """Run one deck in batch mode; returns its figures and CPU seconds, or raises on any sign of failure."""
     path = os.path.join(directory, f"{name}.sp")
     log = os.path.join(directory, f"{name}.log")
     with open(path, "w") as stream:
@@ -87,21 +107,74 @@ def simulate(name, deck, directory):
         status = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = read_text(log)
 
     # CPU of the run from the kernel (ngspice's own timers read the wall clock)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"{name}: CPU time (seconds) = {seconds:.0f}", file=sys.stderr)
+    if status != 0:
+        raise RunError(f"{log}: ngspice exited with {status}")
+    return checked_figures(name, log), seconds
+
+
+def checked_figures(name, log):
+    """The figures of a finished run's log, or an error at any sign of failure in it."""
+    text = read_text(log)
     for line in text.splitlines():
         if line.startswith(("Accepted timepoints", "Rejected timepoints")):
             print(f"{name}: {line.strip()}", file=sys.stderr)
-    if status != 0:
-        raise RunError(f"{log}: ngspice exited with {status}")
-    for marker in ("Transient op started", "Error:", "ERROR", "aborted", "imestep too small"):
+    for marker in FAILURES:
         for line in text.splitlines():
             if marker in line and "XSPICE time is behind" not in line:
                 raise RunError(f"{log}: {line.strip()}")
     return printed_figures(text, log)
+
+
+def calibration_key(deck):
+    """A digest of a calibration deck: its text, with the files that it includes and the logic library read in.
+
+    Comment lines are left out, as signoff heads each bench's cells with the bench's name.
+    """
+    digest = hashlib.sha256()
+    for line in deck.splitlines(keepends=True):
+        match = INCLUDE.match(line)
+        text = read_text(match.group(1)) if match else line
+        for kept in text.splitlines(keepends=True):
+            if not kept.startswith("*"):
+                digest.update(kept.encode())
+    library = os.path.join(ROOT, LIBRARY)
+    if not os.path.isfile(library):
+        raise RunError(f"{library}: no such file; make cosim builds the logic")
+    with open(library, "rb") as stream:
+        digest.update(stream.read())
+    return digest.hexdigest()[:20]
+
+
+def shared_calibration(deck, directory, trtol):
+    """The calibration's figures: run in the store under a lock, or read there if another bench ran it."""
+    store = os.path.join(ROOT, STORE, calibration_key(deck))
+    os.makedirs(store, exist_ok=True)
+    with open(os.path.join(store, "lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        finished = os.path.join(store, "finished")
+        log = os.path.join(store, "calibration.log")
+        if os.path.isfile(finished):
+            print(f"calibration: read from {store}, where an earlier run of this or the other bench ran "
+                  f"the same deck ({read_text(finished).strip()})", file=sys.stderr)
+            figures = checked_figures("calibration", log)
+        else:
+            figures, seconds = simulate("calibration", deck, store)
+            with open(finished, "w") as stream:
+                stream.write(f"CPU time (seconds) = {seconds:.0f}\n")
+    text = read_text(log)
+    for line in trtol:
+        if line not in text:
+            raise RunError(f"{log}: no '{line}' line, so the run's time-step control is not the one set")
+    for name in sorted(os.listdir(store)):
+        if name not in KEPT:
+            with open(os.path.join(store, name), "rb") as source, \
+                    open(os.path.join(directory, name), "wb") as copy:
+                copy.write(source.read())
+    return figures
 
 
 def printed_figures(text, log):
@@ -132,36 +205,45 @@ def require(figures, names, run):
 
 def run(bench):
     settings = BENCHES[bench]
+    calibration = settings.get("calibration", CALIBRATION)
     directory = environment("SIGNOFF_DIR")
 
-    stimulus = {name: settings[name] for name in ("tone", "f1", "f2")}
-    search = simulate("search", compose(f"FINCAL {bench} search", stimulus,
-                                        ["benches/fincal_cal_cosim.inc", CIRCUIT, settings["search"]]), directory)
-    require(search, SEARCH_FIGURES, "search")
-    code = found_code(search["code"])
+    stimulus = {name: calibration[name] for name in ("tone", "f1", "f2")}
+    deck = compose("FINCAL calibration", stimulus, [LOGIC, CIRCUIT, calibration["deck"]])
+    calibrated = shared_calibration(deck, directory, calibration["trtol"])
+    require(calibrated, SEARCH_FIGURES, "calibration")
+    code = found_code(calibrated["code"])
+    figures = {name: calibrated[name] for name in SEARCH_FIGURES}
+    figures["code"] = code
+    if "first_code" in calibrated:
+        figures["first_code"] = found_code(calibrated["first_code"])
 
-    bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
-    record = simulate("record", compose(f"FINCAL {bench} record at code {code}", {**stimulus, **bits},
-                                        [CIRCUIT, settings["record"]]), directory)
+    if "record" in settings:
+        stimulus = {name: settings[name] for name in ("tone", "f1", "f2")}
+        bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
+        record, _ = simulate("record", compose(f"FINCAL {bench} record at code {code}", {**stimulus, **bits},
+                                               [CIRCUIT, settings["record"]]), directory)
+        window = settings["window"]
+    else:
+        record = calibrated
+        require(record, ("record_from_us",), "calibration")
+        start = record["record_from_us"] * 1e-6
+        window = (start, start + settings["record_us"] * 1e-6)
     require(record, settings["figures"], "record")
+    figures.update({name: record[name] for name in settings["figures"]})
 
     path = os.path.join(directory, settings["data"])
     columns = wrdata.read(path)
     time = wrdata.column(columns, "time", path)
     output = tones.differential(columns, "v(outp),v(outn)", path)
     frequencies = [settings["f1"], settings["f2"]]
-    figures = {name: search[name] for name in SEARCH_FIGURES}
-    figures["code"] = code
-    figures.update({name: record[name] for name in settings["figures"]})
-    if "first_code" in search:
-        figures["first_code"] = found_code(search["first_code"])
     if settings["measure"] == "cutoff":
         source = tones.differential(columns, "v(inp),v(inn)", path)
-        fc, q, h0 = tones.cutoff(time, source, output, frequencies, *settings["window"])
+        fc, q, h0 = tones.cutoff(time, source, output, frequencies, *window)
         figures.update({"fc_mhz": fc / 1e6, "q": float(q), "h0": float(h0),
                         "fc_error_pct": float(100 * (fc / TARGET_HZ - 1))})
     else:
-        value, _ = tones.im3(time, output, frequencies, *settings["window"])
+        value, _ = tones.im3(time, output, frequencies, *window)
         figures["im3_dbc"] = float(value)
     wrdata.report(figures)
 

@@ -1,7 +1,12 @@
-* FINCAL search: the whole circuit calibrates through its logic, which runs in d_cosim.
-* scripts/calibrate.py runs it and puts the kit header, the cells, the logic
-* (benches/fincal_cal_cosim.inc) and the circuit (benches/fincal_circuit.inc) above this text. The search stops
-* 30 ns after cal_done; the filter is then measured at the code found, in a run without the logic.
+* FINCAL calibration: the whole circuit calibrates through its logic, which runs in d_cosim, and
+* the filter is then recorded at the code found. scripts/calibrate.py runs it and puts the kit header,
+* the cells, the logic (benches/fincal_cal_cosim.inc) and the circuit with two 25 mV tones at 4 and
+* 8 MHz (benches/fincal_circuit.inc) above this text.
+
+* The trapezoidal rule took 28 % less CPU than gear for this calibration at tt and found the same
+* code. In a record alone it read the cutoff 0.02 % above gear, and gear moved toward it as its
+* largest step shrank from 50 to 30 ps. IM3 is recorded with gear (README, CPU).
+.option method=trap reltol=1e-3
 
 * enable released at 20 ns; the logic pins idle at their calibration values
 ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -15,10 +20,20 @@ vci4 code_in4 0 0
 vci5 code_in5 0 0
 
 .control
-* ngspice lowers trtol to 1 for XSPICE devices; 3 gave the same code as 1 at tt (README, CPU)
-set xtrtol=3
+set wr_singlescale
+set wr_vecnames
 save vdd en cal_done rep_int code0 code1 code2 code3 code4 code5 xdut.rop xdut.ron vdd#branch vddc#branch
-tran 20p 1.41u 0 50p
+save inp inn outp outn
+
+* The search runs at xtrtol 3, which found the same code as trtol 1 at tt (README, CPU), and stops
+* at cal_done. The tone record after it runs at trtol 1, to which ngspice lowers trtol for XSPICE
+* devices: at code 41 at tt, trtol 3 read the cutoff 0.16 % higher in a gear record without the logic.
+set xtrtol=3
+stop when v(cal_done) > 0.6
+tran 20p 1.81u 0 50p
+delete all
+unset xtrtol
+resume
 
 * calibration time, and the code 10 ns after cal_done
 meas tran t_enable when v(en)=0.6 rise=1
@@ -60,6 +75,21 @@ let t_after = t_done + 20n
 meas tran idd_cal_done avg vddc#branch from=$&t_done to=$&t_after
 let after_done_cal_ua = -idd_cal_done * 1e6
 echo "after_done_vdd_cal_ua = $&after_done_cal_ua"
+
+* The record starts 0.15 us after cal_done, over three decay times of the filter after the last
+* trial's code step, and lasts 0.25 us, coherent with both tones. The supplies are read over it,
+* with the replica, the comparator and the VREF string powered down.
+let t_record = t_done + 150n
+let t_record_end = t_done + 400n
+let record_from_us = t_record * 1e6
+echo "record_from_us = $&record_from_us"
+meas tran idd avg vdd#branch from=$&t_record to=$&t_record_end
+meas tran idd_cal avg vddc#branch from=$&t_record to=$&t_record_end
+let power_mw = -(idd + idd_cal) * v(vdd)[0] * 1e3
+let cal_current_ua = -idd_cal * 1e6
+echo "power_mw = $&power_mw"
+echo "cal_current_ua = $&cal_current_ua"
+wrdata cal.dat v(inp) v(inn) v(outp) v(outn)
 rusage everything
 .endc
 .end

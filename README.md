@@ -75,8 +75,8 @@ The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `co
 
 | bench | what it runs | figures |
 |---|---|---|
-| cal | scripts/calibrate.py: benches/search.sp, the whole circuit calibrating through its logic in d_cosim until 30 ns after cal_done, then benches/cal_record.sp, the same circuit without the logic at the code found, with two 25 mV tones at 4 and 8 MHz and a 0.25 us record from 0.35 us | code, cal_time_us, ramp_v, fc_error_pct, power_mw, cal_current_ua, supply currents with en low |
-| im3 | the same search with two 250 mV tones at 2 and 3 MHz, then benches/im3_record.sp, a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
+| cal | scripts/calibrate.py runs benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with two 25 mV tones at 4 and 8 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct, power_mw, cal_current_ua, supply currents with en low |
+| im3 | the same calibration run (shared with the cal bench, see below), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
 | response | codes 0, 32 and 63 on their pins in one 1.8 us run, without the logic | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
 | duty | the duty generator alone at all 64 codes | duty_min_pct, duty_max_pct, steps |
 | comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
@@ -84,7 +84,9 @@ The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `co
 | stability | the biquad's and the replica's OTA loops, DM and CM, in static phases and in the replica's reset, power-up reset and ramp | pm_min_deg and every loop's margin |
 | crossings | scripts/crossings.py: the stability bench at ss with bcs passives (1.08 V, -40 and 85 C) and at ff, 1.08 V, 85 C with bcs passives, where the margin ran shortest | pm_min_deg |
 
-The search and the record share the kit header and the cells that signoff gives, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). The record takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). The cal record runs at trtol 1, as a deck with the logic does, because ngspice's default trtol read the cutoff 0.39 % higher at code 41 at tt, and trtol 1 read it within 0.02 % of the earlier one-deck run at trtol 1 (development record runs of 43bc70f, 2026-12-24). The search runs at xtrtol 3.
+The cal and im3 benches run the same calibration deck, so at each corner and mismatch sample it is simulated once. scripts/calibrate.py keeps it in build/calibration/, under a digest of the deck with the kit header, the cells and the logic library read in, and the bench that comes second waits for the first and reads its log and record; each run's folder holds a copy of what it used, and its command.log says which bench ran it. The im3 record shares the kit header and the cells with the calibration, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). It takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high).
+
+The calibration's search runs at xtrtol 3 and stops at cal_done; the deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show both settings. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
 
 `make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
 

@@ -61,6 +61,15 @@ The first record deck held the found code and cal_pd high from time zero. Its op
 ### The calibration split into a search and a record
 The whole calibration in one deck ran at trtol 1 (ngspice lowers it for any XSPICE device), 3033 s of CPU at tt. cal and im3 now run as command benches through scripts/calibrate.py: a search deck with the logic, at xtrtol 3, which stops 30 ns after cal_done, and a record deck without the logic that holds the found code. At tt the search ended at code 41 as the trtol 1 run did, in 1300 s (48,977 accepted steps). The cal record at the default trtol read 5.1073 MHz at code 41 at tt against 5.0877 MHz from the trtol 1 run (+0.39 %), and at trtol 1 it read 5.0886 MHz (+0.018 %), so the cal record runs at trtol 1. The im3 record keeps the default. In the CI run of cac6dc6 (stopped after the cal records) xtrtol 3 also gave the trtol 1 codes at mismatch samples 1 to 3, but one code lower at slow_hot (56 against 57) and slow_cold (53 against 54), where a last decision sits close to the threshold.
 
+### Power-down clamps broke the operating point at slow_cold
+In power-down the replica's outputs, virtual grounds and Miller midpoints and the comparator's storage gates fall 0.1 to 0.48 V below ground and then rise by about 0.1 V over 0.4 us, charged by leakage from the string taps (at tt the off threshold switch of the comparator alone carried 12.6 nA from the pren tap onto plate_p). In a deck of the bias, replica and comparator that powers down after a ramp and a strobe, this pushed -67 nA into vdd_cal at slow_cold. NMOS clamps to ground on pd for those nodes and for the OTA's and preamplifiers' tails gave a flat +11 to +44 nA over the four corners in that deck, with the ramp within 0.1 mV and the comparator's offset sigma at 1.647 mV over 30 samples at tt. In the whole circuit, though, the calibration's operating point at slow_cold then failed: gmin stepping fails there with or without the clamps, and source stepping, which finds the point without them, failed with them and also failed when only the replica's four output and virtual-ground clamps were left out, but passed when either the comparator's or the OTA's group was left out (operating-point runs of 2026-12-24). The clamps are therefore not in this landing, and power_down_tail stays in signoff/pending. The operating point itself needs a sturdier start (the gmin-stepping failure) before they go in.
+
+### The CI did not finish in 120 minutes
+The CI of bd4d1a3 was stopped at 120 minutes on the landing machine; the same circuits took 104.5 minutes here (CI of bf19152). Its critical path was the cal bench: ten runs of 1,900 to 2,400 s each on eight cores, so two rounds, and im3 repeated the search at each corner. The calibration is now one deck that goes on past cal_done at trtol 1 for the cutoff record, the im3 bench reads that same run instead of searching again, and the calibration deck integrates with the trapezoidal rule (1487 s at tt against 2057 s with gear, same code 41, development runs of 2026-12-24). The README's CPU table gives the CI's own figures.
+
+### IM3 under the trapezoidal rule
+The im3 record at code 41 at tt read -67.6 dBc with the trapezoidal rule and -86.0 dBc with gear, on the same circuit and code (development runs of 2026-12-24), while the cutoff record agreed within 0.03 %. The im3 and cal_record decks stay on gear, and only the calibration deck uses the trapezoidal rule. The cause of the difference was not examined.
+
 ### Stability bench: a second operating point in the ramp
 With plain 200 kohm resistors across C_rep to give the ramp state a DC path, source stepping failed in phase 2 at every corner and ngspice fell back to a transient operating point, which at slow_cold left the replica OTA with no gain. A resistor also ties the virtual grounds' CM to the outputs' CM, which C_rep does not do at DC, and through the OTA's tail that allows a solution with the input pair cut off (at slow_cold with 20 kohm the outputs sat near 1.07 V). The bench now carries only the DM part of those resistors, as behavioural sources, and pulls the floating preset plates and storage gates to their stored levels through 10 Mohm.
 
