@@ -14,28 +14,28 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with its figure from the CI run of commit bf19152 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24), on the schematic with estimated wire loads (no block is drawn yet). A row that is not met stands in signoff/pending.
+The table gives each row of the specification with its figure from the CI run of commit f7fcf53 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 89 minutes), on the schematic with estimated wire loads (no block is drawn yet). A row that is not met stands in signoff/pending.
 
 | row | limit | figure | corner | met |
 |---|---|---|---|---|
-| fc_calibrated | within 5 % | +1.82 % (code 41) at tt, -1.04 % (code 56) at slow_hot, -1.13 % (code 53) at slow_cold, +2.05 % (code 22) at fast_cold | all | yes |
-| fc_calibrated_mismatch | within 5 %, 6 samples | +2.56, +3.05, -0.68, +2.48, +2.70 and -0.40 % (codes 42, 42, 39, 42, 42 and 39) | tt | yes |
+| fc_calibrated | within 5 % | +1.83 % (code 41) at tt, +0.08 % (code 57) at slow_hot, +0.15 % (code 54) at slow_cold, +2.05 % (code 22) at fast_cold | all | yes |
+| fc_calibrated_mismatch | within 5 %, 6 samples | +2.58, +3.07, -0.68, +2.50, +2.73 and -0.39 % (codes 42, 42, 39, 42, 42 and 39) | tt | yes |
 | cal_time | at most 4 us | 1.36 us | all | yes |
-| im3 | at most -55 dBc | -88.2 dBc at tt, -82.1 at slow_hot, -74.3 at slow_cold, -89.7 at fast_cold | all | yes |
+| im3 | at most -55 dBc | -86.0 dBc at tt, -75.7 at slow_hot, -79.7 at slow_cold, -84.0 at fast_cold | all | yes |
 | noise | at most 100 uVrms | 98.2 uVrms | slow_hot | yes |
 | phase_margin | at least 55 deg | 58.2 deg at tt, 59.5 at slow_hot, 62.1 at slow_cold, 57.5 at fast_cold (the least is the replica OTA's CM loop in the reset after a power-up, except at slow_cold, where it is integrator A's DM loop in phase 2) | all | yes |
-| power | at most 4 mW | 3.89 mW | tt | yes |
+| power | at most 4 mW | 3.87 mW | tt | yes |
 | duty_span_low | at most 25 % | 14.44 % at tt, 5.44 % at slow_hot, 5.08 % at slow_cold, 5.48 % at fast_cold | all | yes |
 | duty_span_high | at least 75 % | 82.64 % at tt, 92.18 % at slow_hot, 94.45 % at slow_cold, 86.56 % at fast_cold | all | yes |
-| replica_ramp | at least 0.8 V | 0.845 V at tt, 0.841 at slow_hot, 0.816 at slow_cold, 0.854 at fast_cold | all | yes |
+| replica_ramp | at least 0.8 V | 0.846 V at tt, 0.834 at slow_hot, 0.830 at slow_cold, 0.855 at fast_cold | all | yes |
 | comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | yes |
-| power_down | at most 1 uA | +0.0006 uA at tt, +0.025 at slow_hot, -0.020 at slow_cold, -0.009 at fast_cold | all | yes; the negative figures are a current into vdd_cal while the replica's and comparator's floating nodes rise after power-down, an open item in signoff/pending (power_down_tail) |
+| power_down | at most 1 uA | -0.073 uA at tt, -0.051 at slow_hot, -0.087 at slow_cold, -0.077 at fast_cold, read from 0.15 to 0.4 us after cal_done | all | yes; the negative figures are a current into vdd_cal while the replica's and comparator's floating nodes rise after power-down, an open item in signoff/pending (power_down_tail) |
 | response_formula | within 10 % | -7.89 % (code 32, m = 50.1 %) | tt | yes |
 | response_monotonic | 1 | 1 at every corner (2.69, 4.60 and 6.39 MHz at codes 0, 32 and 63 at tt; 2.29, 3.54, 5.46 at slow_hot; 2.09, 3.59, 5.77 at slow_cold; 3.27, 5.87, 8.08 at fast_cold) | all | yes |
 | phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg, least over ss with bcs passives at 1.08 V, -40 and 85 C and ff at 1.08 V, 85 C with bcs passives | three crossings | yes |
 | model_agreement, logic and flow rows | | not built yet | | pending |
 
-The least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 106.6 uA at tt, 113.0 uA at slow_hot, 67.0 uA at slow_cold and 98.3 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt (re-enable run, doc/design_review.rst, V4).
+The least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 106.6 uA at tt, 106.6 uA at slow_hot, 79.3 uA at slow_cold and 104.1 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt (re-enable run, doc/design_review.rst, V4).
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending.
 
@@ -112,25 +112,23 @@ While `en` is low the replica and comparator are on and held in reset. The repli
 
 ## CPU
 
-The whole CI of commit bf19152 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores) took 104.5 minutes of wall time, with 659 minutes of user CPU. For its first 55 minutes one more ngspice run (the re-enable run) shared the cores. Its only failure was a stale row in signoff/pending, removed since. The later commits change no circuit; they share one circuit file among the search and record decks, with the same elements in the composed decks, and edit documents and signoff/pending. The whole CI of commit 7394452, the last one that changes a file CI runs, was started on 2026-12-24 at 03:31 on a clean clone and had not finished when this was written, so the minutes above are those of bf19152. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them) and from process times sampled every 15 s for the decks.
+The whole CI of commit f7fcf53 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores, nothing else running) took 89 minutes of wall time, from 09:08 to 10:37. That is under the 120 minutes after which a change does not land, but over the plan's 60 (signoff/pending, cpu_budget). The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them in each run's command.log) and from process times sampled every 15 s for the decks.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| cal | search, 1.41 us with the logic, xtrtol 3 | 1391 | 1421 | 1450 | 1579 |
-| cal | record, 0.6 us, trtol 1 | 778 | 933 | 989 | 810 |
-| cal | mismatch samples 1 to 6, search + record | 2204, 2284, 2059, 2294, 2344, 1878 | | | |
-| im3 | search, 1.41 us with the logic, xtrtol 3 | 1341 | 1345 | 1388 | 1501 |
-| im3 | record, 1.35 us | 815 | 883 | 857 | 898 |
-| response | 1.8 us | 1282 | 1074 | 1056 | 1511 |
-| duty | 64 codes | 434 | 459 | 491 | 500 |
-| stability | 24 loops | 6 | 15 | 29 | 6 |
-| comparator | 30 samples | 683 in all, at most 32 a sample | | | |
-| crossings | stability at ss_bcs_cold, ss_bcs_hot, ff_lowv_hot_bcs | 28.5, 14.7, 13.7 (kernel, from the script) | | | |
-| noise | .noise in both phases | not sampled (under 15 s) | | | |
+| cal | calibration, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1732 | 1893 | 1750 | 2068 |
+| cal | mismatch samples 1 to 6 | 1800, 1967, 1692, 1840, 2068, 1586 | | | |
+| im3 | the calibration of the cal bench, read, not run again | 0 | 0 | 0 | 0 |
+| im3 | record, 1.35 us, gear | 1166 | 1152 | 1173 | 1276 |
+| response | 1.8 us | 1790 | 1574 | 1406 | 1926 |
+| duty | 64 codes | 590 | 590 | 523 | 550 |
+| stability | 24 loops | under 15 | 17 | 38 | under 15 |
+| comparator | 30 samples | each under 45 s; not summed | | | |
+| crossings, noise | | under 15 s each | | | |
 
-A calibration run (search and record) costs 1,880 to 2,440 s of one core, against 3,033 s for the one-deck bench at trtol 1 at tt before, and an im3 run 2,150 to 2,400 s, where the one-deck im3 took 2,205 s at tt at xtrtol 7 and was not timed at trtol 1. That is still over the 30 minutes a run and the 60-minute CI of the plan (signoff/pending, cpu_budget). An accepted search step costs about 28 ms at tt (1391 s for 48,977 accepted and 14,756 rejected steps) for the whole circuit's roughly 800 transistors, 500 of them in the duty generator; in the trtol 1 run at 30e540c the matrix load took four fifths of the time.
+The signoff tool runs the benches in the order of the specification's rows on eight cores, so the ten calibration runs take two rounds, about 36 minutes each, and the four response runs come last. A calibration run costs 1,590 to 2,070 s of one core, over the plan's 30 minutes (1,800 s) in four of the ten runs, against 1,880 to 2,440 s for a search and a separate record in the CI of bf19152 (104.5 minutes), whose im3 bench also searched again at each corner (1,340 to 1,500 s a run).
 
-The search runs at xtrtol 3, chosen from these full calibrations at tt at commit 30e540c: trtol 1 gave code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40 in 1530 s, xtrtol 3 code 41 in 2202 s. Against the trtol 1 CI run of ab9899e the xtrtol 3 searches of this CI found the same code at tt and at mismatch samples 1 to 4, one code lower at slow_hot (56 against 57) and slow_cold (53 against 54), and the same code 22 at fast_cold. A larger largest step (100 or 200 ps) saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34), so it stays at 50 ps.
+The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The cutoff record needs trtol 1: in a gear record without the logic, trtol 3 and 7 read the cutoff 0.16 and 0.38 % above trtol 1, while looser vntol and abstol changed nothing (+0.001 %) and saved nothing. The trapezoidal rule in that record read 0.02 % above gear in 716 s against 1076 s, and gear moved toward it as its largest step shrank (+1.817, +1.822 and +1.828 % at 50, 40 and 30 ps, with no saving). The whole calibration with the trapezoidal rule took 1487 s against 2057 s with gear, with the same code and the cutoff 0.03 % higher (+1.827 against +1.800 %), so the calibration deck uses it. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear; the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt and moved code 63 by -0.6 %. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
 ## Documents
 
