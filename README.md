@@ -35,7 +35,7 @@ The table gives each row of the specification with its figure from the CI run of
 | phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg, least over ss with bcs passives at 1.08 V, -40 and 85 C and ff at 1.08 V, 85 C with bcs passives | three crossings | yes |
 | model_agreement, logic and flow rows | | not built yet | | pending |
 
-The least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 106.6 uA at tt, 106.6 uA at slow_hot, 79.3 uA at slow_cold and 104.1 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt (re-enable run, doc/design_review.rst, V4).
+In the same CI run (f7fcf53), the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 106.6 uA at tt, 106.6 uA at slow_hot, 79.3 uA at slow_cold and 104.1 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt (re-enable run, doc/design_review.rst, V4).
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending.
 
