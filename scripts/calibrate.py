@@ -37,20 +37,19 @@ import wrdata
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # The calibration runs with the cal record's small tones at the input, in both benches.
-CALIBRATION = {"deck": "benches/cal.sp", "tone": 25e-3, "f1": 4e6, "f2": 8e6,
-               "trtol": ("Override trtol to 3", "Reducing trtol to 1")}
+SMALL_TONES = {"tone": 25e-3, "f1": 4e6, "f2": 8e6}
+CALIBRATION = {"deck": "benches/cal.sp", **SMALL_TONES, "trtol": ("Override trtol to 3", "Reducing trtol to 1")}
 BENCHES = {
-    "cal": {"tone": 25e-3, "f1": 4e6, "f2": 8e6, "data": "cal.dat", "record_us": 0.25,
-            "measure": "cutoff", "figures": ("power_mw", "cal_current_ua")},
+    "cal": {**SMALL_TONES, "data": "cal.dat", "record_us": 0.25, "measure": "cutoff",
+            "figures": ("power_mw", "cal_current_ua")},
     "im3": {
         "tone": 250e-3, "f1": 2e6, "f2": 3e6, "record": "benches/im3_record.sp", "data": "im3.dat",
         "window": (0.35e-6, 1.35e-6), "measure": "im3", "figures": ("out_stage_min_ua",),
     },
     # run outside CI: a second calibration that starts soon after the first
     "reenable": {
-        "calibration": {"deck": "benches/reenable.sp", "tone": 25e-3, "f1": 4e6, "f2": 8e6,
-                        "trtol": ("Override trtol to 3",)},
-        "tone": 25e-3, "f1": 4e6, "f2": 8e6, "record": "benches/cal_record.sp", "data": "cal.dat",
+        "calibration": {**CALIBRATION, "deck": "benches/reenable.sp", "trtol": ("Override trtol to 3",)},
+        **SMALL_TONES, "record": "benches/cal_record.sp", "data": "cal.dat",
         "window": (0.35e-6, 0.6e-6), "measure": "cutoff", "figures": ("power_mw", "cal_current_ua"),
     },
 }
