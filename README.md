@@ -14,7 +14,7 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with its figure from the CI run of commit f7fcf53 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 89 minutes), on the schematic with estimated wire loads (no block is drawn yet). A row that is not met stands in signoff/pending.
+The table gives each row of the specification with its figure from the CI run of commit 96178c7 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 92 minutes), on the schematic with estimated wire loads (no block is drawn yet). A row that is not met stands in signoff/pending.
 
 | row | limit | figure | corner | met |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The table gives each row of the specification with its figure from the CI run of
 | phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg, least over ss with bcs passives at 1.08 V, -40 and 85 C and ff at 1.08 V, 85 C with bcs passives | three crossings | yes |
 | model_agreement, logic and flow rows | | not built yet | | pending |
 
-In the same CI run (f7fcf53), the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 106.6 uA at tt, 106.6 uA at slow_hot, 79.3 uA at slow_cold and 104.1 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt (re-enable run, doc/design_review.rst, V4).
+In the same CI run (96178c7), the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 106.6 uA at tt, 106.6 uA at slow_hot, 79.3 uA at slow_cold and 104.1 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt, and its record read the cutoff at +1.817 % (re-enable run at 96178c7, outside CI, doc/design_review.rst, V4).
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending.
 
@@ -112,21 +112,21 @@ While `en` is low the replica and comparator are on and held in reset. The repli
 
 ## CPU
 
-The whole CI of commit f7fcf53 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores, nothing else running) took 89 minutes of wall time, from 09:08 to 10:37. That is under the 120 minutes after which a change does not land, but over the plan's 60 (signoff/pending, cpu_budget). The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them in each run's command.log) and from process times sampled every 15 s for the decks.
+The whole CI of commit 96178c7 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores) took 92 minutes of wall time, from 16:26 to 17:58. For its first 38 minutes one more ngspice run (the re-enable run at tt) shared the machine. That is under the 120 minutes after which a change does not land, but over the plan's 60 (signoff/pending, cpu_budget). The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them in each run's command.log) and from process times sampled every 15 s for the decks.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| cal | calibration, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1732 | 1893 | 1750 | 2068 |
-| cal | mismatch samples 1 to 6 | 1800, 1967, 1692, 1840, 2068, 1586 | | | |
+| cal | calibration, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1780 | 1883 | 1805 | 2003 |
+| cal | mismatch samples 1 to 6 | 1808, 1965, 1697, 1937, 1898, 1367 | | | |
 | im3 | the calibration of the cal bench, read, not run again | 0 | 0 | 0 | 0 |
-| im3 | record, 1.35 us, gear | 1166 | 1152 | 1173 | 1276 |
-| response | 1.8 us | 1790 | 1574 | 1406 | 1926 |
-| duty | 64 codes | 590 | 590 | 523 | 550 |
-| stability | 24 loops | under 15 | 17 | 38 | under 15 |
-| comparator | 30 samples | each under 45 s; not summed | | | |
+| im3 | record, 1.35 us, gear | 1062 | 1033 | 1022 | 1161 |
+| response | 1.8 us | 1842 | 1571 | 1487 | 2023 |
+| duty | 64 codes | 474 | 498 | 489 | 531 |
+| stability | 24 loops | under 15 | 17 | 32 | under 15 |
+| comparator | 30 samples | each under 40 s; not summed | | | |
 | crossings, noise | | under 15 s each | | | |
 
-The signoff tool runs the benches in the order of the specification's rows on eight cores, so the ten calibration runs take two rounds, about 36 minutes each, and the four response runs come last. A calibration run costs 1,590 to 2,070 s of one core, over the plan's 30 minutes (1,800 s) in four of the ten runs, against 1,880 to 2,440 s for a search and a separate record in the CI of bf19152 (104.5 minutes), whose im3 bench also searched again at each corner (1,340 to 1,500 s a run).
+The signoff tool runs the benches in the order of the specification's rows on eight cores, so the ten calibration runs take two rounds and the four response runs start last, 57 minutes into the CI. A calibration run costs 1,370 to 2,000 s of one core, over the plan's 30 minutes (1,800 s) in seven of the ten runs. A perf profile of a calibration put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its 848 MOSFETs, 534 of them in the duty generator. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response, a pass over the duty generator's devices) are in doc/design_review.rst, L1.
 
 The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The cutoff record needs trtol 1: in a gear record without the logic, trtol 3 and 7 read the cutoff 0.16 and 0.38 % above trtol 1, while looser vntol and abstol changed nothing (+0.001 %) and saved nothing. The trapezoidal rule in that record read 0.02 % above gear in 716 s against 1076 s, and gear moved toward it as its largest step shrank (+1.817, +1.822 and +1.828 % at 50, 40 and 30 ps, with no saving). The whole calibration with the trapezoidal rule took 1487 s against 2057 s with gear, with the same code and the cutoff 0.03 % higher (+1.827 against +1.800 %), so the calibration deck uses it. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear; the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt and moved code 63 by -0.6 %. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
