@@ -62,7 +62,7 @@ The first record deck held the found code and cal_pd high from time zero. Its op
 The whole calibration in one deck ran at trtol 1 (ngspice lowers it for any XSPICE device), 3033 s of CPU at tt. cal and im3 now run as command benches through scripts/calibrate.py: a search deck with the logic, at xtrtol 3, which stops 30 ns after cal_done, and a record deck without the logic that holds the found code. At tt the search ended at code 41 as the trtol 1 run did, in 1300 s (48,977 accepted steps). The cal record at the default trtol read 5.1073 MHz at code 41 at tt against 5.0877 MHz from the trtol 1 run (+0.39 %), and at trtol 1 it read 5.0886 MHz (+0.018 %), so the cal record runs at trtol 1. The im3 record keeps the default. In the CI run of cac6dc6 (stopped after the cal records) xtrtol 3 also gave the trtol 1 codes at mismatch samples 1 to 3, but one code lower at slow_hot (56 against 57) and slow_cold (53 against 54), where a last decision sits close to the threshold.
 
 ### Power-down clamps broke the operating point at slow_cold
-In power-down the replica's outputs, virtual grounds and Miller midpoints and the comparator's storage gates fall 0.1 to 0.48 V below ground and then rise by about 0.1 V over 0.4 us, charged by leakage from the string taps (at tt the off threshold switch of the comparator alone carried 12.6 nA from the pren tap onto plate_p). In a deck of the bias, replica and comparator that powers down after a ramp and a strobe, this pushed -67 nA into vdd_cal at slow_cold. NMOS clamps to ground on pd for those nodes and for the OTA's and preamplifiers' tails gave a flat +11 to +44 nA over the four corners in that deck, with the ramp within 0.1 mV and the comparator's offset sigma at 1.647 mV over 30 samples at tt. In the whole circuit, though, the calibration's operating point at slow_cold then failed: gmin stepping fails there with or without the clamps, and source stepping, which finds the point without them, failed with them and also failed when only the replica's four output and virtual-ground clamps were left out, but passed when either the comparator's or the OTA's group was left out (operating-point runs of 2026-12-24). The cause was the comparator's SR latch. It sees out_p and out_n low outside the strobe, so in the operating point it holds either state, and with nominal devices it also has an exactly symmetric solution between them. Which solution source stepping reached then turned on small changes elsewhere in the circuit, such as the clamps. With the latch cleared from sample, source stepping passed at slow_cold, but that clear also cleared q in every reset and took away the falling decision that the comparator testbench times. The latch is skewed instead, with the pull-down on held twice the width of its pair, and the operating point has it cleared. The replica's power-up flag is the same kind of latch, since pd and int are both low while the replica is in reset, and its pull-down on pupb is doubled in the same way, so that it comes up set. With the clamps, source stepping finds the point at all four corners and at mismatch samples 1 to 6 at tt (whole-circuit decks with the logic and a 20 ns transient, 2026-12-24). Source stepping is still marginal, though. At slow_cold, where the CI runs no mismatch samples, sample 2 fails with the clamps and the skews and also with the two skews alone, but passes with neither, and with the clamps and skews less either the comparator's tail clamps or the replica's four output and virtual-ground clamps. No single device decides it.
+In power-down the replica's outputs, virtual grounds and Miller midpoints and the comparator's storage gates fall 0.1 to 0.48 V below ground and then rise by about 0.1 V over 0.4 us, charged by leakage from the string taps (at tt the off threshold switch of the comparator alone carried 12.6 nA from the pren tap onto plate_p). In a deck of the bias, replica and comparator that powers down after a ramp and a strobe, this pushed -67 nA into vdd_cal at slow_cold. NMOS clamps to ground on pd for those nodes and for the OTA's and preamplifiers' tails gave a flat +11 to +44 nA over the four corners in that deck, with the ramp within 0.1 mV and the comparator's offset sigma at 1.647 mV over 30 samples at tt. In the whole circuit, though, the calibration's operating point at slow_cold then failed: gmin stepping fails there with or without the clamps, and source stepping, which finds the point without them, failed with them and also failed when only the replica's four output and virtual-ground clamps were left out, but passed when either the comparator's or the OTA's group was left out (operating-point runs of 2026-12-24). The cause was the comparator's SR latch. It sees out_p and out_n low outside the strobe, so in the operating point it holds either state, and with nominal devices it also has an exactly symmetric solution between them. Which solution source stepping reached then turned on small changes elsewhere in the circuit, such as the clamps. With the latch cleared from sample, source stepping passed at slow_cold, but that clear also cleared q in every reset and took away the falling decision that the comparator testbench times. The fix tried since skews the latch instead, with the pull-down on held twice the width of its pair, so that the operating point has it cleared. The replica's power-up flag is the same kind of latch, since pd and int are both low while the replica is in reset, and that fix doubles its pull-down on pupb in the same way, so that it comes up set. With the clamps and these skews, source stepping finds the point at all four corners and at mismatch samples 1 to 6 at tt (whole-circuit decks with the logic and a 20 ns transient, 2026-12-24). Source stepping is still marginal, though. At slow_cold, where the CI runs no mismatch samples, sample 2 fails with the clamps and the skews and also with the two skews alone, but passes with neither, and with the clamps and skews less either the comparator's tail clamps or the replica's four output and virtual-ground clamps. No single device decides it.
 
 Gmin stepping fails at every corner with or without the clamps, and also without the replica and the comparator. It fails for the biquad with the bias block alone and static phases, at tt and at slow_cold. One biquad OTA alone, with its inputs held at 0.30 V and an ideal 10 uA bias, fails it at slow_cold and passes at tt, and passes at slow_cold with its slow CM resistor (vcmlong to vcmslow) shorted. The biquad with that resistor shorted passes too, but the whole circuit with it shorted still fails, so the cause is not found, and nothing has been changed for it.
 
