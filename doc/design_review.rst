@@ -85,7 +85,7 @@ The plan was reviewed against the specification before design work began, by rea
    * - L1
      - The CI at the edge of its time: a calibration run took about 55 minutes of one core and the landed CI 117 minutes here (162 on a clean clone elsewhere).
      - serious
-     - cal and im3 are command benches around one calibration deck: the whole circuit with the logic, its search at xtrtol 3 up to cal_done, then on at trtol 1 with the code held for the cutoff record. The im3 bench reads the same calibration run (one run for each corner and sample, kept under a digest of the deck) and adds a record without the logic at the found code. xtrtol 3 gave the trtol 1 code at tt; xtrtol 7 did not (code 40 against 41), and trtol 3 in the record read the cutoff 0.16 % high. The trapezoidal rule in place of gear took 28 % less CPU for the calibration at tt (1487 against 2057 s, development runs of 2026-12-24) with the same code 41 and the cutoff 0.03 % higher. A larger largest step saved nothing (1008, 1056 and 1066 s at 50, 100 and 200 ps in the response bench at tt), nor did a smaller one in the record (30 and 40 ps), nor a looser vntol and abstol. The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63. Further development runs at tt on 2026-12-24 found nothing more to take without a change to the circuit. A perf profile of a calibration run put 56 % of its CPU in the PSP model's evaluation and 11 % in the maths library under it, against under 2 % for the resistors' model, so a run costs in proportion to its 848 MOSFETs, and the duty generator holds 534 of them. KLU lost the operating point (a singular matrix at a MOSFET's noise node, then source stepping failed). Largest steps of 100 and 200 ps in the calibration deck cut its iterations over the first 0.3 us by only 3 and 6 %. The duty bench runs at a 20 ps largest step, which ngspice takes from its print step; at 50 ps it used 34 % less CPU but read the duty 0.44 points lower at code 0 and 0.83 higher at code 63, and the trapezoidal rule there saved nothing. With 0.25 us of settling before code 0 in place of 0.45 us, the response bench read code 0's cutoff 0.44 % higher. A pass over the duty generator's groups at the four corners found 10 of its 534 MOSFETs to spare (the always-on sixth gate of the tree and of the clock path, and the end stage's output inverter), at the cost of 0.03 to 0.09 points of duty_span_low's margin, so they stay. Without the mid-tree restoring inverters the 31-to-32 step grew to 1.81 points at slow_cold. Halving the CPU therefore needs a duty generator with far fewer devices than the plan's 33-stage line and 32-way tree, which is a change to the plan.
+     - cal and im3 are command benches around one calibration deck: the whole circuit with the logic, its search at xtrtol 3 up to cal_done, then on at trtol 1 with the code held for the cutoff record. The im3 bench reads the same calibration run (one run for each corner and sample, kept under a digest of the deck) and adds a record without the logic at the found code. xtrtol 3 gave the trtol 1 code at tt; xtrtol 7 did not (code 40 against 41), and trtol 3 in the record read the cutoff 0.16 % high. The trapezoidal rule in place of gear took 28 % less CPU for the calibration at tt (1487 against 2057 s, development runs of 2026-12-24) with the same code 41 and the cutoff 0.03 % higher. A larger largest step saved nothing (1008, 1056 and 1066 s at 50, 100 and 200 ps in the response bench at tt), nor did a smaller one in the record (30 and 40 ps), nor a looser vntol and abstol. The delay line stops beyond the selected tap: 35 % less CPU for a static code 32 deck, nothing at codes 0 and 63. Further development runs at tt on 2026-12-24 found nothing more to take without a change to the circuit. A perf profile of a calibration run put 56 % of its CPU in the PSP model's evaluation and 11 % in the maths library under it, against under 2 % for the resistors' model, so a run costs in proportion to its 848 MOSFETs, and the duty generator holds 534 of them. KLU lost the operating point (a singular matrix at a MOSFET's noise node, then source stepping failed). Largest steps of 100 and 200 ps in the calibration deck cut its iterations over the first 0.3 us by only 3 and 6 %. The duty bench runs at a 20 ps largest step, which ngspice takes from its print step; at 50 ps it used 34 % less CPU but read the duty 0.44 points lower at code 0 and 0.83 higher at code 63, and the trapezoidal rule there saved nothing. With 0.25 us of settling before code 0 in place of 0.45 us, the response bench read code 0's cutoff 0.44 % higher. A pass over the duty generator's groups at the four corners found 10 of its 534 MOSFETs to spare (the always-on sixth gate of the tree and of the clock path, and the end stage's output inverter), at the cost of 0.03 to 0.09 points of duty_span_low's margin, so they stay. Without the mid-tree restoring inverters the 31-to-32 step grew to 1.81 points at slow_cold. Halving the CPU therefore needs a duty generator with far fewer devices than the plan's 33-stage line and 32-way tree, which is a change to the plan. The response bench now runs its three codes as three runs side by side, so its time is that of its longest run, code 0's: 967 s at tt against 1,842 s for the single run (signoff sim at tt, 2026-12-24).
      - README CPU table (CI).
    * - L2
      - No operating point at slow_cold.

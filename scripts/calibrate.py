@@ -48,7 +48,7 @@ BENCHES = {
     },
     # run outside CI: a second calibration that starts soon after the first
     "reenable": {
-        "calibration": {**CALIBRATION, "deck": "benches/reenable.sp", "trtol": ("Override trtol to 3",)},
+        "calibration": {**SMALL_TONES, "deck": "benches/reenable.sp", "trtol": ("Override trtol to 3",)},
         **SMALL_TONES, "record": "benches/cal_record.sp", "data": "cal.dat",
         "window": (0.35e-6, 0.6e-6), "measure": "cutoff", "figures": ("power_mw", "cal_current_ua"),
     },

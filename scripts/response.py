@@ -1,16 +1,23 @@
-"""Cutoff, duty and replica tracking at codes 0, 32 and 63, from the response bench's records."""
+"""Cutoff, duty and replica tracking at codes 0, 32 and 63, one ngspice run a code."""
 
 import argparse
 import math
 import os
+import subprocess
+import sys
 
 import numpy as np
 
+import calibrate
 import duty
 import tones
 import wrdata
 
 CODES = (0, 32, 63)
+# settling before each code's replica sequence and tone record (benches/response.sp)
+LEADS = {0: 0.45e-6, 32: 0.0, 63: 0.0}
+DECK = "benches/response.sp"
+STIMULUS = {"tone": 25e-3, "f1": 4e6, "f2": 8e6}
 TONES = (4e6, 8e6)
 R1 = 1.5e3
 C = 13.3e-12
@@ -80,30 +87,80 @@ def figures(results):
     return found
 
 
+def simulate(directory):
+    """Run the three codes side by side, each in directory/codeN, and check that each ran."""
+    started = {}
+    for code in CODES:
+        folder = os.path.join(directory, f"code{code}")
+        os.makedirs(folder, exist_ok=True)
+        bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
+        deck = calibrate.compose(f"FINCAL response at code {code}", {**STIMULUS, **bits, "lead": LEADS[code]},
+                                 [calibrate.CIRCUIT, DECK])
+        path = os.path.join(folder, "response.sp")
+        with open(path, "w") as stream:
+            stream.write(deck)
+        with open(os.path.join(folder, "response.log"), "w") as log:
+            try:
+                started[code] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                                 stderr=subprocess.STDOUT)
+            except OSError as error:
+                for process in started.values():
+                    process.kill()
+                    process.wait()
+                raise calibrate.RunError(f"ngspice did not start: {error}") from None
+    failures = []
+    for code, process in started.items():
+        # CPU of each run from the kernel (ngspice's own timers read the wall clock)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        print(f"code {code}: CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.0f}", file=sys.stderr)
+        log = os.path.join(directory, f"code{code}", "response.log")
+        if process.returncode != 0:
+            failures.append(f"{log}: ngspice exited with {process.returncode}")
+            continue
+        try:
+            calibrate.checked_figures(f"code {code}", log)
+        except calibrate.RunError as error:
+            failures.append(str(error))
+    if failures:
+        raise calibrate.RunError("; ".join(failures))
+
+
+def measure(directory, window, ramp_times, beta_time, replica_ratio):
+    """Figures of the bench from the records in directory/codeN/response.dat."""
+    results = {}
+    for code in CODES:
+        path = os.path.join(directory, f"code{code}", "response.dat")
+        columns = wrdata.read(path)
+        lead = LEADS[code]
+        results[code] = measure_code(columns, path, tuple(lead + value for value in window),
+                                     tuple(lead + value for value in ramp_times), lead + beta_time, replica_ratio)
+    return figures(results)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Response bench figures from its record of codes 0, 32 and 63.")
-    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "response.dat"))
-    parser.add_argument("--lead", type=float, default=0.45e-6, help="settling time before the first code's segment")
-    parser.add_argument("--segment", type=float, default=0.45e-6, help="time each code is held, from --lead in code order")
-    parser.add_argument("--window", default="0.2e-6,0.45e-6", help="start,stop of the tone record in a segment, s")
-    parser.add_argument("--ramp", default="99e-9,265e-9", help="times before and after the replica's 16 periods")
-    parser.add_argument("--beta-time", type=float, default=95e-9, help="time at which beta*VREF is read, unloaded")
+    parser = argparse.ArgumentParser(description="Response bench: codes 0, 32 and 63 simulated and measured.")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="where the runs go (default $SIGNOFF_DIR)")
+    parser.add_argument("--measure-only", action="store_true", help="measure the records already in --folder")
+    parser.add_argument("--window", default="0.2e-6,0.45e-6", help="start,stop of the tone record after the lead, s")
+    parser.add_argument("--ramp", default="99e-9,265e-9", help="times before and after the replica's 16 periods, after the lead")
+    parser.add_argument("--beta-time", type=float, default=95e-9, help="time after the lead at which beta*VREF is read, unloaded")
     parser.add_argument("--replica-ratio", type=float, required=True, help="K in fc = ramp K / (beta VREF 16 T 2 pi): the ramp-to-cutoff constant of the replica as designed")
     arguments = parser.parse_args()
+    if not arguments.folder:
+        parser.error("no --folder and no $SIGNOFF_DIR; signoff runs this script as a command bench")
 
-    def measure():
+    def bench():
+        if not arguments.measure_only:
+            try:
+                simulate(arguments.folder)
+            except calibrate.RunError as error:
+                raise wrdata.MeasureError(str(error)) from None
         window = tuple(float(value) for value in arguments.window.split(","))
         ramp_times = tuple(float(value) for value in arguments.ramp.split(","))
-        columns = wrdata.read(arguments.file)
-        results = {}
-        for index, code in enumerate(CODES):
-            offset = arguments.lead + index * arguments.segment
-            results[code] = measure_code(columns, arguments.file, tuple(offset + value for value in window),
-                                         tuple(offset + value for value in ramp_times), offset + arguments.beta_time,
-                                         arguments.replica_ratio)
-        wrdata.report(figures(results))
+        wrdata.report(measure(arguments.folder, window, ramp_times, arguments.beta_time, arguments.replica_ratio))
 
-    wrdata.main(measure)
+    wrdata.main(bench)
 
 
 if __name__ == "__main__":

@@ -65,7 +65,7 @@ def test_figures_not_monotonic():
 
 
 def test_missing_record_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr("sys.argv", ["response.py", "--file", str(tmp_path / "response.dat"), "--replica-ratio", "1.25"])
+    monkeypatch.setattr("sys.argv", ["response.py", "--folder", str(tmp_path), "--measure-only", "--replica-ratio", "1.25"])
     with pytest.raises(SystemExit) as stop:
         response.main()
     assert stop.value.code == 2

@@ -77,7 +77,7 @@ The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `co
 |---|---|---|
 | cal | scripts/calibrate.py runs benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with two 25 mV tones at 4 and 8 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct, power_mw, cal_current_ua, supply currents with en low |
 | im3 | the same calibration run (shared with the cal bench, see below), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
-| response | codes 0, 32 and 63 on their pins in one 1.8 us run, without the logic | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
+| response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, the three runs side by side: 0.9 us for code 0 (0.45 us of settling first), 0.45 us for the others | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
 | duty | the duty generator alone at all 64 codes | duty_min_pct, duty_max_pct, steps |
 | comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
 | noise | the biquad in static phase 1 and phase 2 (.noise), weighted by the duty for 5.0 MHz | vn_in_uvrms |

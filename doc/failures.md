@@ -71,6 +71,9 @@ With the clamps and the two skews, the whole-circuit cal bench gave +18.6 nA on 
 ### The CI did not finish in 120 minutes
 The CI of bd4d1a3 was stopped at 120 minutes on the landing machine; the same circuits took 104.5 minutes here (CI of bf19152). Its critical path was the cal bench: ten runs of 1,900 to 2,400 s each on eight cores, so two rounds, and im3 repeated the search at each corner. The calibration is now one deck that goes on past cal_done at trtol 1 for the cutoff record, the im3 bench reads that same run instead of searching again, and the calibration deck integrates with the trapezoidal rule (1487 s at tt against 2057 s with gear, same code 41, development runs of 2026-12-24). The README's CPU table gives the CI's own figures.
 
+### Response codes in separate runs
+The response bench held codes 0, 32 and 63 one after another in a single 1.8 us run, so its wall time was that whole run (1,487 to 2,023 s in the CI of 96178c7) and it finished last in the CI. It now runs the three codes as three decks side by side. The first such deck for code 32 put the code on its pins from t = 0, and its operating point failed at tt (gmin and source stepping). Every deck now takes its operating point at code 0, as the calibration does, and steps the code in at 5 ns while the replica is still in reset. The split run at tt read every figure within 0.15 points of the single run (tracking at code 32 +0.66 % against +0.8 %, formula error -7.83 % against -7.89 %) in 967, 343 and 523 s for codes 0, 32 and 63 (signoff sim of the response bench, 2026-12-24).
+
 ### IM3 under the trapezoidal rule
 The im3 record at code 41 at tt read -67.6 dBc with the trapezoidal rule and -86.0 dBc with gear, on the same circuit and code (development runs of 2026-12-24), while the cutoff record agreed within 0.03 %. The im3 and cal_record decks stay on gear, and only the calibration deck uses the trapezoidal rule. The cause of the difference was not examined.
 
