@@ -2,6 +2,7 @@
 .include cells/ota.spice
 .include cells/s2r.spice
 .include cells/integrator.spice
+.include cells/integrator_b.spice
 .include cells/biquad.spice
 
 * ngspice has no periodic noise analysis. The S-2R noise is estimated from .noise with the

@@ -2,6 +2,7 @@
 .include cells/ota.spice
 .include cells/s2r.spice
 .include cells/integrator.spice
+.include cells/integrator_b.spice
 .include cells/biquad.spice
 .include cells/and_gate.spice
 .include cells/transmission_gate.spice

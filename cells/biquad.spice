@@ -6,16 +6,22 @@
 * separate ports. The parent ties each pair, and the stability testbench opens them for its probes.
 
 * integrator A with its damping (Q = 0.707) and B's output returned crossed, which gives the
-* negative outer loop. A runs at 0.8 of the unit compensation, which its phase-2 load allows.
-xa inp inn ap an drvap drvan vgap vgan vocma iba vss ph1 ph2 vdd vss integrator gshift=0.78 cc=0.8
+* negative outer loop.
+xa inp inn ap an drvap drvan vgap vgan vocma iba vss ph1 ph2 vdd vss integrator
 xqp ap vgan ph1 ph2 vss s2r g=1.41
 xqn an vgap ph1 ph2 vss s2r g=1.41
 xfbp bn vgan ph1 ph2 vss s2r g=1
 xfbn bp vgap ph1 ph2 vss s2r g=1
 
+* A's estimated wire loads, for schematic runs until its extracted netlist takes their place
+cvgap vgap vss 40f
+cvgan vgan vss 40f
+coutap ap vss 30f
+coutan an vss 30f
+
 * Integrator B drives the filter output. It runs at half the impedance (0.75 kohm, 26.6 pF),
 * which keeps the noise at the hot corner inside its limit.
-xb ap an bp bn drvbp drvbn vgbp vgbn vocmb ibb vss ph1 ph2 vdd vss integrator k=2 gshift=0.20
+xb ap an bp bn drvbp drvbn vgbp vgbn vocmb ibb vss ph1 ph2 vdd vss integrator_b
 
 * 150 ohm in series with each output turns the pad load into a resistance above 520 MHz, which
 * keeps B's phase margin. Any lag at the pins reads as a lower cutoff in the two-tone fit (about

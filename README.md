@@ -57,7 +57,8 @@ The machine needs ngspice 45, Verilator, `signoff` and the IHP kit under `PDK_RO
 |---|---|---|
 | `ota` | cells/ota.spice | two-stage Miller fully differential OTA, PMOS input pair, class-AB output, T-shaped Miller compensation, resistive-sense CMFB (60 kohm), power-down |
 | `s2r` | cells/s2r.spice | one S-2R pair, R1 = 1.5 kohm at g = 1 with its phase-1 switch, R2 = 4 R1 with a quarter-width phase-2 switch |
-| `integrator` | cells/integrator.spice | OTA, two cap_cmim C, input and CM-shift branches |
+| `integrator` | cells/integrator.spice | integrator A: OTA at 0.8 of the unit compensation, two cap_cmim C of 13.3 pF, input branches (R1 = 1.5 kohm) and CM-shift branches (0.78 G); no wire loads, so that its layout can be compared with it |
+| `integrator_b` | cells/integrator_b.spice | integrator B at half impedance: OTA, two cap_cmim C of 26.6 pF, input and CM-shift (0.20 G) branches, estimated wire loads |
 | `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping, feedback and isolation; each OTA output is a port apart from the network it drives, for the stability bench's probes |
 | `delay_line` | cells/delay_line.spice | 33 current-starved non-inverting stages; stages 9, 17 and 25 hold their tap high, and so stop the line behind it, for a select below 8, 16 and 24 |
 | `duty_gen` | cells/duty_gen.spice | delay line, tap mux with a matched clock path, AND/OR, non-overlap and switch drivers |
