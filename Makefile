@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test calibrate crossings clean
+.PHONY: all cosim test calibrate crossings tracking clean
 
 all: cosim
 
@@ -30,6 +30,13 @@ calibrate: all
 # short block benches at the corner crossings, outside CI (doc/design_review.rst)
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# biquad and replica against the S-2R formula at the four corners, outside CI (doc/design_review.rst)
+tracking:
+	for corner in tt slow_hot slow_cold fast_cold; do \
+		signoff sim benches/tracking.toml tracking_block --corner $$corner --samples 0 || exit 1; \
+		signoff sim benches/tracking.toml tracking_replica --corner $$corner --samples 0 || exit 1; \
+	done
 
 clean:
 	rm -rf build

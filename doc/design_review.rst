@@ -95,7 +95,7 @@ The plan was reviewed against the specification before design work began, by rea
    * - L3
      - The replica-to-biquad trim is taken at tt alone.
      - serious
-     - Not done. The block runs at each corner are not made and C_rep keeps its 13 % trim.
+     - Analysed, not fixed. Block runs at each corner split the biquad's loss into the OTA's finite gain (3.6 to 4.7 %) and the switch timing (0.1 % at fast_cold to 9.8 % at slow_cold), and show which parts the replica shares (see "Biquad loss against its formula" below). The same runs found that the response bench read beta*VREF 5 ns after the reset, where the preset gates pull the string, which made most of the tracking spread over the corners. It now reads it in the reset. C_rep keeps its 13 % trim, and the replica's own switch drive is not yet matched to the biquad's.
      - response bench tracking_pct at every corner (CI); listed in signoff/pending (tracking).
    * - L4
      - The replica offset is open.
@@ -184,6 +184,60 @@ The architecture budgets the calibrated cutoff as quantization ±0.75 %, compara
      - The cal record at trtol 1 read 5.0886 MHz at code 41 at tt against 5.0877 MHz from the earlier whole run at trtol 1 (+0.02 %), and its window from 0.25 us against 0.35 us differed by 0.06 % at mismatch sample 1 (development runs, 2026-12-24). At ngspice's default trtol the same record read +0.39 %.
 
 Summed linearly the measured terms give 1.59 + 5.0 + 0.58 + 0.08, about 7.3 %, against 4.65 % budgeted, and the mismatch term alone is over its budget by more than twice. The six samples still land inside ±5 %, because they are six draws and not the 3-sigma tail.
+
+Biquad loss against its formula
+-------------------------------
+
+The biquad runs below (1 + 3m)/(4 R1 C), and the replica must lose the same for the calibration to track over the corners. We ran the biquad alone with ideal bias, its phases from a copy of the duty generator's last driver stages at 50 % duty, and made one piece ideal at a time: the S-2R switches (a phase-gated conductance of their design on-resistance), the OTAs (a 100 dB VCVS), the phase edges and non-overlap, and the estimated wire loads. The formula takes the corner's own rppd unit and cap_cmim, so the passives' corner spread (-15 to +23 % on the nominal formula, shared with the replica by ratio) does not count as loss. The runs are `signoff sim benches/tracking.toml tracking_block` (scripts/tracking.py) at the four corners, 2026-12-24, on the schematic of eceafd4. The switch timing group is the base run against the run with ideal switches, edges and wires.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Loss of fc at 50 % duty
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Base run, against the corner's formula
+     - -8.00 %
+     - -13.38 %
+     - -13.97 %
+     - -5.08 %
+   * - OTA gain and bandwidth
+     - -4.60 %
+     - -4.37 %
+     - -3.50 %
+     - -4.38 %
+   * - Switch timing (on-resistance, edges, non-overlap)
+     - -2.82 %
+     - -8.12 %
+     - -9.83 %
+     - -0.14 %
+   * - of which static on-resistance
+     - -0.03 %
+     - -3.01 %
+     - -3.69 %
+     - +1.46 %
+   * - of which non-overlap (phase 2 short of 1 - m)
+     - -1.60 %
+     - -2.62 %
+     - -2.64 %
+     - -1.05 %
+   * - of which late turn-on on slow edges
+     - -1.19 %
+     - -2.48 %
+     - -3.50 %
+     - -0.55 %
+   * - Left with everything ideal (150 ohm output resistor into 2 pF)
+     - -0.62 %
+     - -0.54 %
+     - -0.55 %
+     - -0.72 %
+
+The replica, run the same way with the biquad on its phase nets (tracking_replica), shares the resistor and capacitor ratios within 0.12 %, the non-overlap and most of the on-resistance. It does not share the late turn-on, because its own AND gates give its switches sharp edges, and its narrower switch finger loses 0.2 to 1.7 % more to on-resistance. Its OTA costs it only 2.1, 1.4, 1.1 and 2.6 % at the four corners. The two differences partly cancel, so the replica loses less than the biquad by 5.0, 5.2, 4.3 and 4.3 %, which the 13 % C_rep trim absorbs at tt. Sharing by design would end the replica's AND gates in a 1/8 copy of the duty generator's last driver stages and give its switches the biquad's 5 um finger. The OTA difference (1.2 % over the corners) would then be the largest term left. None of that is built or simulated yet.
+
+The whole-circuit response bench read tracking at code 32 from -2.5 % (fast_cold) to +9.7 % (slow_hot) in the CI of 96178c7, far wider than these block runs. Most of that was the reading. The bench took beta*VREF 95 ns into the replica's sequence, 5 ns after its reset ends, where the preset step pulls the string, and at slow_hot it read 0.1772 V there against 0.1985 V in the reset. Read at 85 ns, the same records give -2.15 % at tt and -2.10 % at slow_hot at code 32, and -2.78 and -2.98 % at code 63 (measure-only runs of scripts/response.py on the split response run at tt and on a whole-circuit response run at slow_hot, 2026-12-24). The calibration itself does not read beta*VREF, so only the bench's tracking figures moved.
 
 Corner crossings
 ----------------

@@ -144,7 +144,9 @@ def main():
     parser.add_argument("--measure-only", action="store_true", help="measure the records already in --folder")
     parser.add_argument("--window", default="0.2e-6,0.45e-6", help="start,stop of the tone record after the lead, s")
     parser.add_argument("--ramp", default="99e-9,265e-9", help="times before and after the replica's 16 periods, after the lead")
-    parser.add_argument("--beta-time", type=float, default=95e-9, help="time after the lead at which beta*VREF is read, unloaded")
+    # Read beta*VREF in the reset, before 90 ns. Just after the reset the preset gates pull the
+    # string, and at slow_hot it read 11 % low 5 ns later.
+    parser.add_argument("--beta-time", type=float, default=85e-9, help="time after the lead at which beta*VREF is read, unloaded")
     parser.add_argument("--replica-ratio", type=float, required=True, help="K in fc = ramp K / (beta VREF 16 T 2 pi): the ramp-to-cutoff constant of the replica as designed")
     arguments = parser.parse_args()
     if not arguments.folder:

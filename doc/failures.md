@@ -74,6 +74,9 @@ The CI of bd4d1a3 was stopped at 120 minutes on the landing machine; the same ci
 ### Response codes in separate runs
 The response bench held codes 0, 32 and 63 one after another in a single 1.8 us run, so its wall time was that whole run (1,487 to 2,023 s in the CI of 96178c7) and it finished last in the CI. It now runs the three codes as three decks side by side. The first such deck for code 32 put the code on its pins from t = 0, and its operating point failed at tt (gmin and source stepping). Every deck now takes its operating point at code 0, as the calibration does, and steps the code in at 5 ns while the replica is still in reset. The split run at tt read every figure within 0.15 points of the single run (tracking at code 32 +0.66 % against +0.8 %, formula error -7.83 % against -7.89 %) in 967, 343 and 523 s for codes 0, 32 and 63 (signoff sim of the response bench, 2026-12-24).
 
+### Beta*VREF read after the reset
+The response bench's tracking spread from -2.5 % to +9.7 % over the corners at code 32, while block runs of the biquad and the replica at the same corners differ by only 1 %. The bench read beta*VREF 95 ns into the replica's sequence, 5 ns after the reset ends, when the preset gates step the replica's plates from the string taps and pull them. At slow_hot that read 0.1772 V against 0.1985 V in the reset, so the predicted cutoff came out 11 % high. The bench now reads beta*VREF at 85 ns, in the reset.
+
 ### IM3 under the trapezoidal rule
 The im3 record at code 41 at tt read -67.6 dBc with the trapezoidal rule and -86.0 dBc with gear, on the same circuit and code (development runs of 2026-12-24), while the cutoff record agreed within 0.03 %. The im3 and cal_record decks stay on gear, and only the calibration deck uses the trapezoidal rule. The cause of the difference was not examined.
 
