@@ -1,6 +1,7 @@
 * FINCAL noise: input-referred noise of the biquad with the switches held in each phase
 .include cells/ota.spice
 .include cells/s2r.spice
+.include cells/s2r_core.spice
 .include cells/integrator.spice
 .include cells/integrator_b.spice
 .include cells/biquad.spice

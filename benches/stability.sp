@@ -1,6 +1,7 @@
 * FINCAL stability: loop gains of the biquad's and the replica's OTAs, DM and CM, static phases
 .include cells/ota.spice
 .include cells/s2r.spice
+.include cells/s2r_core.spice
 .include cells/integrator.spice
 .include cells/integrator_b.spice
 .include cells/biquad.spice

@@ -11,12 +11,13 @@ xota vgp vgn drvp drvn vocm ib pd vdd vss ota cc=0.8
 xcp outp vgn cap_cmim w=94.2u l=94.2u
 xcn outn vgp cap_cmim w=94.2u l=94.2u
 
-* input branch, R1 = 1.5 kohm
-xinp inp vgn ph1 ph2 vss s2r g=1
-xinn inn vgp ph1 ph2 vss s2r g=1
+* input branch, R1 = 1.5 kohm. A's branches are the drawn s2r_core, whose switch nodes carry
+* no estimated wire load.
+xinp inp vgn ph1 ph2 vss inp_n1 inp_n2 s2r_core g=1
+xinn inn vgp ph1 ph2 vss inn_n1 inn_n2 s2r_core g=1
 
 * CM shift of 0.78 G: sinks the DC current from the outputs, in both phases, so the virtual
 * grounds stay at 0.30 V
-xshp vss vgn ph1 ph2 vss s2r g=0.78
-xshn vss vgp ph1 ph2 vss s2r g=0.78
+xshp vss vgn ph1 ph2 vss shp_n1 shp_n2 s2r_core g=0.78
+xshn vss vgp ph1 ph2 vss shn_n1 shn_n2 s2r_core g=0.78
 .ends integrator

@@ -56,8 +56,9 @@ The machine needs ngspice 45, Verilator, `signoff` and the IHP kit under `PDK_RO
 | cell | file | contents |
 |---|---|---|
 | `ota` | cells/ota.spice | two-stage Miller fully differential OTA, PMOS input pair, class-AB output, T-shaped Miller compensation, resistive-sense CMFB (60 kohm), power-down |
-| `s2r` | cells/s2r.spice | one S-2R pair, R1 = 1.5 kohm at g = 1 with its phase-1 switch, R2 = 4 R1 with a quarter-width phase-2 switch |
-| `integrator` | cells/integrator.spice | integrator A: OTA at 0.8 of the unit compensation, two cap_cmim C of 13.3 pF, input branches (R1 = 1.5 kohm) and CM-shift branches (0.78 G); no wire loads, so that its layout can be compared with it |
+| `s2r` | cells/s2r.spice | one S-2R pair (`s2r_core`) with estimated wire loads on its two switch nodes, for the blocks not yet drawn |
+| `s2r_core` | cells/s2r_core.spice | the S-2R pair's devices, R1 = 1.5 kohm at g = 1 with its phase-1 switch, R2 = 4 R1 with a quarter-width phase-2 switch, switch nodes as ports |
+| `integrator` | cells/integrator.spice | integrator A: OTA at 0.8 of the unit compensation, two cap_cmim C of 13.3 pF, input branches (R1 = 1.5 kohm) and CM-shift branches (0.78 G) on `s2r_core`; no wire loads, so that its layout can be compared with it |
 | `integrator_b` | cells/integrator_b.spice | integrator B at half impedance: OTA, two cap_cmim C of 26.6 pF, input and CM-shift (0.20 G) branches, estimated wire loads |
 | `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping, feedback and isolation; each OTA output is a port apart from the network it drives, for the stability bench's probes |
 | `delay_line` | cells/delay_line.spice | 33 current-starved non-inverting stages; stages 9, 17 and 25 hold their tap high, and so stop the line behind it, for a select below 8, 16 and 24 |
@@ -71,6 +72,32 @@ The machine needs ngspice 45, Verilator, `signoff` and the IHP kit under `PDK_RO
 | `fincal_cal` | rtl/fincal_cal.sv | the SAR sequence, code hold and bypass |
 
 The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `code_in` and `cal_done`, because the sequencer runs in d_cosim beside it rather than inside the SPICE netlist: its pins are `inp inn outp outn clk ibias vref code0..code5 rep_rst rep_int strobe cal_pd comp vdd vdd_cal vss`, and each logic pin passes two inverters. The benches connect it to `fincal_cal` through benches/fincal_cal_cosim.inc.
+
+## Layout of integrator A
+
+Integrator A is drawn by layout/integrator.tcl, a Magic script that places the kit's device generators in one row and wires them itself. `make layout` builds build/layout/integrator.gds, Magic's capacitance-only netlist build/layout/integrator.ext.spice and, through `signoff extract`, the netlist that the benches simulate (build/layout/integrator.pex.spice). `make layout-drc` runs the kit's KLayout deck on one thread.
+
+![integrator A](doc/integrator_layout.png)
+
+The OTA sits in the middle with the input pair interdigitated ABBA ABBA between dummies and its tail split on both sides. The CM sense, the error amplifier and the fast first-stage loads stand together beside the pair, the p half of the OTA to the left and the n half mirrored to the right, and the S-2R branches and the integrating capacitors at the ends. Every net has one horizontal Metal3 track in a channel above the transistors. Drains and sources rise on Metal2 (wider devices first join their fingers on Metal3 straps), gates and the lower resistor ends on Metal4, and the capacitor plates on Metal5 and TopMetal1. The ports are labelled on their tracks with the subcircuit's names.
+
+A few things differ from a plain transcription of the schematic:
+
+- Each 13.3 pF capacitor is four 47.1 µm squares in parallel, because one 94.2 µm MIM is larger than the kit allows.
+- The bent rppd of the schematic (b = 1 or 5) and the 116 µm CM sense resistors are drawn as straight segments in series with the same total length, which LVS merges.
+- Magic writes no EXTBlock over an rppd, so scripts/layout_extblock.py adds it 0.18 µm around each resistor.
+- The stability bench probes the CM sense node as v(xbq.xa.xota.vcms), which signoff does not rename for the extracted netlist. scripts/pex_probes.py names those inner nets xota.NAME, so that ngspice finds them.
+
+The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt. Joining the fingers on straps, keeping the CM nets together in their own lanes next to the row and letting the tall resistors and capacitors reach through a lower channel brought it to 57.9 degrees (schematic 65.5). `signoff run signoff/integrator.toml` passes DRC, LVS and the phase-margin row:
+
+| corner | least margin (deg) | loop | A's DM crossover in phase 1 (MHz) |
+|---|---|---|---|
+| tt | 57.9 | A, CM, phase 2 | 348 |
+| slow_hot | 55.9 | A, CM, phase 2 | 280 |
+| slow_cold | 56.5 | A, CM, phase 2 | 404 |
+| fast_cold | 55.7 | A, DM, phase 2 | 456 |
+
+The margin is thin, and the layout (1,605 by 58 µm, one row) is long. The virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle.
 
 ## Benches
 
