@@ -69,11 +69,12 @@ xprn drvrn ron probe
 xcomp rop ron pren prep rst str pd decision vdd 0 strongarm
 
 * The replica's power-up flag and the comparator's output latch can hold either state here.
-* Each is pulled through 100 kohm to the level the state needs (the flag is high only in the
-* reset after a power-up), so no current flows once the latch agrees. Left free, the output
-* latch made source stepping fail.
+* Each is pulled to the level the state needs (the flag is high only in the reset after a
+* power-up), so no current flows once the latch agrees. Left free, the output latch made source
+* stepping fail. The flag is pulled through 1 kohm and the latch through 100 kohm. The cell skews
+* the flag to come up set, and with 100 kohm on it source stepping failed at slow_cold.
 vpup pupset 0 0
-rpup pupset xrep.pup 100k
+rpup pupset xrep.pup 1k
 rheld xcomp.held 0 100k
 
 * The ramp has no DC path from the outputs to the virtual grounds. The DM part of 200 kohm

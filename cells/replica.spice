@@ -44,7 +44,7 @@ xpf1nb pup pupb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpf2pa pupb pd pf2m vdd sg13_lv_pmos w=1u l=0.13u
 xpf2pb pf2m pup vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpf2na pupb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpf2nb pupb pup vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpf2nb pupb pup vss vss sg13_lv_nmos w=1u l=0.13u $ twice its pair, to favour the set state in the operating point (not every sample takes it)
 xsettle rsta pup settle vdd vss and_gate
 xstln settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u
 xstlp settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -130,6 +130,13 @@ cn2n n2n vss 5f
 * biquad's integrators (2.70 G over C): 0.125 * (2.695 * 1.285 - 1) = 0.308.
 xdmp vgpre vgn p1 p2 vss s2r g=0.308
 xdmn vgpre vgp p1 p2 vss s2r g=0.308
+
+* Power-down clamps. Left floating, these nodes sat below ground after a power-down and
+* returned charge to vdd_cal as leakage from the string taps lifted them.
+xpdop outp pd vss vss sg13_lv_nmos w=1u l=0.13u
+xpdon outn pd vss vss sg13_lv_nmos w=1u l=0.13u
+xpdvgp vgp pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ small: its leakage loads the virtual ground
+xpdvgn vgn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * estimated wire loads
 cvgp vgp vss 40f

@@ -92,6 +92,9 @@ xmpdcm vcmfb pd vss vss sg13_lv_nmos w=1u l=0.13u
 xmpdlong vcmlong pd vss vss sg13_lv_nmos w=1u l=0.13u
 xmpdslow vcmslow pd vss vss sg13_lv_nmos w=1u l=0.13u
 xmpdbn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
+xmpdtail tail pd vss vss sg13_lv_nmos w=1u l=0.13u
+xmpdmp mp pd vss vss sg13_lv_nmos w=1u l=0.13u $ the 300 kohm path alone takes microseconds
+xmpdmn mn pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * The class-AB gates are pulled to the supply directly in power-down. Left to recharge through
 * Rb into Cx, they held the supply current over 1 uA for about 0.4 us after the power-down.

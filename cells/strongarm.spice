@@ -33,6 +33,10 @@ xin_pp plate_p sample inp vdd sg13_lv_pmos w=8u l=0.13u
 xin_nn plate_n track inn vss sg13_lv_nmos w=8u l=0.5u
 xin_pn plate_n sample inn vdd sg13_lv_pmos w=8u l=0.13u
 
+* power-down clamps
+xpd_gp gate_p pd vss vss sg13_lv_nmos w=0.5u l=0.13u $ small, for its leakage onto the stored threshold
+xpd_gn gate_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * estimated wire loads
 cwire_gp gate_p vss 5f
 cwire_gn gate_n vss 5f
@@ -47,12 +51,14 @@ xpd_n pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpd_p pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpre1_en pre1_top pd vdd vdd sg13_lv_pmos w=4u l=0.13u
 xpre1_rtail pre1_top pre1_tail vss rppd w=1u l=44u $ 40 uA at tt
+xpre1_pd pre1_tail pd vss vss sg13_lv_nmos w=1u l=0.13u $ power-down clamp
 xpre1_p pre1_n gate_p pre1_tail vdd sg13_lv_pmos w=32u l=0.4u ng=8 $ sets the offset: 0.6 mV per device, near weak inversion
 xpre1_n pre1_p gate_n pre1_tail vdd sg13_lv_pmos w=32u l=0.4u ng=8
 xpre1_rp pre1_p vss vss rppd w=1u l=76u $ 20 kOhm: gain 6 with 0.3 V headroom at fast_cold, 1 ns pole
 xpre1_rn pre1_n vss vss rppd w=1u l=76u
 xpre2_en pre2_top pd vdd vdd sg13_lv_pmos w=4u l=0.13u
 xpre2_rtail pre2_top pre2_tail vss rppd w=1u l=29u $ 40 uA at tt
+xpre2_pd pre2_tail pd vss vss sg13_lv_nmos w=1u l=0.13u
 xpre2_p pre2_n pre1_p pre2_tail vdd sg13_lv_pmos w=8u l=0.26u ng=2 $ small gate load on stage one
 xpre2_n pre2_p pre1_n pre2_tail vdd sg13_lv_pmos w=8u l=0.26u ng=2
 xpre2_rp pre2_p vss vss rppd w=1u l=76u
@@ -94,7 +100,7 @@ cwire_on out_n vss 2f
 xsr_p1a set_mid out_p vdd vdd sg13_lv_pmos w=2u l=0.13u
 xsr_p1b held held_b set_mid vdd sg13_lv_pmos w=2u l=0.13u
 xsr_n1a held out_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xsr_n1b held held_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsr_n1b held held_b vss vss sg13_lv_nmos w=1u l=0.13u $ twice its pair, so the operating point has the latch cleared
 xsr_p2a clear_mid out_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 xsr_p2b held_b held clear_mid vdd sg13_lv_pmos w=2u l=0.13u
 xsr_n2a held_b out_n vss vss sg13_lv_nmos w=0.5u l=0.13u

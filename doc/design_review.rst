@@ -106,7 +106,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The replica OTA's power states.
      - serious
      - The replica's own OTA clamps its class-AB gates in power-down and shorts Rb and the slow CM resistor in the reset after a power-down. It still needs 17 cycles at tt and 25 to 35 at slow_cold to power up, so it stays on while en is low. The supply currents are now taken in the record run, 0.35 to 0.6 us after power-down.
-     - cal bench cal_current_ua and en_low_vdd_ua, en_low_vdd_cal_ua at every corner (README, CI run of bf19152). The row is met (largest +0.025 uA at slow_hot), but at slow_cold and fast_cold vdd_cal reads -0.020 and -0.009 uA, a current into the pin; listed in signoff/pending (power_down_tail), and the power-up in replica_power_up.
+     - cal bench cal_current_ua and en_low_vdd_ua, en_low_vdd_cal_ua at every corner (CI). The current into vdd_cal after power-down that the first clamps left (-0.05 to -0.09 uA in the CI of 96178c7) is gone with clamps on the replica's and comparator's floating nodes and a skew on the two latches that hold either state at DC (+0.6 to +40 nA at the four corners in development runs of 2026-12-24, doc/failures.md). The power-up stays in signoff/pending (replica_power_up).
    * - L6
      - The stability bench misses the replica and copies the biquad.
      - moderate

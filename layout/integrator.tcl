@@ -97,7 +97,7 @@ proc place {name kind params nets} {
     lassign [device_cell $kind $params] def bbox labels
     lassign $bbox llx lly urx ury
     set x [expr {$cursor - $llx}]
-    set y [expr {-$lly}]
+    set y [expr {$::lift > 0 && $kind ne "rppd" ? $::lift - $ury : -$lly}]
     load integrator
     box 0 0 0 0
     getcell $def child 0 0 parent $x $y
@@ -225,6 +225,7 @@ set terminals {}
 # The channel runs just above the transistors and the two smaller capacitor pairs. The rppd
 # segments and the larger capacitors reach through it, so that the risers stay short.
 set row_top 0.0
+set lift 0
 
 # p side, outermost first: integrating capacitor, branches, compensation, output stage and
 # first-stage loads
@@ -260,18 +261,21 @@ mos xmpdbn n 1 0.13 1 {vbn pd vss vss}
 
 # The CM loop's sense, error amplifier and fast loads sit together beside the input pair,
 # which keeps their high-impedance nets short. The extracted CM margin was 35 degrees when
-# they stood at the row's ends.
-segmented xrcmp 0.5 116 0 3 {drvp vcms}
-cap xccmp 11.5 {drvp vcms}
-mos xm8ss p 7 0.35 2 {vcmlong vcms cmtail cmtail}
-mos xm8sf p 7 0.35 4 {vcmfb vcms cmtail cmtail}
+# they stood at the row's ends. From here to the end of the input pair the transistors and
+# capacitors hang from the channel rather than stand on the floor, which keeps the risers of
+# vcms, vcmfb and the tail a few microns long.
+set lift 21.0
+mos xm9r n 1.25 1 3 {vcmd vcmd vss vss}
 mos xm8r p 7 0.35 6 {vcmd vocm cmtail cmtail}
 mos xmcmtail p 8 1 6 {cmtail vbp vdd vdd}
-mos xm9r n 1.25 1 3 {vcmd vcmd vss vss}
+segmented xrcmp 0.5 116 0 3 {drvp vcms}
+cap xccmp 11.5 {drvp vcms}
 cap xccmn 11.5 {drvn vcms}
 segmented xrcmn 0.5 116 0 3 {drvn vcms}
-mos xmpdcm n 1 0.13 1 {vcmfb pd vss vss}
+mos xm8ss p 7 0.35 2 {vcmlong vcms cmtail cmtail}
+mos xm8sf p 7 0.35 4 {vcmfb vcms cmtail cmtail}
 mos xm9f n 2.5 1 1 {vcmfb vcmfb vss vss}
+mos xmpdcm n 1 0.13 1 {vcmfb pd vss vss}
 mos xm3fp n 2.5 1 2 {s1p vcmfb vss vss}
 mos xm3fn n 2.5 1 2 {s1n vcmfb vss vss}
 
@@ -283,6 +287,7 @@ foreach {unit side} {a p b n c n d p e p f n g n h p} {
 }
 mos xm1_dummy_b p 10 0.5 2 {tail tail tail tail}
 mos xmtail_b p 8 1 20 {tail vbp vdd vdd}
+set lift 0
 
 # the CM loop's slow path
 mos xm9l n 1.25 3 1 {vcmlong vcmlong vss vss}
@@ -329,21 +334,36 @@ set order [lsort -real -index 1 $order]
 # apart from each other and shielded by the supplies from the rest. Their coupling to the
 # neighbouring tracks cost 12 degrees of A's extracted CM margin in phase 2.
 set quiet {vcms vcmfb}
+set quiet_width 0.2
 set lane_y [expr {$row_top + 3.0}]
 foreach net $quiet {
-    set track_y($net) [expr {$lane_y + 0.5 * $track_width}]
-    set track_w($net) $track_width
-    set lane_y [expr {$lane_y + $track_width + 2.0}]
+    set track_y($net) [expr {$lane_y + 0.5 * $quiet_width}]
+    set track_w($net) $quiet_width
+    set lane_y [expr {$lane_y + $quiet_width + 3.0}]
 }
-foreach net {vss vdd} {
-    set track_y($net) [expr {$lane_y + 0.5 * $supply_width}]
-    set track_w($net) $supply_width
-    set lane_y [expr {$lane_y + $supply_width + $track_space}]
+
+# The tail lies below the supplies and the tail current sources' gate (vbp) between them, so
+# that no tail riser crosses vbp. The tail's coupling into vbp feeds the input pair's CM swing
+# back into the tail current. vbp runs close to both supplies and as far as vss does, because
+# its capacitance to them weakens that coupling.
+lassign $extent(vbp) low high
+lassign $extent(vss) supply_low supply_high
+set extent(vbp) [list [expr {min($low, $supply_low)}] [expr {max($high, $supply_high)}]]
+set track_y(tail) [expr {$lane_y + 0.5 * $track_width}]
+set track_w(tail) $track_width
+set lane_y [expr {$lane_y + $track_width + $track_space}]
+set shielded {tail vss vbp vdd}
+foreach net {vss vbp vdd} {
+    set width [expr {$net eq "vbp" ? $track_width : $supply_width}]
+    set space [expr {$net eq "vdd" ? $track_space : 0.25}]
+    set track_y($net) [expr {$lane_y + 0.5 * $width}]
+    set track_w($net) $width
+    set lane_y [expr {$lane_y + $width + $space}]
 }
 set lane_ends {}
 foreach entry $order {
     lassign $entry net low high
-    if {$net in [concat {vss vdd} $quiet]} {
+    if {$net in [concat $shielded $quiet]} {
         continue
     }
     set lane -1

@@ -88,16 +88,16 @@ A few things differ from a plain transcription of the schematic:
 - Magic writes no EXTBlock over an rppd, so scripts/layout_extblock.py adds it 0.18 µm around each resistor.
 - The stability bench probes the CM sense node as v(xbq.xa.xota.vcms), which signoff does not rename for the extracted netlist. scripts/pex_probes.py names those inner nets xota.NAME, so that ngspice finds them.
 
-The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt. Joining the fingers on straps, keeping the CM nets together in their own lanes next to the row and letting the tall resistors and capacitors reach through a lower channel brought it to 57.9 degrees (schematic 65.5). `signoff run signoff/integrator.toml` passes DRC, LVS and the phase-margin row:
+The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt. Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it to 61.7 degrees (schematic 65.5). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (run of 2026-12-25 on this commit's tree, before the CI):
 
-| corner | least margin (deg) | loop | A's DM crossover in phase 1 (MHz) |
+| corner | A's least margin (deg) | loop | A's DM crossover in phase 1 (MHz) |
 |---|---|---|---|
-| tt | 57.9 | A, CM, phase 2 | 348 |
-| slow_hot | 55.9 | A, CM, phase 2 | 280 |
-| slow_cold | 56.5 | A, CM, phase 2 | 404 |
-| fast_cold | 55.7 | A, DM, phase 2 | 456 |
+| tt | 61.3 | A, DM, phase 2 | 349 |
+| slow_hot | 59.9 | A, CM, phase 2 | 280 |
+| slow_cold | 59.0 | A, DM, phase 2 | 405 |
+| fast_cold | 56.0 | A, DM, phase 2 | 456 |
 
-The margin is thin, and the layout (1,605 by 58 µm, one row) is long. The virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle.
+The layout is one row, about 1,600 by 58 µm (92,860 µm² as signoff reports it). The virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with those estimates, because with the extracted A they took 2.2 times the CPU (signoff/pending, whole_circuit_extracted).
 
 ## Benches
 

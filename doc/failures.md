@@ -66,7 +66,7 @@ In power-down the replica's outputs, virtual grounds and Miller midpoints and th
 
 Gmin stepping fails at every corner with or without the clamps, and also without the replica and the comparator. It fails for the biquad with the bias block alone and static phases, at tt and at slow_cold. One biquad OTA alone, with its inputs held at 0.30 V and an ideal 10 uA bias, fails it at slow_cold and passes at tt, and passes at slow_cold with its slow CM resistor (vcmlong to vcmslow) shorted. The biquad with that resistor shorted passes too, but the whole circuit with it shorted still fails, so the cause is not found, and nothing has been changed for it.
 
-With the clamps and the two skews, the whole-circuit cal bench gave +18.6 nA on vdd_cal after power-down at tt (code 41, cutoff +1.822 %) and +0.64 nA at slow_cold (code 54, cutoff +0.157 %), against -0.073 and -0.087 uA without them (signoff sim runs of the cal bench, 2026-12-24, not in CI). They are not in this landing yet, because the sample-2 case at slow_cold is open and the whole-circuit benches have not run with them at slow_hot, fast_cold or the mismatch samples, so power_down_tail stays in signoff/pending.
+With the clamps and the two skews, the whole-circuit cal bench gave +18.6, +40.1, +0.64 and +29.6 nA on vdd_cal after power-down at tt, slow_hot, slow_cold and fast_cold, with the same codes as without them (41, 57, 54 and 22) and the cutoff within 0.01 % (signoff sim runs of the cal bench, 2026-12-24), and +21.7 and +21.4 nA at mismatch samples 3 and 2 at tt (codes 40 and 41, +0.49 and +1.88 %). The stability bench then failed its operating point at slow_cold, because it held the replica's power-up flag low through 100 kohm against the new skew. It now holds the flag through 1 kohm, and every loop at the four corners reads within 0.04 degrees of the figures without the clamps. The flag's skew favours the set state but does not force it: at mismatch sample 2 at tt the operating point had the flag clear, and the calibration still ran normally. The new devices sit ahead of the old ones in their cells, and ngspice draws mismatch in instance order, so the same seeds give other samples than before (the comparator's offset sigma over 30 samples read 1.14 mV with them and 1.65 mV without, on samples that do not correspond). The sample-2 case at slow_cold was not rerun, and the CI runs no mismatch samples at slow_cold.
 
 ### The CI did not finish in 120 minutes
 The CI of bd4d1a3 was stopped at 120 minutes on the landing machine; the same circuits took 104.5 minutes here (CI of bf19152). Its critical path was the cal bench: ten runs of 1,900 to 2,400 s each on eight cores, so two rounds, and im3 repeated the search at each corner. The calibration is now one deck that goes on past cal_done at trtol 1 for the cutoff record, the im3 bench reads that same run instead of searching again, and the calibration deck integrates with the trapezoidal rule (1487 s at tt against 2057 s with gear, same code 41, development runs of 2026-12-24). The README's CPU table gives the CI's own figures.
@@ -145,6 +145,17 @@ The drive testbench's phase sources are both low at t = 0, so every S-2R switch 
 
 ### Output isolation below 150 ohm
 Any lag at the pins reads as a lower two-tone cutoff, by about pi fc tau / Q. Cutting the series resistor from 500 to 250 and 150 ohm gave 0.9 % and 1.3 % of cutoff. At 100 ohm B's phase-2 margin at fast_cold fell to 55.5 degrees, so 150 ohm is kept (59.3 degrees).
+
+### LVS refused the S-2R pair's wire estimates
+cells/s2r.spice carried two 5 fF capacitors on its switch nodes as wire estimates, and signoff's LVS fails a schematic with ideal elements, so integrator A could not be matched. The devices moved into cells/s2r_core.spice with the switch nodes as ports, and s2r is now s2r_core with the two estimates, for the blocks that are not drawn. Integrator A instances s2r_core.
+
+### Extracted CM margin of integrator A
+The first drawn integrator A gave 25.4 degrees in its CM loop in phase 2 at tt on the extracted netlist, against 65.5 on the schematic. The CM sense and fast CM nets (vcms, vcmfb) ran the length of the row on long risers. Removing only their wiring capacitance from an intermediate extraction took that margin from 50.0 to 61.8 degrees, so the layout was reworked around them: rppd in segments of at most 44 um, the CM sense and error amplifier beside the input pair, drain and source straps on Metal3 with one riser each, 1.2 um between tracks, and the CM nets in their own lanes next to the row. That gave 57.9 degrees at tt and 55.7 at fast_cold. With this A in the whole biquad, the crossings bench then read 51.4 and 50.9 degrees for the same loop with slow transistors and fast passives at -40 and 85 C, against 57.3 and 56.3 on the schematic.
+
+Two more couplings were found by removing capacitance from copies of the extracted netlist. vcmfb is the CM loop's second pole, and the tail's CM swing coupled into vbp, the gate of the tail source, which opens a second CM path through the input pair. The CM devices and sense capacitors now hang from the channel so that their risers are short, and vbp runs in its own lane between the supplies, 0.25 um from each. The margin of that loop became 61.7 degrees at tt and 62.6 at fast_cold, and 55.6 and 55.4 degrees at the two crossings, where A's DM loop in phase 2 (54.8 degrees at -40 C) is now the least (development runs of 2026-12-25). About 11 of vcmfb's 24 fF and 13 fF of the tail-to-vbp coupling lie inside the kit's transistor cells.
+
+### The whole circuit with the extracted A ran twice as slowly
+With integrator A's extracted netlist in every whole-circuit bench, the response bench at tt took 2158, 800 and 1121 s of CPU for codes 0, 32 and 63, against 967, 343 and 523 s on the schematic, with the same number of time steps. Magic extracts each finger as a device (286 MOSFETs for A's 38), and the 1,175 coupling capacitors fill the matrix. Merging the fingers in a copy of that netlist brought code 32 to 592 s, where matrix factoring took 236 s against 54 s on the schematic (development runs of 2026-12-25). At that cost the calibration runs alone would take the CI past 120 minutes, so signoff/fincal.toml still simulates A's schematic with estimated wire loads, and the extracted A is judged on its own in signoff/integrator.toml.
 
 ## Delay line and duty generator
 
