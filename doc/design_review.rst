@@ -151,7 +151,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The CPU budget does not close on xtrtol alone.
      - serious
      - As L1: im3 reads the cal bench's calibration run and adds a record deck without d_cosim. The duty generator's device count is unchanged (534 MOSFETs), since the 10 that a pass over it found to spare cost margin on duty_span_low (L1).
-     - README CPU table (CI run of 96178c7).
+     - README CPU table (CI run of 232b874: 80 minutes, cpu_budget in signoff/pending).
    * - V6
      - The replica's resistors are narrower than the kit allows.
      - serious
@@ -237,7 +237,7 @@ The biquad runs below (1 + 3m)/(4 R1 C), and the replica must lose the same for 
 
 The replica, run the same way with the biquad on its phase nets (tracking_replica), shares the resistor and capacitor ratios within 0.12 %, the non-overlap and most of the on-resistance. It does not share the late turn-on, because its own AND gates give its switches sharp edges, and its narrower switch finger loses 0.2 to 1.7 % more to on-resistance. Its OTA costs it only 2.1, 1.4, 1.1 and 2.6 % at the four corners. The two differences partly cancel, so the replica loses less than the biquad by 5.0, 5.2, 4.3 and 4.3 %, which the 13 % C_rep trim absorbs at tt. Sharing by design would end the replica's AND gates in a 1/8 copy of the duty generator's last driver stages and give its switches the biquad's 5 um finger. The OTA difference (1.2 % over the corners) would then be the largest term left. None of that is built or simulated yet.
 
-The whole-circuit response bench read tracking at code 32 from -2.5 % (fast_cold) to +9.7 % (slow_hot) in the CI of 96178c7, far wider than these block runs. Most of that was the reading. The bench took beta*VREF 95 ns into the replica's sequence, 5 ns after its reset ends, where the preset step pulls the string, and at slow_hot it read 0.1772 V there against 0.1985 V in the reset. Read at 85 ns, the same records give -2.15 % at tt and -2.10 % at slow_hot at code 32, and -2.78 and -2.98 % at code 63 (measure-only runs of scripts/response.py on the split response run at tt and on a whole-circuit response run at slow_hot, 2026-12-24). The calibration itself does not read beta*VREF, so only the bench's tracking figures moved.
+The whole-circuit response bench read tracking at code 32 from -2.5 % (fast_cold) to +9.7 % (slow_hot) in the CI of 96178c7, far wider than these block runs. Most of that was the reading. The bench took beta*VREF 95 ns into the replica's sequence, 5 ns after its reset ends, where the preset step pulls the string, and at slow_hot it read 0.1772 V there against 0.1985 V in the reset. Read at 85 ns, the same records give -2.15 % at tt and -2.10 % at slow_hot at code 32, and -2.78 and -2.98 % at code 63 (measure-only runs of scripts/response.py on the split response run at tt and on a whole-circuit response run at slow_hot, 2026-12-24). The calibration itself does not read beta*VREF, so only the bench's tracking figures moved. In the CI of 232b874 the bench, reading at 85 ns, gave -2.1, -1.7, -5.7 and -3.2 % at code 32 and -2.8, -3.1, -6.0 and -5.0 % at code 63 at tt, slow_hot, slow_cold and fast_cold. The slow_cold figures are the widest, and part of that is the ramp's start, which the bench reads before the preset step has settled there (3.2 % of the ramp in the block runs).
 
 Corner crossings
 ----------------

@@ -14,42 +14,44 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with its figure from the CI run of commit 96178c7 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 92 minutes), on the schematic with estimated wire loads (no block is drawn yet). A row that is not met stands in signoff/pending.
+The table gives each row of the specification with its figure from the CI run of commit 232b874 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 80 minutes). The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, and its extracted netlist is judged in signoff/integrator.toml (see Layout of integrator A). A row that is not met stands in signoff/pending.
 
 | row | limit | figure | corner | met |
 |---|---|---|---|---|
 | fc_calibrated | within 5 % | +1.83 % (code 41) at tt, +0.08 % (code 57) at slow_hot, +0.15 % (code 54) at slow_cold, +2.05 % (code 22) at fast_cold | all | yes |
-| fc_calibrated_mismatch | within 5 %, 6 samples | +2.58, +3.07, -0.68, +2.50, +2.73 and -0.39 % (codes 42, 42, 39, 42, 42 and 39) | tt | yes |
+| fc_calibrated_mismatch | within 5 %, 6 samples | +2.58, +1.89, +0.51, +2.51, +2.73 and -0.38 % (codes 42, 41, 40, 42, 42 and 39) | tt | yes |
 | cal_time | at most 4 us | 1.36 us | all | yes |
-| im3 | at most -55 dBc | -86.0 dBc at tt, -75.7 at slow_hot, -79.7 at slow_cold, -84.0 at fast_cold | all | yes |
+| im3 | at most -55 dBc | -88.5 dBc at tt, -78.3 at slow_hot, -77.7 at slow_cold, -82.4 at fast_cold | all | yes |
 | noise | at most 100 uVrms | 98.2 uVrms | slow_hot | yes |
 | phase_margin | at least 55 deg | 58.2 deg at tt, 59.5 at slow_hot, 62.1 at slow_cold, 57.5 at fast_cold (the least is the replica OTA's CM loop in the reset after a power-up, except at slow_cold, where it is integrator A's DM loop in phase 2) | all | yes |
 | power | at most 4 mW | 3.87 mW | tt | yes |
 | duty_span_low | at most 25 % | 14.44 % at tt, 5.44 % at slow_hot, 5.08 % at slow_cold, 5.48 % at fast_cold | all | yes |
 | duty_span_high | at least 75 % | 82.64 % at tt, 92.18 % at slow_hot, 94.45 % at slow_cold, 86.56 % at fast_cold | all | yes |
 | replica_ramp | at least 0.8 V | 0.846 V at tt, 0.834 at slow_hot, 0.830 at slow_cold, 0.855 at fast_cold | all | yes |
-| comparator_offset | sigma at most 3 mV | 1.65 mV over 30 samples | tt | yes |
-| power_down | at most 1 uA | -0.073 uA at tt, -0.051 at slow_hot, -0.087 at slow_cold, -0.077 at fast_cold, read from 0.15 to 0.4 us after cal_done | all | yes; the negative figures are a current into vdd_cal while the replica's and comparator's floating nodes rise after power-down, an open item in signoff/pending (power_down_tail) |
-| response_formula | within 10 % | -7.89 % (code 32, m = 50.1 %) | tt | yes |
-| response_monotonic | 1 | 1 at every corner (2.69, 4.60 and 6.39 MHz at codes 0, 32 and 63 at tt; 2.29, 3.54, 5.46 at slow_hot; 2.09, 3.59, 5.77 at slow_cold; 3.27, 5.87, 8.08 at fast_cold) | all | yes |
+| comparator_offset | sigma at most 3 mV | 1.14 mV over 30 samples | tt | yes |
+| power_down | at most 1 uA | +0.021 uA at tt, +0.040 at slow_hot, +0.003 at slow_cold, +0.030 at fast_cold, read from 0.15 to 0.4 us after cal_done | all | yes |
+| response_formula | within 10 % | -7.83 % (code 32, m = 50.2 %) | tt | yes |
+| response_monotonic | 1 | 1 at every corner (2.69, 4.60 and 6.39 MHz at codes 0, 32 and 63 at tt; 2.28, 3.53, 5.46 at slow_hot; 2.12, 3.59, 5.77 at slow_cold; 3.27, 5.87, 8.08 at fast_cold) | all | yes |
 | phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg, least over ss with bcs passives at 1.08 V, -40 and 85 C and ff at 1.08 V, 85 C with bcs passives | three crossings | yes |
 | model_agreement, logic and flow rows | | not built yet | | pending |
 
-In the same CI run (96178c7), the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 106.6 uA at tt, 106.6 uA at slow_hot, 79.3 uA at slow_cold and 104.1 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt, and its record read the cutoff at +1.817 % (re-enable run at 96178c7, outside CI, doc/design_review.rst, V4).
+In the same CI run (232b874), the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 102.6 uA at tt, 105.6 uA at slow_hot, 78.1 uA at slow_cold and 102.2 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt, and its record read the cutoff at +1.817 % (re-enable run at 96178c7, outside CI, doc/design_review.rst, V4).
 
-Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending.
+Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending, and `signoff run signoff/integrator.toml` judges the drawn integrator A (DRC, LVS, its layout fault and the phase margin on its extracted netlist).
 
 ## Set-up on a fresh machine
 
-The machine needs ngspice 45, Verilator, `signoff` and the IHP kit under `PDK_ROOT`. Then:
+The machine needs ngspice 45, Verilator, Magic, Netgen, KLayout, `signoff` and the IHP kit under `PDK_ROOT`. Then:
 
 | what | command |
 |---|---|
 | one calibration of the whole circuit on transistors at typical, printing the code found, the calibration time and the cutoff it gives | `python3 -m pip install -r requirements.txt && make calibrate` |
 | the tests as CI runs them | `python3 -m pip install -r requirements.txt && make test` |
 | the short benches at the corner crossings, outside CI | `make crossings` |
+| integrator A's layout, its extraction and LVS, and the kit's KLayout DRC on one thread | `make layout`, `make layout-pex`, `make layout-drc` |
+| the biquad and the replica against the S-2R formula at the four corners, outside CI | `make tracking` |
 
-`make test` builds the d_cosim library from rtl/, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
+`make test` builds the d_cosim library from rtl/ and integrator A's layout with its extraction, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
 
 ## Blocks
 
@@ -140,21 +142,22 @@ While `en` is low the replica and comparator are on and held in reset. The repli
 
 ## CPU
 
-The whole CI of commit 96178c7 on a clean clone (`.ci/run` with an empty HOME, 2026-12-24, 8 cores) took 92 minutes of wall time, from 16:26 to 17:58. For its first 38 minutes one more ngspice run (the re-enable run at tt) shared the machine. That is under the 120 minutes after which a change does not land, but over the plan's 60 (signoff/pending, cpu_budget). The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal and im3 commands (scripts/calibrate.py logs them in each run's command.log) and from process times sampled every 15 s for the decks.
+The whole CI of commit 232b874 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 8 cores) took 80 minutes of wall time, from 01:13 to 02:33 UTC, with nothing else running. That is under the 120 minutes after which a change does not land, but over the plan's 60 (signoff/pending, cpu_budget). The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, im3 and response commands (scripts/calibrate.py and scripts/response.py log them in each run's command.log) and from process times sampled every 15 s for the decks.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| cal | calibration, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1780 | 1883 | 1805 | 2003 |
-| cal | mismatch samples 1 to 6 | 1808, 1965, 1697, 1937, 1898, 1367 | | | |
+| cal | calibration, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1758 | 1821 | 1769 | 1828 |
+| cal | mismatch samples 1 to 6 | 1875, 1764, 1798, 2006, 1754, 1588 | | | |
 | im3 | the calibration of the cal bench, read, not run again | 0 | 0 | 0 | 0 |
-| im3 | record, 1.35 us, gear | 1062 | 1033 | 1022 | 1161 |
-| response | 1.8 us | 1842 | 1571 | 1487 | 2023 |
-| duty | 64 codes | 474 | 498 | 489 | 531 |
-| stability | 24 loops | under 15 | 17 | 32 | under 15 |
-| comparator | 30 samples | each under 40 s; not summed | | | |
-| crossings, noise | | under 15 s each | | | |
+| im3 | record, 1.35 us, gear | 1128 | 1260 | 1217 | 1308 |
+| response | codes 0, 32 and 63, three runs side by side | 931, 345, 519 | 824, 336, 432 | 785, 340, 414 | 1075, 365, 602 |
+| duty | 64 codes | 594 | 577 | 491 | 514 |
+| stability | 24 loops | 13 | 10 | 51 | 20 |
+| stability, integrator.toml | extracted integrator A | 19 | 19 | 79 | 19 |
+| comparator | 30 samples | 20 to 50 each, 948 in all | | | |
+| crossings, noise | | under 40 s each | | | |
 
-The signoff tool runs the benches in the order of the specification's rows on eight cores, so the ten calibration runs take two rounds and the four response runs start last, 57 minutes into the CI. A calibration run costs 1,370 to 2,000 s of one core, over the plan's 30 minutes (1,800 s) in seven of the ten runs. A perf profile of a calibration put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its 848 MOSFETs, 534 of them in the duty generator. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response, a pass over the duty generator's devices) are in doc/design_review.rst, L1.
+The signoff tool runs the benches in the order of the specification's rows on eight cores, so the ten calibration runs take two rounds (01:14 to about 02:14) and the twelve response runs start last, about 56 minutes into the CI, sharing the cores with the last calibration. A calibration run costs 1,590 to 2,010 s of one core, over the plan's 30 minutes (1,800 s) in four of the ten runs. A perf profile of a calibration put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs (about 860 with the power-down clamps), 534 of them in the duty generator. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response, a pass over the duty generator's devices) are in doc/design_review.rst, L1.
 
 The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The cutoff record needs trtol 1: in a gear record without the logic, trtol 3 and 7 read the cutoff 0.16 and 0.38 % above trtol 1, while looser vntol and abstol changed nothing (+0.001 %) and saved nothing. The trapezoidal rule in that record read 0.02 % above gear in 716 s against 1076 s, and gear moved toward it as its largest step shrank (+1.817, +1.822 and +1.828 % at 50, 40 and 30 ps, with no saving). The whole calibration with the trapezoidal rule took 1487 s against 2057 s with gear, with the same code and the cutoff 0.03 % higher (+1.827 against +1.800 %), so the calibration deck uses it. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear; the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt and moved code 63 by -0.6 %. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
