@@ -81,6 +81,8 @@ Integrator A is drawn by layout/integrator.tcl, a Magic script that places the k
 
 ![integrator A](doc/integrator_layout.png)
 
+The picture is generated: scripts/layout_png.py rendered it from build/layout/integrator.gds of the CI run of 232b874, with wells, implants and markers hidden.
+
 The OTA sits in the middle with the input pair interdigitated ABBA ABBA between dummies and its tail split on both sides. The CM sense, the error amplifier and the fast first-stage loads stand together beside the pair, the p half of the OTA to the left and the n half mirrored to the right, and the S-2R branches and the integrating capacitors at the ends. Every net has one horizontal Metal3 track in a channel above the transistors. Drains and sources rise on Metal2 (wider devices first join their fingers on Metal3 straps), gates and the lower resistor ends on Metal4, and the capacitor plates on Metal5 and TopMetal1. The ports are labelled on their tracks with the subcircuit's names.
 
 A few things differ from a plain transcription of the schematic:
