@@ -77,7 +77,7 @@ The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `co
 
 ## Layout of integrator A
 
-Integrator A is drawn by layout/integrator.tcl, a Magic script that places the kit's device generators in one row and wires them itself. `make layout` builds build/layout/integrator.gds, Magic's capacitance-only netlist build/layout/integrator.ext.spice and, through `signoff extract`, the netlist that the benches simulate (build/layout/integrator.pex.spice). `make layout-drc` runs the kit's KLayout deck on one thread.
+Integrator A is drawn by layout/integrator.tcl, a Magic script that places the kit's device generators in one row and wires them itself. `make layout` builds build/layout/integrator.gds, Magic's capacitance-only netlist build/layout/integrator.ext.spice and, through `signoff extract`, the netlist that signoff/integrator.toml simulates (build/layout/integrator.pex.spice). `make layout-drc` runs the kit's KLayout deck on one thread.
 
 ![integrator A](doc/integrator_layout.png)
 
@@ -92,7 +92,7 @@ A few things differ from a plain transcription of the schematic:
 - Magic writes no EXTBlock over an rppd, so scripts/layout_extblock.py adds it 0.18 µm around each resistor.
 - The stability bench probes the CM sense node as v(xbq.xa.xota.vcms), which signoff does not rename for the extracted netlist. scripts/pex_probes.py names those inner nets xota.NAME, so that ngspice finds them.
 
-The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt. Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it to 61.7 degrees (schematic 65.5). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (run of 2026-12-25 on this commit's tree, before the CI):
+The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt. Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it to 61.7 degrees (schematic 65.5). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of 232b874). The row takes the least margin over every loop of the stability bench, 58.2, 59.5, 59.0 and 56.0 degrees at the four corners, and the table gives A's own loops:
 
 | corner | A's least margin (deg) | loop | A's DM crossover in phase 1 (MHz) |
 |---|---|---|---|
