@@ -14,7 +14,7 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with its figure from the CI run of commit 232b874 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 80 minutes). The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, and its extracted netlist is judged in signoff/integrator.toml (see Layout of integrator A). A row that is not met stands in signoff/pending.
+The table gives each row of the specification with its figure from the CI run of commit 232b874 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 80 minutes). The CI run of 555a9cd (same circuits, 75 minutes) printed every figure of signoff's values table identically. The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, and its extracted netlist is judged in signoff/integrator.toml (see Layout of integrator A). A row that is not met stands in signoff/pending.
 
 | row | limit | figure | corner | met |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ A few things differ from a plain transcription of the schematic:
 - Magic writes no EXTBlock over an rppd, so scripts/layout_extblock.py adds it 0.18 µm around each resistor.
 - The stability bench probes the CM sense node as v(xbq.xa.xota.vcms), which signoff does not rename for the extracted netlist. scripts/pex_probes.py names those inner nets xota.NAME, so that ngspice finds them.
 
-The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt. Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it to 61.7 degrees (schematic 65.5). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of 232b874). The row takes the least margin over every loop of the stability bench, 58.2, 59.5, 59.0 and 56.0 degrees at the four corners, and the table gives A's own loops:
+The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt (development runs of 2026-12-24 and 25). Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it to 61.7 degrees (schematic 65.5). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of 232b874). The row takes the least margin over every loop of the stability bench, 58.2, 59.5, 59.0 and 56.0 degrees at the four corners, and the table gives A's own loops:
 
 | corner | A's least margin (deg) | loop | A's DM crossover in phase 1 (MHz) |
 |---|---|---|---|
@@ -101,7 +101,7 @@ The CM loop was the one that the wiring hurt. With long risers and the CM nets a
 | slow_cold | 59.0 | A, DM, phase 2 | 405 |
 | fast_cold | 56.0 | A, DM, phase 2 | 456 |
 
-The layout is one row, about 1,600 by 58 µm (92,860 µm² as signoff reports it). The virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with those estimates, because with the extracted A they took 2.2 times the CPU (signoff/pending, whole_circuit_extracted).
+The layout is one row, about 1,600 by 58 µm (92,860 µm² as signoff reports it). In the extraction the virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with those estimates, because with the extracted A they took 2.2 times the CPU (signoff/pending, whole_circuit_extracted).
 
 ## Benches
 
@@ -144,22 +144,22 @@ While `en` is low the replica and comparator are on and held in reset. The repli
 
 ## CPU
 
-The whole CI of commit 232b874 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 8 cores) took 80 minutes of wall time, from 01:13 to 02:33 UTC, with nothing else running. That is under the 120 minutes after which a change does not land, but over the plan's 60 (signoff/pending, cpu_budget). The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, im3 and response commands (scripts/calibrate.py and scripts/response.py log them in each run's command.log) and from process times sampled every 15 s for the decks.
+The whole CI of commit 555a9cd on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 8 cores) took 75 minutes of wall time, from 02:38 to 03:53 UTC, with nothing else running but a check of the tracking bench for about 2 minutes at its start. That is under the 120 minutes after which a change does not land, but over the plan's 60 (signoff/pending, cpu_budget, which gives the 80 minutes of the CI of 232b874). The table gives the CPU seconds of each ngspice run of the CI of 555a9cd, from the kernel for the cal, im3 and response commands (scripts/calibrate.py and scripts/response.py log them in each run's command.log) and from process times sampled every 15 s for the decks.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| cal | calibration, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1758 | 1821 | 1769 | 1828 |
-| cal | mismatch samples 1 to 6 | 1875, 1764, 1798, 2006, 1754, 1588 | | | |
+| cal | calibration, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1590 | 1578 | 1574 | 1620 |
+| cal | mismatch samples 1 to 6 | 1655, 1559, 1567, 1756, 1682, 1491 | | | |
 | im3 | the calibration of the cal bench, read, not run again | 0 | 0 | 0 | 0 |
-| im3 | record, 1.35 us, gear | 1128 | 1260 | 1217 | 1308 |
-| response | codes 0, 32 and 63, three runs side by side | 931, 345, 519 | 824, 336, 432 | 785, 340, 414 | 1075, 365, 602 |
-| duty | 64 codes | 594 | 577 | 491 | 514 |
-| stability | 24 loops | 13 | 10 | 51 | 20 |
-| stability, integrator.toml | extracted integrator A | 19 | 19 | 79 | 19 |
-| comparator | 30 samples | 20 to 50 each, 948 in all | | | |
+| im3 | record, 1.35 us, gear | 1017 | 1166 | 1144 | 1235 |
+| response | codes 0, 32 and 63, three runs side by side | 925, 344, 509 | 787, 345, 433 | 799, 338, 409 | 1073, 365, 576 |
+| duty | 64 codes | 518 | 523 | 575 | 573 |
+| stability | 24 loops | under 15 | under 15 | 24 | under 15 |
+| stability, integrator.toml | extracted integrator A | 12 | 27 | 72 | 27 |
+| comparator | 30 samples | 18 to 42 each, 927 in all | | | |
 | crossings, noise | | under 40 s each | | | |
 
-The signoff tool runs the benches in the order of the specification's rows on eight cores, so the ten calibration runs take two rounds (01:14 to about 02:14) and the twelve response runs start last, about 56 minutes into the CI, sharing the cores with the last calibration. A calibration run costs 1,590 to 2,010 s of one core, over the plan's 30 minutes (1,800 s) in four of the ten runs. A perf profile of a calibration put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs (about 860 with the power-down clamps), 534 of them in the duty generator. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response, a pass over the duty generator's devices) are in doc/design_review.rst, L1.
+The signoff tool runs the benches in the order of the specification's rows on eight cores, so the ten calibration runs take two rounds and the twelve response runs start last, about 50 minutes into the CI, sharing the cores with the last calibrations. A calibration run cost 1,491 to 1,756 s of one core in that CI, under the plan's 30 minutes (1,800 s), and 1,588 to 2,006 s in the CI of 232b874, where four of the ten were over it. A perf profile of a calibration put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs (about 860 with the power-down clamps), 534 of them in the duty generator. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response, a pass over the duty generator's devices) are in doc/design_review.rst, L1.
 
 The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The cutoff record needs trtol 1: in a gear record without the logic, trtol 3 and 7 read the cutoff 0.16 and 0.38 % above trtol 1, while looser vntol and abstol changed nothing (+0.001 %) and saved nothing. The trapezoidal rule in that record read 0.02 % above gear in 716 s against 1076 s, and gear moved toward it as its largest step shrank (+1.817, +1.822 and +1.828 % at 50, 40 and 30 ps, with no saving). The whole calibration with the trapezoidal rule took 1487 s against 2057 s with gear, with the same code and the cutoff 0.03 % higher (+1.827 against +1.800 %), so the calibration deck uses it. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear; the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt and moved code 63 by -0.6 %. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
