@@ -1,49 +1,13 @@
-* FINCAL calibration: the whole circuit calibrates through its logic, which runs in d_cosim, and
-* the filter is then recorded at the code found. scripts/calibrate.py runs it and puts the kit header,
-* the cells, the logic (benches/fincal_cal_cosim.inc) and the circuit with two 25 mV tones at 4 and
-* 8 MHz (benches/fincal_circuit.inc) above this text.
+* FINCAL cal bench after the search (benches/search.sp): on with the code held for a record of two
+* small tones, which gives the cutoff. benches/search_result.sp follows.
 
-* The trapezoidal rule took 28 % less CPU than gear for this calibration at tt and found the same
-* code. In a record alone it read the cutoff 0.02 % above gear, and gear moved toward it as its
-* largest step shrank from 50 to 30 ps. IM3 is recorded with gear (README, CPU).
-.option method=trap reltol=1e-3
-
-* enable released at 20 ns; the logic pins idle at their calibration values
-ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
-ren en_source en 50
-vbypass cal_bypass 0 0
-vci0 code_in0 0 0
-vci1 code_in1 0 0
-vci2 code_in2 0 0
-vci3 code_in3 0 0
-vci4 code_in4 0 0
-vci5 code_in5 0 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-save vdd en cal_done rep_int code0 code1 code2 code3 code4 code5 xdut.rop xdut.ron vdd#branch vddc#branch
-save inp inn outp outn
-
-* The search runs at xtrtol 3, which found the same code as trtol 1 at tt (README, CPU), and stops
-* at cal_done. The tone record after it runs at trtol 1, to which ngspice lowers trtol for XSPICE
-* devices: at code 41 at tt, trtol 3 read the cutoff 0.16 % higher in a gear record without the logic.
-set xtrtol=3
-stop when v(cal_done) > 0.6
-tran 20p 1.81u 0 50p
+* The tone record runs at trtol 1, to which ngspice lowers trtol for XSPICE devices: at code 41 at
+* tt, trtol 3 read the cutoff 0.16 % higher in a gear record without the logic.
 delete all
 unset xtrtol
 resume
 
-* calibration time, and the code 10 ns after cal_done
-meas tran t_enable when v(en)=0.6 rise=1
 meas tran t_done when v(cal_done)=0.6 rise=1
-let cal_time_us = (t_done - t_enable) * 1e6
-echo "cal_time_us = $&cal_time_us"
-let bits = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / v(vdd)
-let t_code = t_done + 10n
-meas tran code_found find bits at=$&t_code
-echo "code = $&code_found"
 
 * replica ramp in the last search step (the sixth integration), and at its half-way point
 meas tran t_ramp_start when v(rep_int)=0.6 rise=6
@@ -90,6 +54,3 @@ let cal_current_ua = -idd_cal * 1e6
 echo "power_mw = $&power_mw"
 echo "cal_current_ua = $&cal_current_ua"
 wrdata cal.dat v(inp) v(inn) v(outp) v(outn)
-rusage everything
-.endc
-.end

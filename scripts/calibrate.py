@@ -1,30 +1,25 @@
 """Calibrate the whole circuit through its logic, and measure the filter at the code found.
 
 signoff runs this as the command of the cal and im3 benches, once for each corner and mismatch
-sample. The decks share the kit header (corner, temperature and mismatch seed) and the cells that
-signoff gives in $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+sample. Each bench runs its own search, the whole circuit with the calibration logic in d_cosim
+from the release of en to cal_done (benches/search.sp), and then:
 
-1. benches/cal.sp, the calibration: the whole circuit with the calibration logic in d_cosim, from
-   the release of en to cal_done, then on with the code held for a record of two small tones. It
-   prints the code, the calibration time, the replica's figures and the supplies after power-down,
-   and the cutoff comes from its record.
-2. For im3, benches/im3_record.sp: the same circuit without the logic, its code pins held at the
-   code found and cal_pd high, as the logic leaves them, with two large tones.
+- cal goes on in the same run with the code held (benches/cal.sp) and records two small tones,
+  which give the cutoff. The run also prints the calibration time, the replica's figures and the
+  supplies with en low and after power-down.
+- im3 stops the search 20 ns after cal_done (benches/im3_search.sp) and records two large tones in
+  a second run, benches/im3_record.sp: the same circuit without the logic, its code pins held at
+  the code found and cal_pd high, as the logic leaves them.
 
-Both instance the circuit in the same order, so each mismatch sample draws the same devices in
-both. The calibration is the same deck in both benches, so at one corner and sample it is simulated
-once: the first bench to reach it runs it in build/calibration/KEY/, under a lock, and the other waits
-for it and reads its log and record. KEY is a digest of the deck with the kit header, the cells and
-the logic library read in, so a change to any of them, another corner or another mismatch seed
-makes another run. Each run's folder gets a copy of the files that it used.
+Every deck has the kit header (corner, temperature and mismatch seed) and the cells that signoff
+gives in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and instances the circuit in the same order, so a
+mismatch sample draws the same devices in the search and the record. Nothing is kept between runs.
 
 `reenable` is a run outside CI whose search calibrates twice, with en low for 30 cycles between,
 and whose record (benches/cal_record.sp) runs without the logic at the second code.
 """
 
 import argparse
-import fcntl
-import hashlib
 import os
 import re
 import resource
@@ -38,31 +33,38 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # The calibration runs with the cal record's small tones at the input, in both benches.
 SMALL_TONES = {"tone": 25e-3, "f1": 4e6, "f2": 8e6}
-CALIBRATION = {"deck": "benches/cal.sp", **SMALL_TONES, "trtol": ("Override trtol to 3", "Reducing trtol to 1")}
+SEARCH_FIGURES = ("cal_time_us", "code", "ramp_v", "ramp_ratio_8_16", "replica_low_v",
+                  "en_low_vdd_ua", "en_low_vdd_cal_ua", "after_done_vdd_cal_ua")
 BENCHES = {
-    "cal": {**SMALL_TONES, "data": "cal.dat", "record_us": 0.25, "measure": "cutoff",
-            "figures": ("power_mw", "cal_current_ua")},
+    "cal": {
+        "calibration": {**SMALL_TONES, "parts": ("benches/search.sp", "benches/cal.sp",
+                                                 "benches/search_result.sp"),
+                        "trtol": ("Override trtol to 3", "Reducing trtol to 1")},
+        **SMALL_TONES, "data": "cal.dat", "record_us": 0.25, "measure": "cutoff",
+        "figures": ("power_mw", "cal_current_ua"),
+        "search_figures": SEARCH_FIGURES,
+    },
     "im3": {
+        "calibration": {**SMALL_TONES, "parts": ("benches/search.sp", "benches/im3_search.sp",
+                                                 "benches/search_result.sp"),
+                        "trtol": ("Override trtol to 3",)},
         "tone": 250e-3, "f1": 2e6, "f2": 3e6, "record": "benches/im3_record.sp", "data": "im3.dat",
         "window": (0.35e-6, 1.35e-6), "measure": "im3", "figures": ("out_stage_min_ua",),
+        "search_figures": ("cal_time_us", "code"),
     },
     # run outside CI: a second calibration that starts soon after the first
     "reenable": {
-        "calibration": {**SMALL_TONES, "deck": "benches/reenable.sp", "trtol": ("Override trtol to 3",)},
+        "calibration": {**SMALL_TONES, "parts": ("benches/reenable.sp",), "trtol": ("Override trtol to 3",)},
         **SMALL_TONES, "record": "benches/cal_record.sp", "data": "cal.dat",
         "window": (0.35e-6, 0.6e-6), "measure": "cutoff", "figures": ("power_mw", "cal_current_ua"),
+        "search_figures": SEARCH_FIGURES,
     },
 }
 TARGET_HZ = 5e6
-SEARCH_FIGURES = ("cal_time_us", "code", "ramp_v", "ramp_ratio_8_16", "replica_low_v",
-                  "en_low_vdd_ua", "en_low_vdd_cal_ua", "after_done_vdd_cal_ua")
 CIRCUIT = "benches/fincal_circuit.inc"
 LOGIC = "benches/fincal_cal_cosim.inc"
 LIBRARY = "build/cosim/fincal_cal_cosim.so"
-STORE = "build/calibration"
-KEPT = ("lock", "finished")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
-INCLUDE = re.compile(r"^\.include (\S+)\s*$")
 FAILURES = ("Transient op started", "Error:", "ERROR", "aborted", "imestep too small")
 
 
@@ -128,51 +130,19 @@ def checked_figures(name, log):
     return printed_figures(text, log)
 
 
-def calibration_key(deck):
-    """A digest of a calibration deck: its text, with the files that it includes and the logic library read in.
-
-    Comment lines are left out, as signoff heads each bench's cells with the bench's name.
-    """
-    digest = hashlib.sha256()
-    for line in deck.splitlines(keepends=True):
-        match = INCLUDE.match(line)
-        text = read_text(match.group(1)) if match else line
-        for kept in text.splitlines(keepends=True):
-            if not kept.startswith("*"):
-                digest.update(kept.encode())
+def search(calibration, directory):
+    """The search run's figures; it fails without the logic library or its time-step control."""
     library = os.path.join(ROOT, LIBRARY)
     if not os.path.isfile(library):
         raise RunError(f"{library}: no such file; make cosim builds the logic")
-    with open(library, "rb") as stream:
-        digest.update(stream.read())
-    return digest.hexdigest()[:20]
-
-
-def shared_calibration(deck, directory, trtol):
-    """The calibration's figures: run in the store under a lock, or read there if another bench ran it."""
-    store = os.path.join(ROOT, STORE, calibration_key(deck))
-    os.makedirs(store, exist_ok=True)
-    with open(os.path.join(store, "lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        finished = os.path.join(store, "finished")
-        log = os.path.join(store, "calibration.log")
-        if os.path.isfile(finished):
-            print(f"calibration: read from {store}, where an earlier run of this or the other bench ran "
-                  f"the same deck ({read_text(finished).strip()})", file=sys.stderr)
-            figures = checked_figures("calibration", log)
-        else:
-            figures, seconds = simulate("calibration", deck, store)
-            with open(finished, "w") as stream:
-                stream.write(f"CPU time (seconds) = {seconds:.0f}\n")
-    text = read_text(log)
-    for line in trtol:
+    stimulus = {name: calibration[name] for name in ("tone", "f1", "f2")}
+    deck = compose("FINCAL calibration", stimulus, [LOGIC, CIRCUIT, *calibration["parts"]])
+    figures, _ = simulate("calibration", deck, directory)
+    text = read_text(os.path.join(directory, "calibration.log"))
+    for line in calibration["trtol"]:
         if line not in text:
-            raise RunError(f"{log}: no '{line}' line, so the run's time-step control is not the one set")
-    for name in sorted(os.listdir(store)):
-        if name not in KEPT:
-            with open(os.path.join(store, name), "rb") as source, \
-                    open(os.path.join(directory, name), "wb") as copy:
-                copy.write(source.read())
+            raise RunError(f"calibration.log: no '{line}' line, so the run's time-step control "
+                           "is not the one set")
     return figures
 
 
@@ -204,15 +174,12 @@ def require(figures, names, run):
 
 def run(bench):
     settings = BENCHES[bench]
-    calibration = settings.get("calibration", CALIBRATION)
     directory = environment("SIGNOFF_DIR")
 
-    stimulus = {name: calibration[name] for name in ("tone", "f1", "f2")}
-    deck = compose("FINCAL calibration", stimulus, [LOGIC, CIRCUIT, calibration["deck"]])
-    calibrated = shared_calibration(deck, directory, calibration["trtol"])
-    require(calibrated, SEARCH_FIGURES, "calibration")
+    calibrated = search(settings["calibration"], directory)
+    require(calibrated, settings["search_figures"], "calibration")
     code = found_code(calibrated["code"])
-    figures = {name: calibrated[name] for name in SEARCH_FIGURES}
+    figures = {name: calibrated[name] for name in settings["search_figures"]}
     figures["code"] = code
     if "first_code" in calibrated:
         figures["first_code"] = found_code(calibrated["first_code"])

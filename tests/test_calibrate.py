@@ -57,67 +57,53 @@ def fake_ngspice(monkeypatch, tmp_path, log):
     monkeypatch.setenv("PATH", f"{script.parent}:/usr/bin:/bin")
 
 
-TRTOL = ("Override trtol to 3",)
+CALIBRATION = {"tone": 25e-3, "f1": 4e6, "f2": 8e6, "parts": (), "trtol": ("Override trtol to 3",)}
 
 
 def search_setup(monkeypatch, tmp_path):
-    """A project root with a logic library, and two run folders with equal kit headers."""
+    """A project root with a logic library, and a run folder with a kit header and cells."""
     monkeypatch.setattr(calibrate, "ROOT", str(tmp_path))
     (tmp_path / "build" / "cosim").mkdir(parents=True)
     (tmp_path / "build" / "cosim" / "fincal_cal_cosim.so").write_bytes(b"logic")
-    folders = []
-    for name in ("cal", "im3"):
-        folder = tmp_path / name
-        folder.mkdir()
-        (folder / "header.spice").write_text(".temp 27\n")
-        folders.append(folder)
-    return folders
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    for part in (calibrate.LOGIC, calibrate.CIRCUIT):
+        (tmp_path / part).write_text("* part\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* kit\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    return folder
 
 
-def test_search_key_reads_the_included_files(monkeypatch, tmp_path):
-    cal, im3 = search_setup(monkeypatch, tmp_path)
-    key = calibrate.calibration_key(f".include {cal}/header.spice\ntran 1n 1u\n")
-    assert calibrate.calibration_key(f".include {im3}/header.spice\ntran 1n 1u\n") == key
-    (im3 / "header.spice").write_text(".temp -40\n")
-    assert calibrate.calibration_key(f".include {im3}/header.spice\ntran 1n 1u\n") != key
-
-
-def test_search_key_needs_the_logic_library(monkeypatch, tmp_path):
-    cal, _ = search_setup(monkeypatch, tmp_path)
-    (tmp_path / "build" / "cosim" / "fincal_cal_cosim.so").unlink()
-    with pytest.raises(calibrate.RunError, match="make cosim"):
-        calibrate.calibration_key(f".include {cal}/header.spice\n")
-
-
-def test_calibration_runs_once_for_both_benches(monkeypatch, tmp_path):
-    cal, im3 = search_setup(monkeypatch, tmp_path)
+def test_every_search_is_run(monkeypatch, tmp_path):
+    folder = search_setup(monkeypatch, tmp_path)
     fake_ngspice(monkeypatch, tmp_path, "Override trtol to 3\\ncode = 41\\n")
-    first = calibrate.shared_calibration(f".include {cal}/header.spice\n", str(cal), TRTOL)
-    second = calibrate.shared_calibration(f".include {im3}/header.spice\n", str(im3), TRTOL)
-    assert first == second == {"code": 41.0}
-    assert (tmp_path / "runs").read_text().count("run") == 1
-    assert "code = 41" in (im3 / "calibration.log").read_text()
+    assert calibrate.search(CALIBRATION, str(folder)) == {"code": 41.0}
+    assert calibrate.search(CALIBRATION, str(folder)) == {"code": 41.0}
+    assert (tmp_path / "runs").read_text().count("run") == 2
+    assert not (tmp_path / "build" / "calibration").exists()
 
 
-def test_calibration_without_its_time_step_control_is_an_error(monkeypatch, tmp_path):
-    cal, _ = search_setup(monkeypatch, tmp_path)
+def test_search_without_its_time_step_control_is_an_error(monkeypatch, tmp_path):
+    folder = search_setup(monkeypatch, tmp_path)
     fake_ngspice(monkeypatch, tmp_path, "Reducing trtol to 1\\ncode = 41\\n")
     with pytest.raises(calibrate.RunError, match="Override trtol to 3"):
-        calibrate.shared_calibration(f".include {cal}/header.spice\n", str(cal), TRTOL)
+        calibrate.search(CALIBRATION, str(folder))
 
 
-def test_failed_calibration_is_not_kept(monkeypatch, tmp_path):
-    cal, im3 = search_setup(monkeypatch, tmp_path)
+def test_search_needs_the_logic_library(monkeypatch, tmp_path):
+    folder = search_setup(monkeypatch, tmp_path)
+    (tmp_path / "build" / "cosim" / "fincal_cal_cosim.so").unlink()
+    with pytest.raises(calibrate.RunError, match="make cosim"):
+        calibrate.search(CALIBRATION, str(folder))
+
+
+def test_failed_search_is_an_error(monkeypatch, tmp_path):
+    folder = search_setup(monkeypatch, tmp_path)
     fake_ngspice(monkeypatch, tmp_path, "Error: no such model\\n")
-    for folder in (cal, im3):
-        with pytest.raises(calibrate.RunError, match="no such model"):
-            calibrate.shared_calibration(f".include {folder}/header.spice\n", str(folder), TRTOL)
-    assert (tmp_path / "runs").read_text().count("run") == 2
+    with pytest.raises(calibrate.RunError, match="no such model"):
+        calibrate.search(CALIBRATION, str(folder))
 
-
-def test_calibration_key_leaves_comments_out(monkeypatch, tmp_path):
-    cal, im3 = search_setup(monkeypatch, tmp_path)
-    (cal / "cells.spice").write_text("* The cells of bench cal\nr1 a b 1k\n")
-    (im3 / "cells.spice").write_text("* The cells of bench im3\nr1 a b 1k\n")
-    assert calibrate.calibration_key(f".include {cal}/cells.spice\n") == \
-        calibrate.calibration_key(f".include {im3}/cells.spice\n")
