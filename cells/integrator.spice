@@ -4,8 +4,11 @@
 * drvp/drvn are the OTA outputs and outp/outn the network side. The parent ties them together,
 * and the stability testbench opens them to insert its loop probes. The virtual grounds vgp/vgn
 * are brought out for the parent's further branches (damping, feedback).
-* A runs at 0.8 of the unit compensation, which its phase-2 load in the biquad allows.
-xota vgp vgn drvp drvn vocm ib pd vdd vss ota cc=0.8
+* A runs at 0.9 of the unit compensation with a 532 ohm nulling resistor. The biquad's phase-2
+* load would allow 0.8 with 455 ohm, but the drawn virtual grounds then left A's DM loop in
+* phase 2 at 54.8 degrees with slow transistors and bcs passives at -40 C. The longer resistor
+* gives back most of the crossover that the larger capacitors take.
+xota vgp vgn drvp drvn vocm ib pd vdd vss ota cc=0.9 lnull=1.8u
 
 * integrating capacitors, 13.3 pF
 xcp outp vgn cap_cmim w=94.2u l=94.2u

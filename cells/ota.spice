@@ -1,5 +1,5 @@
 * Fully differential two-stage Miller OTA with resistive-sense CMFB and power-down
-.subckt ota inp inn outp outn vocm ib pd vdd vss cc=1
+.subckt ota inp inn outp outn vocm ib pd vdd vss cc=1 lnull=1.5u
 
 * power-down inverter
 xpdinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -56,11 +56,12 @@ xrbn vbo g7n vss rppd w=0.5u l=97u b=5
 * 11 dB more gain at 5 MHz at the same crossover and margin. CM drives no current through the
 * resistor and sees the plain series capacitance. cc scales the capacitors and keeps the zero.
 * We use 455 ohm rather than 385 because the stronger left-half-plane zero keeps B's DM loop in
-* phase 2 at 56 degrees with slow transistors and bcs passives, where 385 ohm gave 54.
-xrzp s1p zp vss rppd w=1u l=1.5u b=0
+* phase 2 at 56 degrees with slow transistors and bcs passives, where 385 ohm gave 54. lnull sets
+* the nulling resistor's length (1.5 um is 455 ohm and 1.8 um 532 ohm at tt).
+xrzp s1p zp vss rppd w=1u l={lnull} b=0
 xccp zp mp cap_cmim w={32.7u*sqrt(cc)} l={32.7u*sqrt(cc)}
 xcc1p mp outp cap_cmim w={32.7u*sqrt(cc)} l={32.7u*sqrt(cc)}
-xrzn s1n zn vss rppd w=1u l=1.5u b=0
+xrzn s1n zn vss rppd w=1u l={lnull} b=0
 xccn zn mn cap_cmim w={32.7u*sqrt(cc)} l={32.7u*sqrt(cc)}
 xcc1n mn outn cap_cmim w={32.7u*sqrt(cc)} l={32.7u*sqrt(cc)}
 xrtp mp mt vss rppd w=1u l={9.5u/cc} b=0

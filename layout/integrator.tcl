@@ -236,10 +236,10 @@ s2r xinp inp vgn 1
 s2r xshp vss vgn 0.78
 segmented xrbp 0.5 97 5 14 {vbo g7p}
 cap xcxp 20 {s1p g7p}
-res xrtp 1 11.875 {mp mt}
-res xrzp 1 1.5 {s1p zp}
-cap xccp 29.25 {zp mp}
-cap xcc1p 29.25 {mp drvp}
+res xrtp 1 10.555 {mp mt}
+res xrzp 1 1.8 {s1p zp}
+cap xccp 31.02 {zp mp}
+cap xcc1p 31.02 {mp drvp}
 mos xm7p p 2 0.25 38 {drvp g7p vdd vdd}
 mos xm6p n 5 0.18 12 {drvp s1p vss vss}
 mos xm3sp_a n 1.25 3 8 {s1p vcmslow vss vss}
@@ -303,10 +303,10 @@ mos xm3sn_b n 1.25 3 8 {s1n vcmslow vss vss}
 mos xm3sn_a n 1.25 3 8 {s1n vcmslow vss vss}
 mos xm6n n 5 0.18 12 {drvn s1n vss vss}
 mos xm7n p 2 0.25 38 {drvn g7n vdd vdd}
-cap xcc1n 29.25 {mn drvn}
-cap xccn 29.25 {zn mn}
-res xrzn 1 1.5 {s1n zn}
-res xrtn 1 11.875 {mt mn}
+cap xcc1n 31.02 {mn drvn}
+cap xccn 31.02 {zn mn}
+res xrzn 1 1.8 {s1n zn}
+res xrtn 1 10.555 {mt mn}
 cap xcxn 20 {s1n g7n}
 segmented xrbn 0.5 97 5 14 {vbo g7n}
 s2r xshn vss vgp 0.78

@@ -17,6 +17,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
+# Integrator A is simulated from its layout: this netlist replaces cells/integrator.spice, and the
+# biquad's estimates of A's wiring go, because the extraction carries that wiring itself.
+INTEGRATOR = ROOT / "build" / "layout" / "integrator.reduced.spice"
+A_WIRE_LOADS = ("cvgap", "cvgan", "coutap", "coutan")
+
 
 @dataclass(frozen=True)
 class Crossing:
@@ -104,15 +109,29 @@ def header(crossing):
     ])
 
 
-def cells():
-    """Every cell of the library; the bench's own .include lines are dropped in their favour."""
-    return "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+def without_wire_loads(text):
+    return "\n".join(line for line in text.splitlines()
+                     if not (line.split() and line.split()[0].lower() in A_WIRE_LOADS))
 
 
-def deck(crossing, bench):
+def cells(integrator=None):
+    """Every cell of the library; the bench's own .include lines are dropped in their favour.
+    With a netlist of integrator A, that netlist stands in for its schematic."""
+    texts = []
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        text = path.read_text()
+        if integrator and path.name == "integrator.spice":
+            text = integrator.read_text()
+        elif integrator and path.name == "biquad.spice":
+            text = without_wire_loads(text)
+        texts.append(text)
+    return "\n".join(texts)
+
+
+def deck(crossing, bench, integrator=None):
     title, *body = (ROOT / bench.deck).read_text().splitlines()
     body = [line for line in body if not re.match(r"\s*\.include\s+cells/", line, re.IGNORECASE)]
-    return "\n".join([title, header(crossing), cells(), *body]) + "\n"
+    return "\n".join([title, header(crossing), cells(integrator), *body]) + "\n"
 
 
 def figures(text):
@@ -138,11 +157,11 @@ def judge(bench, found):
     return verdicts
 
 
-def simulate(crossing, bench, out):
+def simulate(crossing, bench, out, integrator):
     """Run the deck and its post script in the crossing's own folder; ngspice's CPU time goes to status.json."""
     folder = out / crossing.name / bench.name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(crossing, bench))
+    (folder / "run.sp").write_text(deck(crossing, bench, integrator))
     for stale in ("post.log", "status.json"):
         (folder / stale).unlink(missing_ok=True)
 
@@ -190,8 +209,8 @@ def collect(crossing, bench, out):
     }
 
 
-def run(crossing, bench, out, lock):
-    simulate(crossing, bench, out)
+def run(crossing, bench, out, integrator, lock):
+    simulate(crossing, bench, out, integrator)
     record = collect(crossing, bench, out)
     with lock:
         print(f"{crossing.name:16s} {bench.name:11s} {record['cpu_s']:7.1f} s  status {record['status']}  "
@@ -220,6 +239,10 @@ def main():
     parser.add_argument("--bench", action="append", help="a bench by name (default: all)")
     parser.add_argument("--deck-only", action="store_true", help="write the decks without running them")
     parser.add_argument("--report", action="store_true", help="rebuild the table from finished runs")
+    parser.add_argument("--integrator", type=Path, default=INTEGRATOR,
+                        help=f"integrator A's extracted netlist (default: {INTEGRATOR.relative_to(ROOT)})")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate integrator A's schematic with its estimated wire loads instead")
     parser.add_argument("--figures", action="store_true",
                         help="print each row's figure per crossing, and the least phase margin, as signoff reads them")
     arguments = parser.parse_args()
@@ -230,6 +253,15 @@ def main():
     unknown |= set(arguments.bench or []) - {b.name for b in BENCHES}
     if unknown:
         parser.error(f"unknown crossing or bench: {', '.join(sorted(unknown))}")
+
+    integrator = None
+    if not (arguments.schematic or arguments.report):
+        integrator = (ROOT / arguments.integrator).resolve()
+        if not integrator.is_file():
+            sys.exit(f"error: integrator A's extracted netlist {integrator} is missing "
+                     f"(make layout-reduced builds it, make layout-pex the full extraction)")
+        if not re.search(r"^\.subckt\s+integrator\s", integrator.read_text(), re.IGNORECASE | re.MULTILINE):
+            sys.exit(f"error: {integrator} holds no subcircuit integrator")
 
     out = arguments.out.resolve()
     (out / "spice").mkdir(parents=True, exist_ok=True)
@@ -242,7 +274,7 @@ def main():
         for crossing, bench in jobs:
             folder = out / crossing.name / bench.name
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / "run.sp").write_text(deck(crossing, bench))
+            (folder / "run.sp").write_text(deck(crossing, bench, integrator))
         return
 
     if arguments.report:
@@ -250,7 +282,7 @@ def main():
     else:
         lock = threading.Lock()
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            records = list(pool.map(lambda job: run(*job, out, lock), jobs))
+            records = list(pool.map(lambda job: run(*job, out, integrator, lock), jobs))
     table = out / "results.csv"
     write_table(records, table)
     print(f"table in {table}")
