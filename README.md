@@ -107,8 +107,8 @@ The layout is one row, about 1,600 by 58 µm (92,860 µm² as signoff reports it
 
 | bench | what it runs | figures |
 |---|---|---|
-| cal | scripts/calibrate.py runs benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with two 25 mV tones at 4 and 8 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct, power_mw, cal_current_ua, supply currents with en low |
-| im3 | the same calibration run (shared with the cal bench, see below), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
+| cal | scripts/calibrate.py runs benches/search.sp with benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with two 25 mV tones at 4 and 8 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct, power_mw, cal_current_ua, supply currents with en low |
+| im3 | scripts/calibrate.py runs its own search (benches/search.sp with benches/im3_search.sp, stopped 20 ns after cal_done), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
 | response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, the three runs side by side: 0.9 us for code 0 (0.45 us of settling first), 0.45 us for the others | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
 | duty | the duty generator alone at all 64 codes | duty_min_pct, duty_max_pct, steps |
 | comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
@@ -116,7 +116,7 @@ The layout is one row, about 1,600 by 58 µm (92,860 µm² as signoff reports it
 | stability | the biquad's and the replica's OTA loops, DM and CM, in static phases and in the replica's reset, power-up reset and ramp | pm_min_deg and every loop's margin |
 | crossings | scripts/crossings.py: the stability bench at ss with bcs passives (1.08 V, -40 and 85 C) and at ff, 1.08 V, 85 C with bcs passives, where the margin ran shortest | pm_min_deg |
 
-The cal and im3 benches run the same calibration deck, so at each corner and mismatch sample it is simulated once. scripts/calibrate.py keeps it in build/calibration/, under a digest of the deck with the kit header, the cells and the logic library read in, and the bench that comes second waits for the first and reads its log and record; each run's folder holds a copy of what it used, and its command.log says which bench ran it. The im3 record shares the kit header and the cells with the calibration, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). It takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high).
+Each of the cal and im3 benches runs its own search, so a calibration figure always comes from a run of the bench that prints it, and nothing is kept under build/ from one run to the next. The search deck (benches/search.sp) is the same in both. The cal bench goes on in the same run past cal_done (benches/cal.sp), and the im3 bench stops 20 ns after cal_done (benches/im3_search.sp) and records in a second run. The im3 record shares the kit header and the cells with the search, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). It takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). Two `signoff sim signoff/fincal.toml im3 --corner tt --samples 0` in a row each ran the search (983 and 872 s of CPU in their command.log, code 41 and -88.53 dBc in both, 2026-12-25 at 7a24613).
 
 The calibration's search runs at xtrtol 3 and stops at cal_done; the deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show both settings. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
 

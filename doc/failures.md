@@ -154,6 +154,9 @@ The first drawn integrator A gave 25.4 degrees in its CM loop in phase 2 at tt o
 
 Two more couplings were found by removing capacitance from copies of the extracted netlist. vcmfb is the CM loop's second pole, and the tail's CM swing coupled into vbp, the gate of the tail source, which opens a second CM path through the input pair. The CM devices and sense capacitors now hang from the channel so that their risers are short, and vbp runs in its own lane between the supplies, 0.25 um from each. The margin of that loop became 61.7 degrees at tt and 62.6 at fast_cold, and 55.6 and 55.4 degrees at the two crossings, where A's DM loop in phase 2 (54.8 degrees at -40 C) is now the least (development runs of 2026-12-25). About 11 of vcmfb's 24 fF and 13 fF of the tail-to-vbp coupling lie inside the kit's transistor cells.
 
+### Extracted DM margin of integrator A at the crossings
+On the drawn A the crossings bench read 54.8 degrees in A's DM loop in phase 2 at ss with bcs passives, 1.08 V and -40 C, and A's CM loop in phase 2 read 55.6 there and 55.4 at 85 C. The virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates. A longer nulling resistor alone gave 55.5 degrees (1.8 um). Compensation at 0.9 of the unit alone gave 59.2 degrees but cost 6 % of A's crossover. Together, 0.9 of the unit and 532 ohm nulling resistors give A's DM loop 59.9 degrees and A's least loop 58.0, 57.6 and 63.8 degrees at the three crossings, with A's phase-1 DM crossover at tt at 345 MHz against 349 (development runs of 2026-12-25 at 28b81e5, on the full extraction). A 2.1 um resistor was too long, because at slow_cold it lifted the phase-2 crossover to 594 MHz and left 55.9 degrees.
+
 ### The whole circuit with the extracted A ran twice as slowly
 With integrator A's extracted netlist in every whole-circuit bench, the response bench at tt took 2158, 800 and 1121 s of CPU for codes 0, 32 and 63, against 967, 343 and 523 s on the schematic, with the same number of time steps. Magic extracts each finger as a device (286 MOSFETs for A's 38), and the 1,175 coupling capacitors fill the matrix. Merging the fingers in a copy of that netlist brought code 32 to 592 s, where matrix factoring took 236 s against 54 s on the schematic (development runs of 2026-12-25). At that cost the calibration runs alone would take the CI past 120 minutes, so signoff/fincal.toml still simulates A's schematic with estimated wire loads, and the extracted A is judged on its own in signoff/integrator.toml.
 
