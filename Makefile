@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-pex layout-drc test calibrate crossings tracking clean
+.PHONY: all cosim layout layout-pex layout-reduced layout-drc test calibrate crossings tracking clean
 
 all: cosim
 
@@ -38,13 +38,22 @@ build/layout/integrator.pex.spice: build/layout/integrator.gds scripts/pex_probe
 	signoff extract build/layout/integrator.extract.toml integrator
 	$(PYTHON) scripts/pex_probes.py build/extracted/integrator.spice $@
 
+# the whole-circuit benches' netlist of integrator A: fingers merged and named after the
+# schematic, couplings between moving nets kept and the rest grounded
+INTEGRATOR_CELLS := cells/integrator.spice cells/ota.spice cells/s2r_core.spice
+
+layout-reduced: build/layout/integrator.reduced.spice
+
+build/layout/integrator.reduced.spice: build/layout/integrator.pex.spice scripts/pex_reduce.py $(INTEGRATOR_CELLS)
+	$(PYTHON) scripts/pex_reduce.py $< $@ --schematic $(INTEGRATOR_CELLS)
+
 # the kit's KLayout deck on one thread
 layout-drc: build/layout/integrator.gds
 	rm -rf build/layout/drc
 	$(PYTHON_KLAYOUT) $(KLAYOUT_DRC) --path=$< --topcell=integrator --mp=1 --density_thr=1 --no_density --run_mode=deep --run_dir=build/layout/drc > build/layout/drc.log 2>&1
 	$(PYTHON_KLAYOUT) scripts/layout_drc_count.py build/layout/drc
 
-test: all layout-pex
+test: all layout-pex layout-reduced
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "error: pytest collected no test" >&2; exit 1; fi; exit $$status
 	status=0; \
