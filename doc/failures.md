@@ -160,6 +160,15 @@ On the drawn A the crossings bench read 54.8 degrees in A's DM loop in phase 2 a
 ### The whole circuit with the extracted A ran twice as slowly
 With integrator A's extracted netlist in every whole-circuit bench, the response bench at tt took 2158, 800 and 1121 s of CPU for codes 0, 32 and 63, against 967, 343 and 523 s on the schematic, with the same number of time steps. Magic extracts each finger as a device (286 MOSFETs for A's 38), and the 1,175 coupling capacitors fill the matrix. Merging the fingers in a copy of that netlist brought code 32 to 592 s, where matrix factoring took 236 s against 54 s on the schematic (development runs of 2026-12-25). At that cost the calibration runs alone would take the CI past 120 minutes, so signoff/fincal.toml still simulates A's schematic with estimated wire loads, and the extracted A is judged on its own in signoff/integrator.toml.
 
+### Merged fingers moved A's margins
+The first reduction of A's extraction merged each device's fingers into one instance and raised A's margins by 1.7 to 3.8 degrees at tt against the full extraction. The kit's model divides a device's outer gate fringe by ng, while Magic's netlist simulates every finger as a device with its own fringe, so the merged tail lost about 31 fF a side and the input pair about 23 fF. scripts/pex_reduce.py now adds the missing fringe back as gate-drain and gate-source capacitors (287 fF in all). Grounding every coupling of vbp cost A's CM loop in phase 2 another 0.5 degrees, so vbp counts as a moving net. Joining each run of rppd segments into one device, with its inner capacitance on the ends, cost A's DM loop 0.9 degrees, because that capacitance loads the class-AB gates through their 300 kohm resistors, so the segments stay as drawn. With couplings between moving nets kept, the reduction first cost 12 to 13 % more CPU than the schematic, mostly in matrix factoring. Grounding the couplings under 1 fF, two thirds of them and 5 % of their capacitance, brought it to 4 % (development runs of 2026-12-25 at 8dea1bf).
+
+### The stability deck counted A's wiring twice
+The stability bench of signoff/integrator.toml includes cells/biquad.spice, which carried A's estimated wire loads, so they sat on top of the extraction. With them removed from the biquad, A's DM margins rose by about 0.5 degrees (65.57 to 66.08 in phase 1 and 61.33 to 61.84 in phase 2 at tt, and the least at fast_cold 56.00 to 56.44, development runs of 2026-12-25 before A's compensation changed).
+
+### Second operating point failed at slow_cold on the merged extraction
+With A's merged extraction, the stability bench at slow_cold found its first operating point by source stepping and failed on the second, for the same circuit, with NaN from an rppd of the biquad's damping branch. The full extraction, a device per finger, passed. The bench had gmin stepping turned off (gminsteps=0), because it always fails on this circuit and source stepping alone took a tenth of the iterations. With gmin stepping left on, it fails and source stepping then finds both operating points (short deck and the whole bench at slow_cold, 2026-12-25), so the bench keeps it.
+
 ## Delay line and duty generator
 
 
