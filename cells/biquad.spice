@@ -13,6 +13,12 @@ xqn an vgap ph1 ph2 vss s2r g=1.41
 xfbp bn vgan ph1 ph2 vss s2r g=1
 xfbn bp vgap ph1 ph2 vss s2r g=1
 
+* A's estimated wire loads, for schematic runs until its extracted netlist takes their place
+cvgap vgap vss 40f
+cvgan vgan vss 40f
+coutap ap vss 30f
+coutan an vss 30f
+
 * Integrator B drives the filter output. It runs at half the impedance (0.75 kohm, 26.6 pF),
 * which keeps the noise at the hot corner inside its limit.
 xb ap an bp bn drvbp drvbn vgbp vgbn vocmb ibb vss ph1 ph2 vdd vss integrator_b
