@@ -1,275 +1,292 @@
-* Current-starved delay line: 33 non-inverting stages with a tap after each, the far ones stopped by the tap select
-.subckt delay_line in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 sp3 sp4 ib vdd vss
+* Current-starved delay line: 32 non-inverting stages, fine taps at r1 to r4, coarse taps every fourth stage
+.subckt delay_line in r1 r2 r3 r4 tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 ib vdd vss
 
 * bias
-* The bias block pulls 10 uA out of ib, so ib is the gate line of the PMOS starving devices.
-xpd ib ib vdd vdd sg13_lv_pmos w=0.5u l=0.3u $ small diode, so the starving ratio stays moderate
-xpm vbn ib vdd vdd sg13_lv_pmos w=0.5u l=0.3u $ copies the diode current
-xnd vbn vbn vss vss sg13_lv_nmos w=0.3u l=0.3u
+* The bias block pulls 10 uA out of ib, so ib is the gate line of the starving sources.
+* The diodes have the starving devices' length, because with 0.3 um diodes against 0.2 um sources the
+* NMOS share fell at fast_cold and the heavily loaded taps slowed there.
+xpd ib ib vdd vdd sg13_lv_pmos w=0.5u l=0.2u $ small diode, so the starving ratio stays moderate
+xpm vbn ib vdd vdd sg13_lv_pmos w=0.5u l=0.2u $ copies the diode current
+xnd vbn vbn vss vss sg13_lv_nmos w=0.3u l=0.2u
 * The injector adds current into ib that grows with VDD and with fast devices, which takes the
 * same share out of the starving current. The CMOS part of the stage delay is fastest exactly there,
 * so the span moves less across the corners than a plain mirror would let it.
-xinj ib vss vdd vdd sg13_lv_pmos w=0.3u l=2u $ about half the reference at tt
+xinj ib vss vdd vdd sg13_lv_pmos w=0.3u l=1.5u $ 1.5 um sets fast_cold's span against slow_cold's
 xcbp vdd ib cap_cmim w=40u l=40u $ 2.4 pF, holds the line against the stages' gate coupling
 xcbn vbn vss cap_cmim w=40u l=40u
 
-* stages: a starved inverter onto the ramp node r, then an inverter onto the tap
-* The output inverters of stages 9, 17 and 25 are NAND gates that the tap select turns off (sp3 and sp4
-* are its bits 3 and 4, and the selected tap is the select plus one). A stopped tap is held high, so every
-* stage after it holds still. They stop for a select below 8, 16 and 24, where the stage's own tap is not
-* selected and its starved half still runs as the load of the tap before it.
-* A stop switch in the starved path would slow its stage by its drop, and more so at the slow corners,
-* where its source sits at p well below the rail. A 2.2 um switch there moved a stage by 2.4 ps at tt and
-* by 25 ps at slow_cold, so the switches sit in the output inverters instead.
-xpc0 p0 ib vdd vdd sg13_lv_pmos w=8u l=0.3u $ starving source, 16 times the diode, at the rail
-xps0 r0 in p0 vdd sg13_lv_pmos w=1.5u l=0.13u $ input switch next to the ramp node, wide enough not to limit the current
-xns0 r0 in q0 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc0 q0 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u $ 12 times the NMOS diode
-xpo0 tap0 r0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ output inverter, sized with the starving ratio for equal rise and fall
-xno0 tap0 r0 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw0 tap0 vss 1f $ estimated wire load
-* stages 1 to 32 repeat stage 0, with the stop switches in 9, 17 and 25
-xpc1 p1 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps1 r1 tap0 p1 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns1 r1 tap0 q1 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc1 q1 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo1 tap1 r1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno1 tap1 r1 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw1 tap1 vss 1f
-xpc2 p2 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps2 r2 tap1 p2 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns2 r2 tap1 q2 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc2 q2 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo2 tap2 r2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno2 tap2 r2 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw2 tap2 vss 1f
-xpc3 p3 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps3 r3 tap2 p3 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns3 r3 tap2 q3 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc3 q3 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo3 tap3 r3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno3 tap3 r3 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw3 tap3 vss 1f
-xpc4 p4 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps4 r4 tap3 p4 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns4 r4 tap3 q4 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc4 q4 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo4 tap4 r4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno4 tap4 r4 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw4 tap4 vss 1f
-xpc5 p5 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps5 r5 tap4 p5 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns5 r5 tap4 q5 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc5 q5 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo5 tap5 r5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno5 tap5 r5 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw5 tap5 vss 1f
-xpc6 p6 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps6 r6 tap5 p6 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns6 r6 tap5 q6 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc6 q6 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo6 tap6 r6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno6 tap6 r6 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw6 tap6 vss 1f
-xpc7 p7 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps7 r7 tap6 p7 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns7 r7 tap6 q7 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc7 q7 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo7 tap7 r7 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno7 tap7 r7 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw7 tap7 vss 1f
-xpc8 p8 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps8 r8 tap7 p8 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns8 r8 tap7 q8 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc8 q8 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo8 tap8 r8 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno8 tap8 r8 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw8 tap8 vss 1f
-xpc9 p9 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps9 r9 tap8 p9 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns9 r9 tap8 q9 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc9 q9 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo9 tap9 r9 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno9 tap9 r9 k9 vss sg13_lv_nmos w=0.7u l=0.13u
-xnk9a k9 sp3 vss vss sg13_lv_nmos w=16u l=0.13u $ stop switch, wide so its drop barely moves the falling tap
-xnk9b k9 sp4 vss vss sg13_lv_nmos w=16u l=0.13u
-xph9a tap9 sp3 h9 vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, only holds a stopped tap high
-xph9b h9 sp4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-cw9 tap9 vss 1f
-xpc10 p10 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps10 r10 tap9 p10 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns10 r10 tap9 q10 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc10 q10 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo10 tap10 r10 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno10 tap10 r10 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw10 tap10 vss 1f
-xpc11 p11 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps11 r11 tap10 p11 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns11 r11 tap10 q11 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc11 q11 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo11 tap11 r11 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno11 tap11 r11 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw11 tap11 vss 1f
-xpc12 p12 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps12 r12 tap11 p12 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns12 r12 tap11 q12 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc12 q12 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo12 tap12 r12 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno12 tap12 r12 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw12 tap12 vss 1f
-xpc13 p13 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps13 r13 tap12 p13 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns13 r13 tap12 q13 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc13 q13 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo13 tap13 r13 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno13 tap13 r13 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw13 tap13 vss 1f
-xpc14 p14 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps14 r14 tap13 p14 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns14 r14 tap13 q14 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc14 q14 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo14 tap14 r14 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno14 tap14 r14 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw14 tap14 vss 1f
-xpc15 p15 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps15 r15 tap14 p15 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns15 r15 tap14 q15 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc15 q15 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo15 tap15 r15 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno15 tap15 r15 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw15 tap15 vss 1f
-xpc16 p16 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps16 r16 tap15 p16 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns16 r16 tap15 q16 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc16 q16 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo16 tap16 r16 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno16 tap16 r16 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw16 tap16 vss 1f
-xpc17 p17 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps17 r17 tap16 p17 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns17 r17 tap16 q17 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc17 q17 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo17 tap17 r17 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno17 tap17 r17 k17 vss sg13_lv_nmos w=0.7u l=0.13u
-xnk17 k17 sp4 vss vss sg13_lv_nmos w=16u l=0.13u
-xph17 tap17 sp4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-cw17 tap17 vss 1f
-xpc18 p18 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps18 r18 tap17 p18 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns18 r18 tap17 q18 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc18 q18 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo18 tap18 r18 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno18 tap18 r18 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw18 tap18 vss 1f
-xpc19 p19 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps19 r19 tap18 p19 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns19 r19 tap18 q19 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc19 q19 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo19 tap19 r19 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno19 tap19 r19 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw19 tap19 vss 1f
-xpc20 p20 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps20 r20 tap19 p20 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns20 r20 tap19 q20 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc20 q20 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo20 tap20 r20 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno20 tap20 r20 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw20 tap20 vss 1f
-xpc21 p21 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps21 r21 tap20 p21 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns21 r21 tap20 q21 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc21 q21 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo21 tap21 r21 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno21 tap21 r21 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw21 tap21 vss 1f
-xpc22 p22 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps22 r22 tap21 p22 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns22 r22 tap21 q22 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc22 q22 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo22 tap22 r22 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno22 tap22 r22 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw22 tap22 vss 1f
-xpc23 p23 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps23 r23 tap22 p23 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns23 r23 tap22 q23 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc23 q23 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo23 tap23 r23 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno23 tap23 r23 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw23 tap23 vss 1f
-xpc24 p24 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps24 r24 tap23 p24 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns24 r24 tap23 q24 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc24 q24 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo24 tap24 r24 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno24 tap24 r24 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw24 tap24 vss 1f
-xpc25 p25 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps25 r25 tap24 p25 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns25 r25 tap24 q25 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc25 q25 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo25 tap25 r25 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno25 tap25 r25 k25 vss sg13_lv_nmos w=0.7u l=0.13u
-xnk25a k25 sp3 j25 vss sg13_lv_nmos w=16u l=0.13u $ series pair
-xnk25b j25 sp4 vss vss sg13_lv_nmos w=16u l=0.13u
-xph25a tap25 sp3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xph25b tap25 sp4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-cw25 tap25 vss 1f
-xpc26 p26 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps26 r26 tap25 p26 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns26 r26 tap25 q26 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc26 q26 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo26 tap26 r26 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno26 tap26 r26 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw26 tap26 vss 1f
-xpc27 p27 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps27 r27 tap26 p27 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns27 r27 tap26 q27 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc27 q27 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo27 tap27 r27 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno27 tap27 r27 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw27 tap27 vss 1f
-xpc28 p28 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps28 r28 tap27 p28 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns28 r28 tap27 q28 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc28 q28 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo28 tap28 r28 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno28 tap28 r28 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw28 tap28 vss 1f
-xpc29 p29 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps29 r29 tap28 p29 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns29 r29 tap28 q29 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc29 q29 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo29 tap29 r29 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno29 tap29 r29 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw29 tap29 vss 1f
-xpc30 p30 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps30 r30 tap29 p30 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns30 r30 tap29 q30 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc30 q30 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo30 tap30 r30 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno30 tap30 r30 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw30 tap30 vss 1f
-xpc31 p31 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps31 r31 tap30 p31 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns31 r31 tap30 q31 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc31 q31 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo31 tap31 r31 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno31 tap31 r31 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw31 tap31 vss 1f
-xpc32 p32 ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xps32 r32 tap31 p32 vdd sg13_lv_pmos w=1.5u l=0.13u
-xns32 r32 tap31 q32 vss sg13_lv_nmos w=0.6u l=0.13u
-xnc32 q32 vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpo32 tap32 r32 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xno32 tap32 r32 vss vss sg13_lv_nmos w=0.7u l=0.13u
-cw32 tap32 vss 1f
-
-* end stage: gives tap32 the load of a following stage
-xpce pe ib vdd vdd sg13_lv_pmos w=8u l=0.3u
-xpse re tap32 pe vdd sg13_lv_pmos w=1.5u l=0.13u
-xnse re tap32 qe vss sg13_lv_nmos w=0.6u l=0.13u
-xnce qe vbn vss vss sg13_lv_nmos w=3.7u l=0.3u
-xpoe end re vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xnoe end re vss vss sg13_lv_nmos w=0.7u l=0.13u
-cwe end vss 1f $ estimated wire load
+* stages
+* A stage is two equal inverters that share one PMOS and one NMOS starving source. Every transition is
+* starved, and the two inverters load the sources on opposite clock edges, so a stage delays both edges
+* alike without the P to N balance that an unstarved output inverter needs. By the same symmetry the
+* middle node r sits half a stage after the stage input, summed over the two edges.
+xps1 ps1 ib vdd vdd sg13_lv_pmos w=10u l=0.2u $ 20 times the diode, for a 105 ps stage at tt
+xns1 ns1 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa1 r1 in ps1 vdd sg13_lv_pmos w=1u l=0.13u $ first inverter; small switches keep the line's current below the old one
+xna1 r1 in ns1 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb1 tap1 r1 ps1 vdd sg13_lv_pmos w=1u l=0.13u $ second inverter, r to the tap
+xnb1 tap1 r1 ns1 vss sg13_lv_nmos w=0.4u l=0.13u
+cr1 r1 vss 0.5f $ estimated wire load, as on the tap
+ct1 tap1 vss 0.5f $ estimated wire load
+cbt1 tap1 vss 0.6f $ stands in for the fine mux on r1, so both halves stay equal
+* stages 2 to 32 repeat stage 1; r8 to r32 carry the balance for the coarse taps
+xps2 ps2 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns2 ns2 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa2 r2 tap1 ps2 vdd sg13_lv_pmos w=1u l=0.13u
+xna2 r2 tap1 ns2 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb2 tap2 r2 ps2 vdd sg13_lv_pmos w=1u l=0.13u
+xnb2 tap2 r2 ns2 vss sg13_lv_nmos w=0.4u l=0.13u
+cr2 r2 vss 0.5f
+ct2 tap2 vss 0.5f
+cbt2 tap2 vss 0.6f
+xps3 ps3 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns3 ns3 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa3 r3 tap2 ps3 vdd sg13_lv_pmos w=1u l=0.13u
+xna3 r3 tap2 ns3 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb3 tap3 r3 ps3 vdd sg13_lv_pmos w=1u l=0.13u
+xnb3 tap3 r3 ns3 vss sg13_lv_nmos w=0.4u l=0.13u
+cr3 r3 vss 0.5f
+ct3 tap3 vss 0.5f
+cbt3 tap3 vss 0.6f
+xps4 ps4 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns4 ns4 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa4 r4 tap3 ps4 vdd sg13_lv_pmos w=1u l=0.13u
+xna4 r4 tap3 ns4 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb4 tap4 r4 ps4 vdd sg13_lv_pmos w=1u l=0.13u
+xnb4 tap4 r4 ns4 vss sg13_lv_nmos w=0.4u l=0.13u
+cr4 r4 vss 0.5f
+ct4 tap4 vss 0.5f
+xps5 ps5 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns5 ns5 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa5 r5 tap4 ps5 vdd sg13_lv_pmos w=1u l=0.13u
+xna5 r5 tap4 ns5 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb5 tap5 r5 ps5 vdd sg13_lv_pmos w=1u l=0.13u
+xnb5 tap5 r5 ns5 vss sg13_lv_nmos w=0.4u l=0.13u
+cr5 r5 vss 0.5f
+ct5 tap5 vss 0.5f
+xps6 ps6 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns6 ns6 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa6 r6 tap5 ps6 vdd sg13_lv_pmos w=1u l=0.13u
+xna6 r6 tap5 ns6 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb6 tap6 r6 ps6 vdd sg13_lv_pmos w=1u l=0.13u
+xnb6 tap6 r6 ns6 vss sg13_lv_nmos w=0.4u l=0.13u
+cr6 r6 vss 0.5f
+ct6 tap6 vss 0.5f
+xps7 ps7 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns7 ns7 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa7 r7 tap6 ps7 vdd sg13_lv_pmos w=1u l=0.13u
+xna7 r7 tap6 ns7 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb7 tap7 r7 ps7 vdd sg13_lv_pmos w=1u l=0.13u
+xnb7 tap7 r7 ns7 vss sg13_lv_nmos w=0.4u l=0.13u
+cr7 r7 vss 0.5f
+ct7 tap7 vss 0.5f
+xps8 ps8 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns8 ns8 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa8 r8 tap7 ps8 vdd sg13_lv_pmos w=1u l=0.13u
+xna8 r8 tap7 ns8 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb8 tap8 r8 ps8 vdd sg13_lv_pmos w=1u l=0.13u
+xnb8 tap8 r8 ns8 vss sg13_lv_nmos w=0.4u l=0.13u
+cr8 r8 vss 0.5f
+ct8 tap8 vss 0.5f
+cbr8 r8 vss 0.6f
+xps9 ps9 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns9 ns9 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa9 r9 tap8 ps9 vdd sg13_lv_pmos w=1u l=0.13u
+xna9 r9 tap8 ns9 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb9 tap9 r9 ps9 vdd sg13_lv_pmos w=1u l=0.13u
+xnb9 tap9 r9 ns9 vss sg13_lv_nmos w=0.4u l=0.13u
+cr9 r9 vss 0.5f
+ct9 tap9 vss 0.5f
+xps10 ps10 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns10 ns10 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa10 r10 tap9 ps10 vdd sg13_lv_pmos w=1u l=0.13u
+xna10 r10 tap9 ns10 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb10 tap10 r10 ps10 vdd sg13_lv_pmos w=1u l=0.13u
+xnb10 tap10 r10 ns10 vss sg13_lv_nmos w=0.4u l=0.13u
+cr10 r10 vss 0.5f
+ct10 tap10 vss 0.5f
+xps11 ps11 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns11 ns11 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa11 r11 tap10 ps11 vdd sg13_lv_pmos w=1u l=0.13u
+xna11 r11 tap10 ns11 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb11 tap11 r11 ps11 vdd sg13_lv_pmos w=1u l=0.13u
+xnb11 tap11 r11 ns11 vss sg13_lv_nmos w=0.4u l=0.13u
+cr11 r11 vss 0.5f
+ct11 tap11 vss 0.5f
+xps12 ps12 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns12 ns12 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa12 r12 tap11 ps12 vdd sg13_lv_pmos w=1u l=0.13u
+xna12 r12 tap11 ns12 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb12 tap12 r12 ps12 vdd sg13_lv_pmos w=1u l=0.13u
+xnb12 tap12 r12 ns12 vss sg13_lv_nmos w=0.4u l=0.13u
+cr12 r12 vss 0.5f
+ct12 tap12 vss 0.5f
+cbr12 r12 vss 0.6f
+xps13 ps13 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns13 ns13 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa13 r13 tap12 ps13 vdd sg13_lv_pmos w=1u l=0.13u
+xna13 r13 tap12 ns13 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb13 tap13 r13 ps13 vdd sg13_lv_pmos w=1u l=0.13u
+xnb13 tap13 r13 ns13 vss sg13_lv_nmos w=0.4u l=0.13u
+cr13 r13 vss 0.5f
+ct13 tap13 vss 0.5f
+xps14 ps14 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns14 ns14 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa14 r14 tap13 ps14 vdd sg13_lv_pmos w=1u l=0.13u
+xna14 r14 tap13 ns14 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb14 tap14 r14 ps14 vdd sg13_lv_pmos w=1u l=0.13u
+xnb14 tap14 r14 ns14 vss sg13_lv_nmos w=0.4u l=0.13u
+cr14 r14 vss 0.5f
+ct14 tap14 vss 0.5f
+xps15 ps15 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns15 ns15 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa15 r15 tap14 ps15 vdd sg13_lv_pmos w=1u l=0.13u
+xna15 r15 tap14 ns15 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb15 tap15 r15 ps15 vdd sg13_lv_pmos w=1u l=0.13u
+xnb15 tap15 r15 ns15 vss sg13_lv_nmos w=0.4u l=0.13u
+cr15 r15 vss 0.5f
+ct15 tap15 vss 0.5f
+xps16 ps16 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns16 ns16 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa16 r16 tap15 ps16 vdd sg13_lv_pmos w=1u l=0.13u
+xna16 r16 tap15 ns16 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb16 tap16 r16 ps16 vdd sg13_lv_pmos w=1u l=0.13u
+xnb16 tap16 r16 ns16 vss sg13_lv_nmos w=0.4u l=0.13u
+cr16 r16 vss 0.5f
+ct16 tap16 vss 0.5f
+cbr16 r16 vss 0.6f
+xps17 ps17 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns17 ns17 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa17 r17 tap16 ps17 vdd sg13_lv_pmos w=1u l=0.13u
+xna17 r17 tap16 ns17 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb17 tap17 r17 ps17 vdd sg13_lv_pmos w=1u l=0.13u
+xnb17 tap17 r17 ns17 vss sg13_lv_nmos w=0.4u l=0.13u
+cr17 r17 vss 0.5f
+ct17 tap17 vss 0.5f
+xps18 ps18 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns18 ns18 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa18 r18 tap17 ps18 vdd sg13_lv_pmos w=1u l=0.13u
+xna18 r18 tap17 ns18 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb18 tap18 r18 ps18 vdd sg13_lv_pmos w=1u l=0.13u
+xnb18 tap18 r18 ns18 vss sg13_lv_nmos w=0.4u l=0.13u
+cr18 r18 vss 0.5f
+ct18 tap18 vss 0.5f
+xps19 ps19 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns19 ns19 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xpa19 r19 tap18 ps19 vdd sg13_lv_pmos w=1u l=0.13u
+xna19 r19 tap18 ns19 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb19 tap19 r19 ps19 vdd sg13_lv_pmos w=1u l=0.13u
+xnb19 tap19 r19 ns19 vss sg13_lv_nmos w=0.4u l=0.13u
+cr19 r19 vss 0.5f
+ct19 tap19 vss 0.5f
+xps20 ps20 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns20 ns20 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa20 r20 tap19 ps20 vdd sg13_lv_pmos w=1u l=0.13u
+xna20 r20 tap19 ns20 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb20 tap20 r20 ps20 vdd sg13_lv_pmos w=1u l=0.13u
+xnb20 tap20 r20 ns20 vss sg13_lv_nmos w=0.4u l=0.13u
+cr20 r20 vss 0.5f
+ct20 tap20 vss 0.5f
+cbr20 r20 vss 0.6f
+xps21 ps21 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns21 ns21 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa21 r21 tap20 ps21 vdd sg13_lv_pmos w=1u l=0.13u
+xna21 r21 tap20 ns21 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb21 tap21 r21 ps21 vdd sg13_lv_pmos w=1u l=0.13u
+xnb21 tap21 r21 ns21 vss sg13_lv_nmos w=0.4u l=0.13u
+cr21 r21 vss 0.5f
+ct21 tap21 vss 0.5f
+xps22 ps22 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns22 ns22 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa22 r22 tap21 ps22 vdd sg13_lv_pmos w=1u l=0.13u
+xna22 r22 tap21 ns22 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb22 tap22 r22 ps22 vdd sg13_lv_pmos w=1u l=0.13u
+xnb22 tap22 r22 ns22 vss sg13_lv_nmos w=0.4u l=0.13u
+cr22 r22 vss 0.5f
+ct22 tap22 vss 0.5f
+xps23 ps23 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns23 ns23 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa23 r23 tap22 ps23 vdd sg13_lv_pmos w=1u l=0.13u
+xna23 r23 tap22 ns23 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb23 tap23 r23 ps23 vdd sg13_lv_pmos w=1u l=0.13u
+xnb23 tap23 r23 ns23 vss sg13_lv_nmos w=0.4u l=0.13u
+cr23 r23 vss 0.5f
+ct23 tap23 vss 0.5f
+xps24 ps24 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns24 ns24 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa24 r24 tap23 ps24 vdd sg13_lv_pmos w=1u l=0.13u
+xna24 r24 tap23 ns24 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb24 tap24 r24 ps24 vdd sg13_lv_pmos w=1u l=0.13u
+xnb24 tap24 r24 ns24 vss sg13_lv_nmos w=0.4u l=0.13u
+cr24 r24 vss 0.5f
+ct24 tap24 vss 0.5f
+cbr24 r24 vss 0.6f
+xps25 ps25 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns25 ns25 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa25 r25 tap24 ps25 vdd sg13_lv_pmos w=1u l=0.13u
+xna25 r25 tap24 ns25 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb25 tap25 r25 ps25 vdd sg13_lv_pmos w=1u l=0.13u
+xnb25 tap25 r25 ns25 vss sg13_lv_nmos w=0.4u l=0.13u
+cr25 r25 vss 0.5f
+ct25 tap25 vss 0.5f
+xps26 ps26 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns26 ns26 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa26 r26 tap25 ps26 vdd sg13_lv_pmos w=1u l=0.13u
+xna26 r26 tap25 ns26 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb26 tap26 r26 ps26 vdd sg13_lv_pmos w=1u l=0.13u
+xnb26 tap26 r26 ns26 vss sg13_lv_nmos w=0.4u l=0.13u
+cr26 r26 vss 0.5f
+ct26 tap26 vss 0.5f
+xps27 ps27 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns27 ns27 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa27 r27 tap26 ps27 vdd sg13_lv_pmos w=1u l=0.13u
+xna27 r27 tap26 ns27 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb27 tap27 r27 ps27 vdd sg13_lv_pmos w=1u l=0.13u
+xnb27 tap27 r27 ns27 vss sg13_lv_nmos w=0.4u l=0.13u
+cr27 r27 vss 0.5f
+ct27 tap27 vss 0.5f
+xps28 ps28 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns28 ns28 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa28 r28 tap27 ps28 vdd sg13_lv_pmos w=1u l=0.13u
+xna28 r28 tap27 ns28 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb28 tap28 r28 ps28 vdd sg13_lv_pmos w=1u l=0.13u
+xnb28 tap28 r28 ns28 vss sg13_lv_nmos w=0.4u l=0.13u
+cr28 r28 vss 0.5f
+ct28 tap28 vss 0.5f
+cbr28 r28 vss 0.6f
+xps29 ps29 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns29 ns29 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa29 r29 tap28 ps29 vdd sg13_lv_pmos w=1u l=0.13u
+xna29 r29 tap28 ns29 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb29 tap29 r29 ps29 vdd sg13_lv_pmos w=1u l=0.13u
+xnb29 tap29 r29 ns29 vss sg13_lv_nmos w=0.4u l=0.13u
+cr29 r29 vss 0.5f
+ct29 tap29 vss 0.5f
+xps30 ps30 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns30 ns30 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa30 r30 tap29 ps30 vdd sg13_lv_pmos w=1u l=0.13u
+xna30 r30 tap29 ns30 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb30 tap30 r30 ps30 vdd sg13_lv_pmos w=1u l=0.13u
+xnb30 tap30 r30 ns30 vss sg13_lv_nmos w=0.4u l=0.13u
+cr30 r30 vss 0.5f
+ct30 tap30 vss 0.5f
+xps31 ps31 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns31 ns31 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa31 r31 tap30 ps31 vdd sg13_lv_pmos w=1u l=0.13u
+xna31 r31 tap30 ns31 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb31 tap31 r31 ps31 vdd sg13_lv_pmos w=1u l=0.13u
+xnb31 tap31 r31 ns31 vss sg13_lv_nmos w=0.4u l=0.13u
+cr31 r31 vss 0.5f
+ct31 tap31 vss 0.5f
+xps32 ps32 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns32 ns32 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xpa32 r32 tap31 ps32 vdd sg13_lv_pmos w=1u l=0.13u
+xna32 r32 tap31 ns32 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb32 tap32 r32 ps32 vdd sg13_lv_pmos w=1u l=0.13u
+xnb32 tap32 r32 ns32 vss sg13_lv_nmos w=0.4u l=0.13u
+cr32 r32 vss 0.5f
+ct32 tap32 vss 0.5f
+cbr32 r32 vss 0.6f
+* tap 32 has no next stage, so a capacitor stands in for its gates
+ce tap32 vss 2.4f
 .ends delay_line
