@@ -15,278 +15,242 @@ xinj ib vss vdd vdd sg13_lv_pmos w=0.3u l=1.5u $ 1.5 um sets fast_cold's span ag
 xcbp vdd ib cap_cmim w=40u l=40u $ 2.4 pF, holds the line against the stages' gate coupling
 xcbn vbn vss cap_cmim w=40u l=40u
 
+* starving sources
+* Stage k and stage k + 16 share one PMOS and one NMOS source. An edge needs about 16 stage delays to
+* get from one to the other, so the two never draw at the same time and the shared node settles
+* in between. Sharing with the next stage instead would let a stage pre-discharge its neighbour.
+xps1 ps1 ib vdd vdd sg13_lv_pmos w=8u l=0.2u $ 16 times the diode; the stages are mostly load-limited, and this holds tt at a 3.2 ns span
+xns1 ns1 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u $ the same current from vbn
+xps2 ps2 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns2 ns2 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps3 ps3 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns3 ns3 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps4 ps4 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns4 ns4 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps5 ps5 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns5 ns5 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps6 ps6 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns6 ns6 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps7 ps7 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns7 ns7 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps8 ps8 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns8 ns8 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps9 ps9 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns9 ns9 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps10 ps10 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns10 ns10 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps11 ps11 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns11 ns11 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps12 ps12 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns12 ns12 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps13 ps13 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns13 ns13 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps14 ps14 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns14 ns14 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps15 ps15 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns15 ns15 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps16 ps16 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
+xns16 ns16 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+
 * stages
-* A stage is two equal inverters that share one PMOS and one NMOS starving source. Every transition is
-* starved, and the two inverters load the sources on opposite clock edges, so a stage delays both edges
-* alike without the P to N balance that an unstarved output inverter needs. By the same symmetry the
-* middle node r sits half a stage after the stage input, summed over the two edges.
-xps1 ps1 ib vdd vdd sg13_lv_pmos w=10u l=0.2u $ 20 times the diode, for a 105 ps stage at tt
-xns1 ns1 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
-xpa1 r1 in ps1 vdd sg13_lv_pmos w=1u l=0.13u $ first inverter; small switches keep the line's current below the old one
+* A stage is two equal inverters on one pair of starving sources. Every transition is starved, and the
+* two inverters load the sources on opposite clock edges, so a stage delays both edges alike. By the
+* same symmetry the middle node r sits half a stage after the stage input, summed over the two edges.
+* r1 to r4 and every fourth tap carry one minimum buffer gate (about 0.9 fF) in the generator.
+* Matching capacitors on the other nodes evened the steps but pushed slow_cold past the span limit,
+* so the four fine stages run a little slower and the step at each coarse tap change is the smaller one.
+xpa1 r1 in ps1 vdd sg13_lv_pmos w=1u l=0.13u $ first inverter; small switches keep the line's current low
 xna1 r1 in ns1 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb1 tap1 r1 ps1 vdd sg13_lv_pmos w=1u l=0.13u $ second inverter, r to the tap
 xnb1 tap1 r1 ns1 vss sg13_lv_nmos w=0.4u l=0.13u
-cr1 r1 vss 0.5f $ estimated wire load, as on the tap
+cr1 r1 vss 0.5f $ estimated wire load
 ct1 tap1 vss 0.5f $ estimated wire load
-cbt1 tap1 vss 0.6f $ stands in for the fine mux on r1, so both halves stay equal
-* stages 2 to 32 repeat stage 1; r8 to r32 carry the balance for the coarse taps
-xps2 ps2 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns2 ns2 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 xpa2 r2 tap1 ps2 vdd sg13_lv_pmos w=1u l=0.13u
 xna2 r2 tap1 ns2 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb2 tap2 r2 ps2 vdd sg13_lv_pmos w=1u l=0.13u
 xnb2 tap2 r2 ns2 vss sg13_lv_nmos w=0.4u l=0.13u
 cr2 r2 vss 0.5f
 ct2 tap2 vss 0.5f
-cbt2 tap2 vss 0.6f
-xps3 ps3 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns3 ns3 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 xpa3 r3 tap2 ps3 vdd sg13_lv_pmos w=1u l=0.13u
 xna3 r3 tap2 ns3 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb3 tap3 r3 ps3 vdd sg13_lv_pmos w=1u l=0.13u
 xnb3 tap3 r3 ns3 vss sg13_lv_nmos w=0.4u l=0.13u
 cr3 r3 vss 0.5f
 ct3 tap3 vss 0.5f
-cbt3 tap3 vss 0.6f
-xps4 ps4 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns4 ns4 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 xpa4 r4 tap3 ps4 vdd sg13_lv_pmos w=1u l=0.13u
 xna4 r4 tap3 ns4 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb4 tap4 r4 ps4 vdd sg13_lv_pmos w=1u l=0.13u
 xnb4 tap4 r4 ns4 vss sg13_lv_nmos w=0.4u l=0.13u
 cr4 r4 vss 0.5f
 ct4 tap4 vss 0.5f
-xps5 ps5 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns5 ns5 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 xpa5 r5 tap4 ps5 vdd sg13_lv_pmos w=1u l=0.13u
 xna5 r5 tap4 ns5 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb5 tap5 r5 ps5 vdd sg13_lv_pmos w=1u l=0.13u
 xnb5 tap5 r5 ns5 vss sg13_lv_nmos w=0.4u l=0.13u
 cr5 r5 vss 0.5f
 ct5 tap5 vss 0.5f
-xps6 ps6 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns6 ns6 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 xpa6 r6 tap5 ps6 vdd sg13_lv_pmos w=1u l=0.13u
 xna6 r6 tap5 ns6 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb6 tap6 r6 ps6 vdd sg13_lv_pmos w=1u l=0.13u
 xnb6 tap6 r6 ns6 vss sg13_lv_nmos w=0.4u l=0.13u
 cr6 r6 vss 0.5f
 ct6 tap6 vss 0.5f
-xps7 ps7 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns7 ns7 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 xpa7 r7 tap6 ps7 vdd sg13_lv_pmos w=1u l=0.13u
 xna7 r7 tap6 ns7 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb7 tap7 r7 ps7 vdd sg13_lv_pmos w=1u l=0.13u
 xnb7 tap7 r7 ns7 vss sg13_lv_nmos w=0.4u l=0.13u
 cr7 r7 vss 0.5f
 ct7 tap7 vss 0.5f
-xps8 ps8 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns8 ns8 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 xpa8 r8 tap7 ps8 vdd sg13_lv_pmos w=1u l=0.13u
 xna8 r8 tap7 ns8 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb8 tap8 r8 ps8 vdd sg13_lv_pmos w=1u l=0.13u
 xnb8 tap8 r8 ns8 vss sg13_lv_nmos w=0.4u l=0.13u
 cr8 r8 vss 0.5f
 ct8 tap8 vss 0.5f
-cbr8 r8 vss 0.6f
-xps9 ps9 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns9 ns9 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 xpa9 r9 tap8 ps9 vdd sg13_lv_pmos w=1u l=0.13u
 xna9 r9 tap8 ns9 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb9 tap9 r9 ps9 vdd sg13_lv_pmos w=1u l=0.13u
 xnb9 tap9 r9 ns9 vss sg13_lv_nmos w=0.4u l=0.13u
 cr9 r9 vss 0.5f
 ct9 tap9 vss 0.5f
-xps10 ps10 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns10 ns10 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
 xpa10 r10 tap9 ps10 vdd sg13_lv_pmos w=1u l=0.13u
 xna10 r10 tap9 ns10 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb10 tap10 r10 ps10 vdd sg13_lv_pmos w=1u l=0.13u
 xnb10 tap10 r10 ns10 vss sg13_lv_nmos w=0.4u l=0.13u
 cr10 r10 vss 0.5f
 ct10 tap10 vss 0.5f
-xps11 ps11 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns11 ns11 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
 xpa11 r11 tap10 ps11 vdd sg13_lv_pmos w=1u l=0.13u
 xna11 r11 tap10 ns11 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb11 tap11 r11 ps11 vdd sg13_lv_pmos w=1u l=0.13u
 xnb11 tap11 r11 ns11 vss sg13_lv_nmos w=0.4u l=0.13u
 cr11 r11 vss 0.5f
 ct11 tap11 vss 0.5f
-xps12 ps12 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns12 ns12 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
 xpa12 r12 tap11 ps12 vdd sg13_lv_pmos w=1u l=0.13u
 xna12 r12 tap11 ns12 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb12 tap12 r12 ps12 vdd sg13_lv_pmos w=1u l=0.13u
 xnb12 tap12 r12 ns12 vss sg13_lv_nmos w=0.4u l=0.13u
 cr12 r12 vss 0.5f
 ct12 tap12 vss 0.5f
-cbr12 r12 vss 0.6f
-xps13 ps13 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns13 ns13 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
 xpa13 r13 tap12 ps13 vdd sg13_lv_pmos w=1u l=0.13u
 xna13 r13 tap12 ns13 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb13 tap13 r13 ps13 vdd sg13_lv_pmos w=1u l=0.13u
 xnb13 tap13 r13 ns13 vss sg13_lv_nmos w=0.4u l=0.13u
 cr13 r13 vss 0.5f
 ct13 tap13 vss 0.5f
-xps14 ps14 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns14 ns14 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
 xpa14 r14 tap13 ps14 vdd sg13_lv_pmos w=1u l=0.13u
 xna14 r14 tap13 ns14 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb14 tap14 r14 ps14 vdd sg13_lv_pmos w=1u l=0.13u
 xnb14 tap14 r14 ns14 vss sg13_lv_nmos w=0.4u l=0.13u
 cr14 r14 vss 0.5f
 ct14 tap14 vss 0.5f
-xps15 ps15 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns15 ns15 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
 xpa15 r15 tap14 ps15 vdd sg13_lv_pmos w=1u l=0.13u
 xna15 r15 tap14 ns15 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb15 tap15 r15 ps15 vdd sg13_lv_pmos w=1u l=0.13u
 xnb15 tap15 r15 ns15 vss sg13_lv_nmos w=0.4u l=0.13u
 cr15 r15 vss 0.5f
 ct15 tap15 vss 0.5f
-xps16 ps16 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns16 ns16 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
 xpa16 r16 tap15 ps16 vdd sg13_lv_pmos w=1u l=0.13u
 xna16 r16 tap15 ns16 vss sg13_lv_nmos w=0.4u l=0.13u
 xpb16 tap16 r16 ps16 vdd sg13_lv_pmos w=1u l=0.13u
 xnb16 tap16 r16 ns16 vss sg13_lv_nmos w=0.4u l=0.13u
 cr16 r16 vss 0.5f
 ct16 tap16 vss 0.5f
-cbr16 r16 vss 0.6f
-xps17 ps17 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns17 ns17 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
-xpa17 r17 tap16 ps17 vdd sg13_lv_pmos w=1u l=0.13u
-xna17 r17 tap16 ns17 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb17 tap17 r17 ps17 vdd sg13_lv_pmos w=1u l=0.13u
-xnb17 tap17 r17 ns17 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa17 r17 tap16 ps1 vdd sg13_lv_pmos w=1u l=0.13u
+xna17 r17 tap16 ns1 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb17 tap17 r17 ps1 vdd sg13_lv_pmos w=1u l=0.13u
+xnb17 tap17 r17 ns1 vss sg13_lv_nmos w=0.4u l=0.13u
 cr17 r17 vss 0.5f
 ct17 tap17 vss 0.5f
-xps18 ps18 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns18 ns18 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
-xpa18 r18 tap17 ps18 vdd sg13_lv_pmos w=1u l=0.13u
-xna18 r18 tap17 ns18 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb18 tap18 r18 ps18 vdd sg13_lv_pmos w=1u l=0.13u
-xnb18 tap18 r18 ns18 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa18 r18 tap17 ps2 vdd sg13_lv_pmos w=1u l=0.13u
+xna18 r18 tap17 ns2 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb18 tap18 r18 ps2 vdd sg13_lv_pmos w=1u l=0.13u
+xnb18 tap18 r18 ns2 vss sg13_lv_nmos w=0.4u l=0.13u
 cr18 r18 vss 0.5f
 ct18 tap18 vss 0.5f
-xps19 ps19 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns19 ns19 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
-xpa19 r19 tap18 ps19 vdd sg13_lv_pmos w=1u l=0.13u
-xna19 r19 tap18 ns19 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb19 tap19 r19 ps19 vdd sg13_lv_pmos w=1u l=0.13u
-xnb19 tap19 r19 ns19 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa19 r19 tap18 ps3 vdd sg13_lv_pmos w=1u l=0.13u
+xna19 r19 tap18 ns3 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb19 tap19 r19 ps3 vdd sg13_lv_pmos w=1u l=0.13u
+xnb19 tap19 r19 ns3 vss sg13_lv_nmos w=0.4u l=0.13u
 cr19 r19 vss 0.5f
 ct19 tap19 vss 0.5f
-xps20 ps20 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns20 ns20 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa20 r20 tap19 ps20 vdd sg13_lv_pmos w=1u l=0.13u
-xna20 r20 tap19 ns20 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb20 tap20 r20 ps20 vdd sg13_lv_pmos w=1u l=0.13u
-xnb20 tap20 r20 ns20 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa20 r20 tap19 ps4 vdd sg13_lv_pmos w=1u l=0.13u
+xna20 r20 tap19 ns4 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb20 tap20 r20 ps4 vdd sg13_lv_pmos w=1u l=0.13u
+xnb20 tap20 r20 ns4 vss sg13_lv_nmos w=0.4u l=0.13u
 cr20 r20 vss 0.5f
 ct20 tap20 vss 0.5f
-cbr20 r20 vss 0.6f
-xps21 ps21 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns21 ns21 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa21 r21 tap20 ps21 vdd sg13_lv_pmos w=1u l=0.13u
-xna21 r21 tap20 ns21 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb21 tap21 r21 ps21 vdd sg13_lv_pmos w=1u l=0.13u
-xnb21 tap21 r21 ns21 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa21 r21 tap20 ps5 vdd sg13_lv_pmos w=1u l=0.13u
+xna21 r21 tap20 ns5 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb21 tap21 r21 ps5 vdd sg13_lv_pmos w=1u l=0.13u
+xnb21 tap21 r21 ns5 vss sg13_lv_nmos w=0.4u l=0.13u
 cr21 r21 vss 0.5f
 ct21 tap21 vss 0.5f
-xps22 ps22 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns22 ns22 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa22 r22 tap21 ps22 vdd sg13_lv_pmos w=1u l=0.13u
-xna22 r22 tap21 ns22 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb22 tap22 r22 ps22 vdd sg13_lv_pmos w=1u l=0.13u
-xnb22 tap22 r22 ns22 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa22 r22 tap21 ps6 vdd sg13_lv_pmos w=1u l=0.13u
+xna22 r22 tap21 ns6 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb22 tap22 r22 ps6 vdd sg13_lv_pmos w=1u l=0.13u
+xnb22 tap22 r22 ns6 vss sg13_lv_nmos w=0.4u l=0.13u
 cr22 r22 vss 0.5f
 ct22 tap22 vss 0.5f
-xps23 ps23 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns23 ns23 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa23 r23 tap22 ps23 vdd sg13_lv_pmos w=1u l=0.13u
-xna23 r23 tap22 ns23 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb23 tap23 r23 ps23 vdd sg13_lv_pmos w=1u l=0.13u
-xnb23 tap23 r23 ns23 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa23 r23 tap22 ps7 vdd sg13_lv_pmos w=1u l=0.13u
+xna23 r23 tap22 ns7 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb23 tap23 r23 ps7 vdd sg13_lv_pmos w=1u l=0.13u
+xnb23 tap23 r23 ns7 vss sg13_lv_nmos w=0.4u l=0.13u
 cr23 r23 vss 0.5f
 ct23 tap23 vss 0.5f
-xps24 ps24 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns24 ns24 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa24 r24 tap23 ps24 vdd sg13_lv_pmos w=1u l=0.13u
-xna24 r24 tap23 ns24 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb24 tap24 r24 ps24 vdd sg13_lv_pmos w=1u l=0.13u
-xnb24 tap24 r24 ns24 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa24 r24 tap23 ps8 vdd sg13_lv_pmos w=1u l=0.13u
+xna24 r24 tap23 ns8 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb24 tap24 r24 ps8 vdd sg13_lv_pmos w=1u l=0.13u
+xnb24 tap24 r24 ns8 vss sg13_lv_nmos w=0.4u l=0.13u
 cr24 r24 vss 0.5f
 ct24 tap24 vss 0.5f
-cbr24 r24 vss 0.6f
-xps25 ps25 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns25 ns25 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa25 r25 tap24 ps25 vdd sg13_lv_pmos w=1u l=0.13u
-xna25 r25 tap24 ns25 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb25 tap25 r25 ps25 vdd sg13_lv_pmos w=1u l=0.13u
-xnb25 tap25 r25 ns25 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa25 r25 tap24 ps9 vdd sg13_lv_pmos w=1u l=0.13u
+xna25 r25 tap24 ns9 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb25 tap25 r25 ps9 vdd sg13_lv_pmos w=1u l=0.13u
+xnb25 tap25 r25 ns9 vss sg13_lv_nmos w=0.4u l=0.13u
 cr25 r25 vss 0.5f
 ct25 tap25 vss 0.5f
-xps26 ps26 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns26 ns26 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa26 r26 tap25 ps26 vdd sg13_lv_pmos w=1u l=0.13u
-xna26 r26 tap25 ns26 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb26 tap26 r26 ps26 vdd sg13_lv_pmos w=1u l=0.13u
-xnb26 tap26 r26 ns26 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa26 r26 tap25 ps10 vdd sg13_lv_pmos w=1u l=0.13u
+xna26 r26 tap25 ns10 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb26 tap26 r26 ps10 vdd sg13_lv_pmos w=1u l=0.13u
+xnb26 tap26 r26 ns10 vss sg13_lv_nmos w=0.4u l=0.13u
 cr26 r26 vss 0.5f
 ct26 tap26 vss 0.5f
-xps27 ps27 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns27 ns27 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa27 r27 tap26 ps27 vdd sg13_lv_pmos w=1u l=0.13u
-xna27 r27 tap26 ns27 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb27 tap27 r27 ps27 vdd sg13_lv_pmos w=1u l=0.13u
-xnb27 tap27 r27 ns27 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa27 r27 tap26 ps11 vdd sg13_lv_pmos w=1u l=0.13u
+xna27 r27 tap26 ns11 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb27 tap27 r27 ps11 vdd sg13_lv_pmos w=1u l=0.13u
+xnb27 tap27 r27 ns11 vss sg13_lv_nmos w=0.4u l=0.13u
 cr27 r27 vss 0.5f
 ct27 tap27 vss 0.5f
-xps28 ps28 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns28 ns28 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa28 r28 tap27 ps28 vdd sg13_lv_pmos w=1u l=0.13u
-xna28 r28 tap27 ns28 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb28 tap28 r28 ps28 vdd sg13_lv_pmos w=1u l=0.13u
-xnb28 tap28 r28 ns28 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa28 r28 tap27 ps12 vdd sg13_lv_pmos w=1u l=0.13u
+xna28 r28 tap27 ns12 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb28 tap28 r28 ps12 vdd sg13_lv_pmos w=1u l=0.13u
+xnb28 tap28 r28 ns12 vss sg13_lv_nmos w=0.4u l=0.13u
 cr28 r28 vss 0.5f
 ct28 tap28 vss 0.5f
-cbr28 r28 vss 0.6f
-xps29 ps29 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns29 ns29 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa29 r29 tap28 ps29 vdd sg13_lv_pmos w=1u l=0.13u
-xna29 r29 tap28 ns29 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb29 tap29 r29 ps29 vdd sg13_lv_pmos w=1u l=0.13u
-xnb29 tap29 r29 ns29 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa29 r29 tap28 ps13 vdd sg13_lv_pmos w=1u l=0.13u
+xna29 r29 tap28 ns13 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb29 tap29 r29 ps13 vdd sg13_lv_pmos w=1u l=0.13u
+xnb29 tap29 r29 ns13 vss sg13_lv_nmos w=0.4u l=0.13u
 cr29 r29 vss 0.5f
 ct29 tap29 vss 0.5f
-xps30 ps30 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns30 ns30 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa30 r30 tap29 ps30 vdd sg13_lv_pmos w=1u l=0.13u
-xna30 r30 tap29 ns30 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb30 tap30 r30 ps30 vdd sg13_lv_pmos w=1u l=0.13u
-xnb30 tap30 r30 ns30 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa30 r30 tap29 ps14 vdd sg13_lv_pmos w=1u l=0.13u
+xna30 r30 tap29 ns14 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb30 tap30 r30 ps14 vdd sg13_lv_pmos w=1u l=0.13u
+xnb30 tap30 r30 ns14 vss sg13_lv_nmos w=0.4u l=0.13u
 cr30 r30 vss 0.5f
 ct30 tap30 vss 0.5f
-xps31 ps31 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns31 ns31 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa31 r31 tap30 ps31 vdd sg13_lv_pmos w=1u l=0.13u
-xna31 r31 tap30 ns31 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb31 tap31 r31 ps31 vdd sg13_lv_pmos w=1u l=0.13u
-xnb31 tap31 r31 ns31 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa31 r31 tap30 ps15 vdd sg13_lv_pmos w=1u l=0.13u
+xna31 r31 tap30 ns15 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb31 tap31 r31 ps15 vdd sg13_lv_pmos w=1u l=0.13u
+xnb31 tap31 r31 ns15 vss sg13_lv_nmos w=0.4u l=0.13u
 cr31 r31 vss 0.5f
 ct31 tap31 vss 0.5f
-xps32 ps32 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
-xns32 ns32 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
-xpa32 r32 tap31 ps32 vdd sg13_lv_pmos w=1u l=0.13u
-xna32 r32 tap31 ns32 vss sg13_lv_nmos w=0.4u l=0.13u
-xpb32 tap32 r32 ps32 vdd sg13_lv_pmos w=1u l=0.13u
-xnb32 tap32 r32 ns32 vss sg13_lv_nmos w=0.4u l=0.13u
+xpa32 r32 tap31 ps16 vdd sg13_lv_pmos w=1u l=0.13u
+xna32 r32 tap31 ns16 vss sg13_lv_nmos w=0.4u l=0.13u
+xpb32 tap32 r32 ps16 vdd sg13_lv_pmos w=1u l=0.13u
+xnb32 tap32 r32 ns16 vss sg13_lv_nmos w=0.4u l=0.13u
 cr32 r32 vss 0.5f
 ct32 tap32 vss 0.5f
-cbr32 r32 vss 0.6f
 * tap 32 has no next stage, so a capacitor stands in for its gates
 ce tap32 vss 2.4f
 .ends delay_line

@@ -9,6 +9,34 @@
 * delay line
 xline clk r1 r2 r3 r4 tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 ib vdd vss delay_line
 
+* tap buffers
+* Every tap drives one small inverter, so a stage sees the same load whichever tap is selected.
+* The mux trees loaded the unbuffered middle nodes unevenly and the fine steps repeated in fours.
+xnr1 rb1 r1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, so the tapped stages slow by little
+xpr1 rb1 r1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnr2 rb2 r2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpr2 rb2 r2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnr3 rb3 r3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpr3 rb3 r3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnr4 rb4 r4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpr4 rb4 r4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnt4 tb4 tap4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpt4 tb4 tap4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnt8 tb8 tap8 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpt8 tb8 tap8 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnt12 tb12 tap12 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpt12 tb12 tap12 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnt16 tb16 tap16 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpt16 tb16 tap16 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnt20 tb20 tap20 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpt20 tb20 tap20 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnt24 tb24 tap24 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpt24 tb24 tap24 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnt28 tb28 tap28 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpt28 tb28 tap28 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnt32 tb32 tap32 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpt32 tb32 tap32 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
 * tap select: s = code[4:0] XNOR code5
 * A transmission gate passes code[i] with code5 high, and an inverter supplied from cn5 and code5 gives its
 * complement with code5 low. The code pins are static while a code is held, so their buffers drive these.
@@ -46,38 +74,36 @@ xns4 sn4 sp4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xps4 sn4 sp4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * fine mux: s[1:0] = 0, 1, 2, 3 selects r4, r3, r2, r1
-* The taps drive the gates directly. A selected tap is loaded the same for every code, so its load only
-* shifts all duties of a mode alike.
-xnf0a r4 sn0 fa vss sg13_lv_nmos w=0.3u l=0.13u
-xpf0a r4 sp0 fa vdd sg13_lv_pmos w=0.6u l=0.13u
-xnf0b r3 sp0 fa vss sg13_lv_nmos w=0.3u l=0.13u
-xpf0b r3 sn0 fa vdd sg13_lv_pmos w=0.6u l=0.13u
-xnf1a r2 sn0 fb vss sg13_lv_nmos w=0.3u l=0.13u
-xpf1a r2 sp0 fb vdd sg13_lv_pmos w=0.6u l=0.13u
-xnf1b r1 sp0 fb vss sg13_lv_nmos w=0.3u l=0.13u
-xpf1b r1 sn0 fb vdd sg13_lv_pmos w=0.6u l=0.13u
+xnf0a rb4 sn0 fa vss sg13_lv_nmos w=0.3u l=0.13u
+xpf0a rb4 sp0 fa vdd sg13_lv_pmos w=0.6u l=0.13u
+xnf0b rb3 sp0 fa vss sg13_lv_nmos w=0.3u l=0.13u
+xpf0b rb3 sn0 fa vdd sg13_lv_pmos w=0.6u l=0.13u
+xnf1a rb2 sn0 fb vss sg13_lv_nmos w=0.3u l=0.13u
+xpf1a rb2 sp0 fb vdd sg13_lv_pmos w=0.6u l=0.13u
+xnf1b rb1 sp0 fb vss sg13_lv_nmos w=0.3u l=0.13u
+xpf1b rb1 sn0 fb vdd sg13_lv_pmos w=0.6u l=0.13u
 xnf2a fa sn1 fm vss sg13_lv_nmos w=0.3u l=0.13u
 xpf2a fa sp1 fm vdd sg13_lv_pmos w=0.6u l=0.13u
 xnf2b fb sp1 fm vss sg13_lv_nmos w=0.3u l=0.13u
 xpf2b fb sn1 fm vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * coarse mux: s[4:2] = v selects tap 4v + 4
-xnc0a tap4 sn2 ca vss sg13_lv_nmos w=0.3u l=0.13u
-xpc0a tap4 sp2 ca vdd sg13_lv_pmos w=0.6u l=0.13u
-xnc0b tap8 sp2 ca vss sg13_lv_nmos w=0.3u l=0.13u
-xpc0b tap8 sn2 ca vdd sg13_lv_pmos w=0.6u l=0.13u
-xnc1a tap12 sn2 cb vss sg13_lv_nmos w=0.3u l=0.13u
-xpc1a tap12 sp2 cb vdd sg13_lv_pmos w=0.6u l=0.13u
-xnc1b tap16 sp2 cb vss sg13_lv_nmos w=0.3u l=0.13u
-xpc1b tap16 sn2 cb vdd sg13_lv_pmos w=0.6u l=0.13u
-xnc2a tap20 sn2 cc vss sg13_lv_nmos w=0.3u l=0.13u
-xpc2a tap20 sp2 cc vdd sg13_lv_pmos w=0.6u l=0.13u
-xnc2b tap24 sp2 cc vss sg13_lv_nmos w=0.3u l=0.13u
-xpc2b tap24 sn2 cc vdd sg13_lv_pmos w=0.6u l=0.13u
-xnc3a tap28 sn2 cd vss sg13_lv_nmos w=0.3u l=0.13u
-xpc3a tap28 sp2 cd vdd sg13_lv_pmos w=0.6u l=0.13u
-xnc3b tap32 sp2 cd vss sg13_lv_nmos w=0.3u l=0.13u
-xpc3b tap32 sn2 cd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnc0a tb4 sn2 ca vss sg13_lv_nmos w=0.3u l=0.13u
+xpc0a tb4 sp2 ca vdd sg13_lv_pmos w=0.6u l=0.13u
+xnc0b tb8 sp2 ca vss sg13_lv_nmos w=0.3u l=0.13u
+xpc0b tb8 sn2 ca vdd sg13_lv_pmos w=0.6u l=0.13u
+xnc1a tb12 sn2 cb vss sg13_lv_nmos w=0.3u l=0.13u
+xpc1a tb12 sp2 cb vdd sg13_lv_pmos w=0.6u l=0.13u
+xnc1b tb16 sp2 cb vss sg13_lv_nmos w=0.3u l=0.13u
+xpc1b tb16 sn2 cb vdd sg13_lv_pmos w=0.6u l=0.13u
+xnc2a tb20 sn2 cc vss sg13_lv_nmos w=0.3u l=0.13u
+xpc2a tb20 sp2 cc vdd sg13_lv_pmos w=0.6u l=0.13u
+xnc2b tb24 sp2 cc vss sg13_lv_nmos w=0.3u l=0.13u
+xpc2b tb24 sn2 cc vdd sg13_lv_pmos w=0.6u l=0.13u
+xnc3a tb28 sn2 cd vss sg13_lv_nmos w=0.3u l=0.13u
+xpc3a tb28 sp2 cd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnc3b tb32 sp2 cd vss sg13_lv_nmos w=0.3u l=0.13u
+xpc3b tb32 sn2 cd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnc4a ca sn3 ce vss sg13_lv_nmos w=0.3u l=0.13u
 xpc4a ca sp3 ce vdd sg13_lv_pmos w=0.6u l=0.13u
 xnc4b cb sp3 ce vss sg13_lv_nmos w=0.3u l=0.13u
@@ -92,18 +118,17 @@ xnc6b cf sp4 cm vss sg13_lv_nmos w=0.3u l=0.13u
 xpc6b cf sn4 cm vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * restore
-* r is inverted, so the fine path has one inverter more than the coarse path. cfm gives a fine tap the
-* load of the coarse tree's third level, so that the two selected taps slow alike at every corner, and
-* ccr makes up the fine path's second inverter. Codes 31 to 32 then step 0.73 to 1.20 stages over the
-* four corners (40 ns decks at the held codes, development runs of 2026-12-25).
-xnf1 fi fm vss vss sg13_lv_nmos w=0.5u l=0.13u $ the same gate as xnq, so both trees end alike
-xpf1 fi fm vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnf2 fr fi vss vss sg13_lv_nmos w=1.5u l=0.13u $ fast edges into the 9 um of fr gates, half a stage before the coarse edge
-xpf2 fr fi vdd vdd sg13_lv_pmos w=3u l=0.13u
-xnq cr cm vss vss sg13_lv_nmos w=0.5u l=0.13u $ the later edge, so a slower one does no harm
-xpq cr cm vdd vdd sg13_lv_pmos w=1u l=0.13u
-cfm fm vss 11f
-ccr cr vss 4f
+* The fine path (buffer, two pass-gate levels, one inverter) and the coarse path (buffer, three levels,
+* two inverters) end in the same inverter, so both majority inputs have sharp edges.
+* cfm holds the fine edge back by part of a stage. With the fine edge first, the two edges of code 32
+* came within 40 ps of each other and the majority gate stretched it by up to a stage.
+xnf2 fr fm vss vss sg13_lv_nmos w=1.5u l=0.13u $ fast edges into the 9 um of fr gates
+xpf2 fr fm vdd vdd sg13_lv_pmos w=3u l=0.13u
+xnq1 cq cm vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpq1 cq cm vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq2 cr cq vss vss sg13_lv_nmos w=1.5u l=0.13u $ the same drive as xnf2
+xpq2 cr cq vdd vdd sg13_lv_pmos w=3u l=0.13u
+cfm fm vss 3f $ about half a stage at tt
 
 * majority gate x = MAJ(fine, coarse, code5) on the inverted inputs fr, cr and cn5, half the old widths
 xna1 na fr vss vss sg13_lv_nmos w=2u l=0.13u $ series pair, on before the coarse edge; drives x1 only
