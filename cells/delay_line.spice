@@ -19,38 +19,38 @@ xcbn vbn vss cap_cmim w=40u l=40u
 * Stage k and stage k + 16 share one PMOS and one NMOS source. An edge needs about 16 stage delays to
 * get from one to the other, so the two never draw at the same time and the shared node settles
 * in between. Sharing with the next stage instead would let a stage pre-discharge its neighbour.
-xps1 ps1 ib vdd vdd sg13_lv_pmos w=8u l=0.2u $ 16 times the diode; the stages are mostly load-limited, and this holds tt at a 3.2 ns span
-xns1 ns1 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u $ the same current from vbn
-xps2 ps2 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns2 ns2 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps3 ps3 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns3 ns3 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps4 ps4 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns4 ns4 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps5 ps5 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns5 ns5 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps6 ps6 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns6 ns6 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps7 ps7 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns7 ns7 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps8 ps8 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns8 ns8 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps9 ps9 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns9 ns9 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps10 ps10 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns10 ns10 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps11 ps11 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns11 ns11 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps12 ps12 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns12 ns12 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps13 ps13 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns13 ns13 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps14 ps14 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns14 ns14 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps15 ps15 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns15 ns15 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
-xps16 ps16 ib vdd vdd sg13_lv_pmos w=8u l=0.2u
-xns16 ns16 vbn vss vss sg13_lv_nmos w=4.21u l=0.2u
+xps1 ps1 ib vdd vdd sg13_lv_pmos w=10u l=0.2u $ 20 times the diode; the stages are mostly load-limited, and narrower sources cost slow_cold its code-0 pulse
+xns1 ns1 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
+xps2 ps2 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns2 ns2 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps3 ps3 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns3 ns3 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps4 ps4 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns4 ns4 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps5 ps5 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns5 ns5 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps6 ps6 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns6 ns6 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps7 ps7 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns7 ns7 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps8 ps8 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns8 ns8 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps9 ps9 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns9 ns9 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps10 ps10 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns10 ns10 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps11 ps11 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns11 ns11 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps12 ps12 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns12 ns12 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps13 ps13 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns13 ns13 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps14 ps14 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns14 ns14 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps15 ps15 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns15 ns15 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
+xps16 ps16 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
+xns16 ns16 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u
 
 * stages
 * A stage is two equal inverters on one pair of starving sources. Every transition is starved, and the

@@ -128,7 +128,7 @@ xnq1 cq cm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpq1 cq cm vdd vdd sg13_lv_pmos w=1u l=0.13u
 xnq2 cr cq vss vss sg13_lv_nmos w=1.5u l=0.13u $ the same drive as xnf2
 xpq2 cr cq vdd vdd sg13_lv_pmos w=3u l=0.13u
-cfm fm vss 3f $ about half a stage at tt
+cfm fm vss 2f $ about a third of a stage at tt
 
 * majority gate x = MAJ(fine, coarse, code5) on the inverted inputs fr, cr and cn5, half the old widths
 xna1 na fr vss vss sg13_lv_nmos w=2u l=0.13u $ series pair, on before the coarse edge; drives x1 only
