@@ -5,6 +5,10 @@
 
 .param period=10n
 
+* 1 Tohm from every node to ground. Without it the operating point failed at slow_cold (gmin and
+* source stepping both) with the 292-device duty generator, and with integrator A's reduced extraction.
+.option rshunt=1e12
+
 * supplies and references
 vdd vdd 0 {vdd}
 vddc vdd_cal 0 {vdd}

@@ -18,8 +18,10 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # Integrator A is simulated from its layout: this netlist replaces cells/integrator.spice, and the
-# biquad's estimates of A's wiring go, because the extraction carries that wiring itself.
-INTEGRATOR = ROOT / "build" / "layout" / "integrator.reduced.spice"
+# biquad's estimates of A's wiring go, because the extraction carries that wiring itself. It is
+# the full extraction, as in signoff/integrator.toml: on the reduced one the stability bench's
+# second operating point failed at ss with bcs passives, -40 C.
+INTEGRATOR = ROOT / "build" / "layout" / "integrator.pex.spice"
 A_WIRE_LOADS = ("cvgap", "cvgan", "coutap", "coutan")
 
 
@@ -259,7 +261,7 @@ def main():
         integrator = (ROOT / arguments.integrator).resolve()
         if not integrator.is_file():
             sys.exit(f"error: integrator A's extracted netlist {integrator} is missing "
-                     f"(make layout-reduced builds it, make layout-pex the full extraction)")
+                     f"(make layout-pex builds the full extraction, make layout-reduced the reduced one)")
         if not re.search(r"^\.subckt\s+integrator\s", integrator.read_text(), re.IGNORECASE | re.MULTILINE):
             sys.exit(f"error: {integrator} holds no subcircuit integrator")
 
