@@ -1,7 +1,7 @@
 FINCAL design review
 ====================
 
-The plan was reviewed against the specification before design work began, by reading it and working concrete cases through it by hand. Eight faults came out of that review (R1 to R8), and a second reading of the plan added two more (S1 and S2). Building the first cut of the whole circuit found further faults (N1 to N4). The review of the first landing (L1 to L9) and of its revision (V1 to V6) follow them. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure it gave. Figures marked "CI" come from the CI run of this landing (the results table of the README, with its date and commit); the others name the development run that made them.
+The plan was reviewed against the specification before design work began, by reading it and working concrete cases through it by hand. Eight faults came out of that review (R1 to R8), and a second reading of the plan added two more (S1 and S2). Building the first cut of the whole circuit found further faults (N1 to N4). The review of the first landing (L1 to L9) and of its revision (V1 to V6) follow them, and then the review of the corners landing (P1 to P7) and of its revision (Q1 to Q5). The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure it gave. Figures marked "CI" come from the CI run of this landing (the results table of the README, with its date and commit); the others name the development run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,66 @@ The plan was reviewed against the specification before design work began, by rea
      - serious
      - The replica's input branches are drawn out with 0.5 um by 21.72 um units, equal to the old unit at tt and within 0.12 % at the other corners.
      - tests/test_cells.py checks every rppd of the chip against 0.5 um (CI).
+   * - P1
+     - Two benches share one calibration run: im3 read the cal bench's calibration from a store under build/calibration.
+     - serious
+     - The store and its lock are gone. Both benches run benches/search.sp, the whole circuit with the logic in d_cosim; cal goes on past cal_done in the same run (benches/cal.sp), and im3 stops 20 ns after cal_done (benches/im3_search.sp) and records at the code found without the logic.
+     - Two signoff sim of im3 at tt in a row each ran the search (983 and 872 s of CPU in their command.log, code 41 and -88.53 dBc in both, 2026-12-25 at 7a24613); tests/test_calibrate.py checks that every search runs; im3's search at every corner in the CPU table (CI).
+   * - P2
+     - The extracted integrator is a device per finger, so the whole circuit still simulates A's schematic.
+     - serious
+     - scripts/pex_reduce.py merges the fingers (summed width, finger count and junction areas) under the schematic's instance names, adds back the gate fringe that the kit divides by the finger count, keeps the couplings of 1 fF or more between moving nets and grounds the rest. The switch of signoff/fincal.toml to it is not made: at slow_cold the stability bench's second operating point and the cal search's operating point failed on it.
+     - Stability on the reduced against the full extraction within 0.18 degrees in every loop at tt, slow_hot and fast_cold; no figure at slow_cold (development runs of 2026-12-25 at 8dea1bf). Listed in signoff/pending (whole_circuit_extracted).
+   * - P3
+     - The drawn integrator is a 27:1 row with long virtual grounds.
+     - moderate
+     - Not done: the fold waits until after the model, the logic's benches and the datasheet. A's margin at the crossings was regained by its compensation instead (Q3).
+     - Listed in signoff/pending (floorplan).
+   * - P4
+     - With en low the block draws 5 mA.
+     - serious
+     - Not done: the replica and comparator stay on while en is low. Comes back with the idle-state work after the model, the logic's benches and the datasheet.
+     - cal bench en_low_vdd_ua and en_low_vdd_cal_ua (CI); listed in signoff/pending (replica_power_up).
+   * - P5
+     - The mismatch spread is mostly the replica OTA's offset.
+     - serious
+     - Not done: no chopper and no second search. Comes back after milestone three.
+     - fc_calibrated_mismatch, six samples (CI); listed in signoff/pending (offset_chop).
+   * - P6
+     - The calibrated cutoff sits high and rests on a trim from tt.
+     - moderate
+     - Not done: waits for the model, which is to explain the loss at every code and corner.
+     - Listed in signoff/pending (tracking) and in model_agreement.
+   * - P7
+     - The CI's CPU.
+     - serious
+     - The duty generator is rebuilt at 292 MOSFETs from 534 (a starved line of 32 two-inverter stages with shared sources, a buffer on each tap read, a 4-way fine and an 8-way coarse mux whose taps are s + 0.5 stages apart, and a majority gate).
+     - Response bench at tt: 506, 253 and 263 s of CPU for codes 0, 32 and 63 against 815, 313 and 425 s with the old generator (signoff sim, 2026-12-25); duty bench 251 s against 422 s at tt; the README's CPU table with its total (CI).
+   * - Q1
+     - Merging the fingers does not bring the extracted A's CPU back.
+     - serious
+     - The reduction grounds every coupling that does not join two moving nets, and those under 1 fF; with couplings of every size kept between moving nets it cost 12 to 13 % more than the schematic.
+     - Response code 32 at tt: 280.7 s of CPU on the reduced netlist against 269.8 s on the schematic (+4.0 %), matrix factoring 43.6 against 36.9 s (development runs of 2026-12-25 at 8dea1bf).
+   * - Q2
+     - The im3 bench's probes do not exist in a flat extraction.
+     - serious
+     - Every device of the reduced netlist keeps its schematic name, so xdut.xfilter.xa.xota.xm6p and its partners resolve.
+     - tests/test_pex_reduce.py checks every @ probe of benches/ against the reduced netlist (CI). im3 was not run on the extracted A, because the whole circuit stays on A's schematic (P2).
+   * - Q3
+     - The crossings row fails on the extracted A (54.8 degrees).
+     - serious
+     - A at 0.9 of the unit compensation with 532 ohm nulling resistors, drawn; scripts/crossings.py simulates A's full extraction without A's wire estimates.
+     - Crossings on the full extraction: 57.99, 56.27 and 57.24 degrees (least: B's DM loop in phase 2 at ss with bcs passives, 85 C), against 54.80 before; response at tt 2.690, 4.597 and 6.378 MHz, response_formula -7.96 % against -7.83 % (development runs of 2026-12-25 at 28b81e5); the crossings row (CI).
+   * - Q4
+     - The power-up wait after en low cannot be lengthened as planned (5-bit counter).
+     - serious, for the idle-state work
+     - Not done: it belongs to the idle-state work that comes back after milestone three.
+     - Listed in signoff/pending (replica_power_up).
+   * - Q5
+     - The CPU budget does not close by adding runs.
+     - serious
+     - As P7: the duty generator's device count first, then im3's own search.
+     - The README's CPU table, with each run's and each bench's CPU and the total (CI).
 
 Error budget of the calibrated cutoff
 -------------------------------------

@@ -5,7 +5,7 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 ```
  inp/inn --100 ohm--> biquad (integrator A with Rq, integrator B, S-2R branches) --> outp/outn (2 pF)
                           ^ ph1/ph2 to every switch
- clk (100 MHz) ----> duty_gen (33-stage starved delay line, 32-way tap mux, AND/OR, drivers)
+ clk (100 MHz) ----> duty_gen (32-stage starved delay line, fine and coarse tap muxes, majority gate, drivers)
                           ^ code[5:0]                      \--> replica (S-2R, C_rep, charge preset)
  vref --> bias (VREF string: beta, preset and threshold taps; VOCM levels; IBIAS mirrors)     |
  en ----> fincal_cal (SAR, d_cosim) <-- comp -- strongarm (threshold storage, SR latch) <-----+
@@ -48,7 +48,7 @@ The machine needs ngspice 45, Verilator, Magic, Netgen, KLayout, `signoff` and t
 | one calibration of the whole circuit on transistors at typical, printing the code found, the calibration time and the cutoff it gives | `python3 -m pip install -r requirements.txt && make calibrate` |
 | the tests as CI runs them | `python3 -m pip install -r requirements.txt && make test` |
 | the short benches at the corner crossings, outside CI | `make crossings` |
-| integrator A's layout, its extraction and LVS, and the kit's KLayout DRC on one thread | `make layout`, `make layout-pex`, `make layout-drc` |
+| integrator A's layout, its extraction and LVS, the reduced extraction, and the kit's KLayout DRC on one thread | `make layout`, `make layout-pex`, `make layout-reduced`, `make layout-drc` |
 | the biquad and the replica against the S-2R formula at the four corners, outside CI | `make tracking` |
 
 `make test` builds the d_cosim library from rtl/ and integrator A's layout with its extraction, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
@@ -60,11 +60,11 @@ The machine needs ngspice 45, Verilator, Magic, Netgen, KLayout, `signoff` and t
 | `ota` | cells/ota.spice | two-stage Miller fully differential OTA, PMOS input pair, class-AB output, T-shaped Miller compensation, resistive-sense CMFB (60 kohm), power-down |
 | `s2r` | cells/s2r.spice | one S-2R pair (`s2r_core`) with estimated wire loads on its two switch nodes, for the blocks not yet drawn |
 | `s2r_core` | cells/s2r_core.spice | the S-2R pair's devices, R1 = 1.5 kohm at g = 1 with its phase-1 switch, R2 = 4 R1 with a quarter-width phase-2 switch, switch nodes as ports |
-| `integrator` | cells/integrator.spice | integrator A: OTA at 0.8 of the unit compensation, two cap_cmim C of 13.3 pF, input branches (R1 = 1.5 kohm) and CM-shift branches (0.78 G) on `s2r_core`; no wire loads, so that its layout can be compared with it |
+| `integrator` | cells/integrator.spice | integrator A: OTA at 0.9 of the unit compensation with 532 ohm nulling resistors, two cap_cmim C of 13.3 pF, input branches (R1 = 1.5 kohm) and CM-shift branches (0.78 G) on `s2r_core`; no wire loads, so that its layout can be compared with it |
 | `integrator_b` | cells/integrator_b.spice | integrator B at half impedance: OTA, two cap_cmim C of 26.6 pF, input and CM-shift (0.20 G) branches, estimated wire loads |
 | `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping, feedback and isolation; each OTA output is a port apart from the network it drives, for the stability bench's probes |
-| `delay_line` | cells/delay_line.spice | 33 current-starved non-inverting stages; stages 9, 17 and 25 hold their tap high, and so stop the line behind it, for a select below 8, 16 and 24 |
-| `duty_gen` | cells/duty_gen.spice | delay line, tap mux with a matched clock path, AND/OR, non-overlap and switch drivers |
+| `delay_line` | cells/delay_line.spice | 32 stages of two equal inverters, both starved from ib; stages k and k+16 share their starving sources; the muxes read the middle nodes r1 to r4 and every fourth tap |
+| `duty_gen` | cells/duty_gen.spice | delay line, a buffer on each tap read, a 4-way fine mux and an 8-way coarse mux whose taps are s + 0.5 stages apart, majority gate, non-overlap and switch drivers; 292 MOSFETs |
 | `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset, charge preset with floating preset capacitors during the ramp, power-up flag; OTA outputs as probe ports |
 | `replica_ota` | cells/replica_ota.spice | the replica's OTA: the biquad's core with its class-AB gates clamped in power-down and its slow nodes shorted in the first reset after a power-down |
 | `strongarm` | cells/strongarm.spice | threshold storage, two preamplifier stages, StrongARM latch, SR output latch, power-down |
@@ -101,7 +101,9 @@ The CM loop was the one that the wiring hurt. With long risers and the CM nets a
 | slow_cold | 59.0 | A, DM, phase 2 | 405 |
 | fast_cold | 56.0 | A, DM, phase 2 | 456 |
 
-The layout is one row, about 1,600 by 58 µm (92,860 µm² as signoff reports it). In the extraction the virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with those estimates, because with the extracted A they took 2.2 times the CPU (signoff/pending, whole_circuit_extracted).
+The layout is one row, about 1,600 by 58 µm (93,269 µm² as signoff reports it in a development run of 2026-12-25). In the extraction the virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C, so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gave 59.9 degrees there (doc/failures.md). The crossings bench simulates A's full extraction in place of its schematic.
+
+scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches (`make layout-reduced`, build/layout/integrator.reduced.spice, generated). Each device's fingers become one instance named after its schematic instance (xota.xm6p), with their summed width, finger count and junction areas, and the gate fringe that the kit's model divides by the finger count is added back as capacitors. Couplings of 1 fF or more between moving nets stay, and the rest go to ground at full value. signoff's match and half-capacitance check accept it, and tests/test_pex_reduce.py checks that every device probe in benches/ resolves in it. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with its wire estimates, because at slow_cold the operating points failed on the reduced netlist (signoff/pending, whole_circuit_extracted).
 
 ## Benches
 

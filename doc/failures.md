@@ -217,6 +217,29 @@ With A's merged extraction, the stability bench at slow_cold found its first ope
 ### Stop switches in the ramp path moved the duty
 The first stopped delay line put PMOS switches in the starving path of stages 10, 18 and 26, driven by the inverted select bits. A switch there drops voltage in series with the slow charging ramp of its stage and slows it: OR-mode codes moved by 0.13 % of period at tt, and with wider switches (2.2, 3.4 and 3 + 3 um) tt held at 0.049 % but 23 codes moved by up to 0.56 % at slow_cold. Fixed by turning the output inverters of stages 9, 17 and 25 into NAND gates on select bits 3 and 4, which hold a stopped tap high outside the ramp path. The duty bench then moved no code by 0.1 % of period at any corner (largest 0.098 % at slow_hot, code 59), and a static code-32 deck ran in 98.5 s against 152.5 s.
 
+### A duty generator of 300 MOSFETs: half-stage taps on an unevenly starved line
+- Failed: in the first cut of the smaller generator only the PMOS side of each stage was starved, and the 31-to-32 step reached 2.3 stages at fast_cold.
+- Cause: the fine tap (half a stage in) and the coarse tap then make their slow edge on opposite clock edges.
+- Fix: both inverters of a stage starved, sharing one PMOS and one NMOS source; the bias diodes take the starving devices' length, because with 0.3 um diodes against 0.2 um sources the NMOS current fell at fast_cold.
+
+### Steps uneven in groups of four
+- Failed: the first cut's steps repeated as about 1.1, 1.4, 1.1 and 0.3 to 0.6 points at tt, and the duty fell at the coarse tap changes at fast_cold (down to -0.21 points) and from code 32 to 33 at slow_cold (-0.32 points).
+- Cause: the fine mux hung on the stages' middle nodes with an 11 fF balancing capacitor, so the selected middle node, and one other that depended on the code, ran slower than the rest.
+- Fix: a minimum inverter on every node that a mux reads, as the old line had on its taps. Stages k and k+16 share their starving sources to pay for the buffers, because an edge takes about 16 stages to travel between them.
+
+### Code 32 stretched at the seam
+- Failed: with the fine path buffered, the two edges at codes 31 and 32 came within about 40 ps, and the majority gate stretched code 32 (steps of 2.84 and 2.65 points at 31 to 32).
+- Fix: a sharper coarse edge (two inverters sized like the fine path's) and 2 fF on the fine mux output. The seam is still 2.0 to 2.15 points at the slow corners, 1.504 times the median step at slow_cold; the majority gate is still sized for a fine edge that arrives first.
+
+### The smaller generator's span is short at tt and fast_cold
+- Failed: balancing capacitors of one buffer gate on every node stretched slow_cold to a 168 ps stage (5.3 ns span) and left codes 0 to 4 with no pulse; narrower starving sources (8 um for 10 um) brought tt back to 3.29 ns but left code 0 at slow_cold at 1.18 % with 61 % swing.
+- Cause: the stage is mostly load-limited, so its delay follows the process and temperature more than the old stage's did, and the slow_cold-to-tt span ratio is about 1.44.
+- Fix: none yet. The capacitors are gone and the sources stay at 10 um, which leaves a 32-stage span of 3.03 ns at tt and 2.96 ns at fast_cold, under the plan's 3.2 ns, while both duty rows hold (duty development runs of 2026-12-25 at 7ca38f5).
+
+### Operating point at slow_cold with the smaller generator
+- Failed: the whole circuit's operating point at slow_cold failed (gmin and source stepping both, then the transient fallback) in the cal bench with the 292-device duty generator, and with integrator A's reduced extraction.
+- Fix: 1 Tohm from every node to ground (.option rshunt=1e12) in the whole-circuit decks, as the stability bench already had; an operating-point deck of the failed run then converged by source stepping (development runs of 2026-12-25).
+
 ## Comparator
 
 ### Kickback turned into offset by the input switches
