@@ -51,7 +51,7 @@ The machine needs ngspice 45, Verilator, Magic, Netgen, KLayout, `signoff` and t
 | integrator A's layout, its extraction and LVS, the reduced extraction, and the kit's KLayout DRC on one thread | `make layout`, `make layout-pex`, `make layout-reduced`, `make layout-drc` |
 | the biquad and the replica against the S-2R formula at the four corners, outside CI | `make tracking` |
 
-`make test` builds the d_cosim library from rtl/ and integrator A's layout with its extraction, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
+`make test` builds the d_cosim library from rtl/ and integrator A's layout with its full and reduced extractions, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs the packages first and then calls `make test`.
 
 ## Blocks
 
@@ -116,11 +116,11 @@ scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches 
 | comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
 | noise | the biquad in static phase 1 and phase 2 (.noise), weighted by the duty for 5.0 MHz | vn_in_uvrms |
 | stability | the biquad's and the replica's OTA loops, DM and CM, in static phases and in the replica's reset, power-up reset and ramp | pm_min_deg and every loop's margin |
-| crossings | scripts/crossings.py: the stability bench at ss with bcs passives (1.08 V, -40 and 85 C) and at ff, 1.08 V, 85 C with bcs passives, where the margin ran shortest | pm_min_deg |
+| crossings | scripts/crossings.py: the stability bench on integrator A's full extraction at ss with bcs passives (1.08 V, -40 and 85 C) and at ff, 1.08 V, 85 C with bcs passives, where the margin ran shortest | pm_min_deg |
 
 Each of the cal and im3 benches runs its own search, so a calibration figure always comes from a run of the bench that prints it, and nothing is kept under build/ from one run to the next. The search deck (benches/search.sp) is the same in both. The cal bench goes on in the same run past cal_done (benches/cal.sp), and the im3 bench stops 20 ns after cal_done (benches/im3_search.sp) and records in a second run. The im3 record shares the kit header and the cells with the search, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). It takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). Two `signoff sim signoff/fincal.toml im3 --corner tt --samples 0` in a row each ran the search (983 and 872 s of CPU in their command.log, code 41 and -88.53 dBc in both, 2026-12-25 at 7a24613).
 
-The calibration's search runs at xtrtol 3 and stops at cal_done; the deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show both settings. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
+The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts 1 Tohm from each node to ground (.option rshunt), without which the operating point at slow_cold failed with the smaller duty generator. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
 
 `make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
 
