@@ -151,7 +151,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The CPU budget does not close on xtrtol alone.
      - serious
      - As L1: im3 reads the cal bench's calibration run and adds a record deck without d_cosim. The duty generator's device count is unchanged (534 MOSFETs), since the 10 that a pass over it found to spare cost margin on duty_span_low (L1).
-     - README CPU table (CI run of 232b874: 80 minutes, cpu_budget in signoff/pending).
+     - README CPU table (CI run of 232b874: 80 minutes). After the duty generator's rebuild (P7) the CI of c3095ff took 58 minutes.
    * - V6
      - The replica's resistors are narrower than the kit allows.
      - serious
@@ -191,7 +191,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The CI's CPU.
      - serious
      - The duty generator is rebuilt at 292 MOSFETs from 534 (a starved line of 32 two-inverter stages with shared sources, a buffer on each tap read, a 4-way fine and an 8-way coarse mux whose taps are s + 0.5 stages apart, and a majority gate).
-     - Response bench at tt: 506, 253 and 263 s of CPU for codes 0, 32 and 63 against 815, 313 and 425 s with the old generator (signoff sim, 2026-12-25); duty bench 251 s against 422 s at tt; the README's CPU table with its total (CI).
+     - Response bench at tt: 506, 253 and 263 s of CPU for codes 0, 32 and 63 against 815, 313 and 425 s with the old generator (signoff sim, 2026-12-25); duty bench 251 s against 422 s at tt. The CI of c3095ff took 58 minutes and 24,519 CPU seconds on 8 cores, no run over 1,194 s of one core (README, CPU).
    * - Q1
      - Merging the fingers does not bring the extracted A's CPU back.
      - serious
@@ -216,7 +216,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The CPU budget does not close by adding runs.
      - serious
      - As P7: the duty generator's device count first, then im3's own search.
-     - The README's CPU table, with each run's and each bench's CPU and the total (CI).
+     - The README's CPU table, with each run's and each bench's CPU and the total: 58 minutes and 24,519 CPU seconds with im3's own searches (CI of c3095ff).
 
 Error budget of the calibrated cutoff
 -------------------------------------

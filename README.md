@@ -14,28 +14,28 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with its figure from the CI run of commit 232b874 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 80 minutes). The CI run of 555a9cd (same circuits, 75 minutes) printed every figure of signoff's values table identically. The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, and its extracted netlist is judged in signoff/integrator.toml (see Layout of integrator A). A row that is not met stands in signoff/pending.
+The table gives each row of the specification with its figure from the CI run of commit c3095ff on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 58 minutes). The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, its full extraction is judged in signoff/integrator.toml and simulated by the crossings bench (see Layout of integrator A). A row that is not met stands in signoff/pending.
 
 | row | limit | figure | corner | met |
 |---|---|---|---|---|
-| fc_calibrated | within 5 % | +1.83 % (code 41) at tt, +0.08 % (code 57) at slow_hot, +0.15 % (code 54) at slow_cold, +2.05 % (code 22) at fast_cold | all | yes |
-| fc_calibrated_mismatch | within 5 %, 6 samples | +2.58, +1.89, +0.51, +2.51, +2.73 and -0.38 % (codes 42, 41, 40, 42, 42 and 39) | tt | yes |
+| fc_calibrated | within 5 % | +1.38 % (code 42) at tt, -0.75 % (code 58) at slow_hot, +0.26 % (code 56) at slow_cold, +2.93 % (code 19) at fast_cold | all | yes |
+| fc_calibrated_mismatch | within 5 %, 6 samples | +0.71, +0.96, -0.21, +1.60, +1.57 and +2.60 % (codes 42, 42, 41, 42, 43 and 43) | tt | yes |
 | cal_time | at most 4 us | 1.36 us | all | yes |
-| im3 | at most -55 dBc | -88.5 dBc at tt, -78.3 at slow_hot, -77.7 at slow_cold, -82.4 at fast_cold | all | yes |
-| noise | at most 100 uVrms | 98.2 uVrms | slow_hot | yes |
-| phase_margin | at least 55 deg | 58.2 deg at tt, 59.5 at slow_hot, 62.1 at slow_cold, 57.5 at fast_cold (the least is the replica OTA's CM loop in the reset after a power-up, except at slow_cold, where it is integrator A's DM loop in phase 2) | all | yes |
-| power | at most 4 mW | 3.87 mW | tt | yes |
-| duty_span_low | at most 25 % | 14.44 % at tt, 5.44 % at slow_hot, 5.08 % at slow_cold, 5.48 % at fast_cold | all | yes |
-| duty_span_high | at least 75 % | 82.64 % at tt, 92.18 % at slow_hot, 94.45 % at slow_cold, 86.56 % at fast_cold | all | yes |
-| replica_ramp | at least 0.8 V | 0.846 V at tt, 0.834 at slow_hot, 0.830 at slow_cold, 0.855 at fast_cold | all | yes |
+| im3 | at most -55 dBc | -83.8 dBc at tt, -81.3 at slow_hot, -80.4 at slow_cold, -79.2 at fast_cold, each after the bench's own search (codes 42, 58, 56 and 19) | all | yes |
+| noise | at most 100 uVrms | 98.1 uVrms | slow_hot | yes |
+| phase_margin | at least 55 deg | 58.2 deg at tt, 59.5 at slow_hot, 61.4 at slow_cold, 57.5 at fast_cold (the least is the replica OTA's CM loop in the reset after a power-up, except at slow_cold, where it is integrator A's DM loop in phase 2) | all | yes |
+| power | at most 4 mW | 3.84 mW | tt | yes |
+| duty_span_low | at most 25 % | 19.11 % at tt, 7.29 % at slow_hot, 4.90 % at slow_cold, 20.33 % at fast_cold | all | yes |
+| duty_span_high | at least 75 % | 79.25 % at tt, 89.72 % at slow_hot, 91.44 % at slow_cold, 78.92 % at fast_cold | all | yes |
+| replica_ramp | at least 0.8 V | 0.858 V at tt, 0.840 at slow_hot, 0.828 at slow_cold, 0.847 at fast_cold | all | yes |
 | comparator_offset | sigma at most 3 mV | 1.14 mV over 30 samples | tt | yes |
-| power_down | at most 1 uA | +0.021 uA at tt, +0.040 at slow_hot, +0.003 at slow_cold, +0.030 at fast_cold, read from 0.15 to 0.4 us after cal_done | all | yes |
-| response_formula | within 10 % | -7.83 % (code 32, m = 50.2 %) | tt | yes |
-| response_monotonic | 1 | 1 at every corner (2.69, 4.60 and 6.39 MHz at codes 0, 32 and 63 at tt; 2.28, 3.53, 5.46 at slow_hot; 2.12, 3.59, 5.77 at slow_cold; 3.27, 5.87, 8.08 at fast_cold) | all | yes |
-| phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg, least over ss with bcs passives at 1.08 V, -40 and 85 C and ff at 1.08 V, 85 C with bcs passives | three crossings | yes |
+| power_down | at most 1 uA | +0.021 uA at tt, +0.040 at slow_hot, +0.005 at slow_cold, +0.030 at fast_cold, read from 0.15 to 0.4 us after cal_done | all | yes |
+| response_formula | within 10 % | -7.96 % (code 32, m = 50.5 %) | tt | yes |
+| response_monotonic | 1 | 1 at every corner (2.87, 4.62 and 6.25 MHz at codes 0, 32 and 63 at tt; 2.31, 3.54, 5.34 at slow_hot; 2.04, 3.59, 5.60 at slow_cold; 3.96, 5.90, 7.74 at fast_cold) | all | yes |
+| phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg on A's full extraction (57.99, 56.27 and 57.24 at ss with bcs passives, 1.08 V, -40 and 85 C, and ff at 1.08 V, 85 C with bcs passives; the least is integrator B's DM loop in phase 2) | three crossings | yes |
 | model_agreement, logic and flow rows | | not built yet | | pending |
 
-In the same CI run (232b874), the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 102.6 uA at tt, 105.6 uA at slow_hot, 78.1 uA at slow_cold and 102.2 uA at fast_cold. While en is low the chip draws 3.31 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt, and its record read the cutoff at +1.817 % (re-enable run at 96178c7, outside CI, doc/design_review.rst, V4).
+The duty generator now has 292 MOSFETs in place of 534. Its 32-stage span is 3.03 ns at tt, 4.15 at slow_hot, 4.36 at slow_cold and 2.96 at fast_cold, shorter than the plan's 3.2 ns at tt and fast_cold, and its largest step is 1.33, 1.49, 1.50 and 1.19 times the median, with every step rising (duty bench, same CI run). Both duty rows hold, with less room than before at fast_cold. In the same CI run, the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 93.2 uA at tt, 99.0 uA at slow_hot, 69.5 uA at slow_cold and 102.1 uA at fast_cold. While en is low the chip draws 3.25 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt, and its record read the cutoff at +1.817 % (re-enable run at 96178c7, with the earlier duty generator, outside CI, doc/design_review.rst, V4).
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending, and `signoff run signoff/integrator.toml` judges the drawn integrator A (DRC, LVS, its layout fault and the phase margin on its extracted netlist).
 
@@ -81,7 +81,7 @@ Integrator A is drawn by layout/integrator.tcl, a Magic script that places the k
 
 ![integrator A](doc/integrator_layout.png)
 
-The picture is generated: scripts/layout_png.py rendered it from build/layout/integrator.gds of the CI run of 232b874, with wells, implants and markers hidden.
+The picture is generated: scripts/layout_png.py rendered it from build/layout/integrator.gds of the CI run of c3095ff, with wells, implants and markers hidden.
 
 The OTA sits in the middle with the input pair interdigitated ABBA ABBA between dummies and its tail split on both sides. The CM sense, the error amplifier and the fast first-stage loads stand together beside the pair, the p half of the OTA to the left and the n half mirrored to the right, and the S-2R branches and the integrating capacitors at the ends. Every net has one horizontal Metal3 track in a channel above the transistors. Drains and sources rise on Metal2 (wider devices first join their fingers on Metal3 straps), gates and the lower resistor ends on Metal4, and the capacitor plates on Metal5 and TopMetal1. The ports are labelled on their tracks with the subcircuit's names.
 
@@ -92,16 +92,16 @@ A few things differ from a plain transcription of the schematic:
 - Magic writes no EXTBlock over an rppd, so scripts/layout_extblock.py adds it 0.18 µm around each resistor.
 - The stability bench probes the CM sense node as v(xbq.xa.xota.vcms), which signoff does not rename for the extracted netlist. scripts/pex_probes.py names those inner nets xota.NAME, so that ngspice finds them.
 
-The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt (development runs of 2026-12-24 and 25). Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it to 61.7 degrees (schematic 65.5). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of 232b874). The row takes the least margin over every loop of the stability bench, 58.2, 59.5, 59.0 and 56.0 degrees at the four corners, and the table gives A's own loops:
+The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt (development runs of 2026-12-24 and 25). Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it to 61.7 degrees (schematic 65.5). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of c3095ff). The row takes the least margin over every loop of the stability bench, 58.2, 59.5, 61.0 and 57.5 degrees at the four corners, and the table gives A's own loops:
 
 | corner | A's least margin (deg) | loop | A's DM crossover in phase 1 (MHz) |
 |---|---|---|---|
-| tt | 61.3 | A, DM, phase 2 | 349 |
-| slow_hot | 59.9 | A, CM, phase 2 | 280 |
-| slow_cold | 59.0 | A, DM, phase 2 | 405 |
-| fast_cold | 56.0 | A, DM, phase 2 | 456 |
+| tt | 64.0 | A, CM, phase 2 | 345 |
+| slow_hot | 62.3 | A, CM, phase 2 | 275 |
+| slow_cold | 61.0 | A, DM, phase 2 | 420 |
+| fast_cold | 60.2 | A, DM, phase 2 | 457 |
 
-The layout is one row, about 1,600 by 58 µm (93,269 µm² as signoff reports it in a development run of 2026-12-25). In the extraction the virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C, so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gave 59.9 degrees there (doc/failures.md). The crossings bench simulates A's full extraction in place of its schematic.
+The layout is one row, about 1,600 by 58 µm (93,269 µm² as signoff reports it in the CI run of c3095ff). In the extraction the virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C, so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gave 59.9 degrees there (doc/failures.md). The crossings bench simulates A's full extraction in place of its schematic.
 
 scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches (`make layout-reduced`, build/layout/integrator.reduced.spice, generated). Each device's fingers become one instance named after its schematic instance (xota.xm6p), with their summed width, finger count and junction areas, and the gate fringe that the kit's model divides by the finger count is added back as capacitors. Couplings of 1 fF or more between moving nets stay, and the rest go to ground at full value. signoff's match and half-capacitance check accept it, and tests/test_pex_reduce.py checks that every device probe in benches/ resolves in it. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with its wire estimates, because at slow_cold the operating points failed on the reduced netlist (signoff/pending, whole_circuit_extracted).
 
@@ -146,22 +146,24 @@ While `en` is low the replica and comparator are on and held in reset. The repli
 
 ## CPU
 
-The whole CI of commit 555a9cd on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 8 cores) took 75 minutes of wall time, from 02:38 to 03:53 UTC, with nothing else running but a check of the tracking bench for about 2 minutes at its start. That is under the 120 minutes after which a change does not land, but over the plan's 60 (signoff/pending, cpu_budget, which gives the 80 minutes of the CI of 232b874). The table gives the CPU seconds of each ngspice run of the CI of 555a9cd, from the kernel for the cal, im3 and response commands (scripts/calibrate.py and scripts/response.py log them in each run's command.log) and from process times sampled every 15 s for the decks.
+The whole CI of commit c3095ff on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 8 cores) took 58 minutes of wall time, from 09:38 to 10:36 UTC, and 24,519 CPU seconds (user and system time of .ci/run and all its children, from /usr/bin/time). For its first 11 minutes three development calibration runs shared the machine. That is inside the 90 minutes of the plan. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, im3 and response commands (scripts/calibrate.py and scripts/response.py log them in each run's command.log) and from process times sampled every 5 s for the decks.
 
-| bench | run | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| cal | calibration, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1590 | 1578 | 1574 | 1620 |
-| cal | mismatch samples 1 to 6 | 1655, 1559, 1567, 1756, 1682, 1491 | | | |
-| im3 | the calibration of the cal bench, read, not run again | 0 | 0 | 0 | 0 |
-| im3 | record, 1.35 us, gear | 1017 | 1166 | 1144 | 1235 |
-| response | codes 0, 32 and 63, three runs side by side | 925, 344, 509 | 787, 345, 433 | 799, 338, 409 | 1073, 365, 576 |
-| duty | 64 codes | 518 | 523 | 575 | 573 |
-| stability | 24 loops | under 15 | under 15 | 24 | under 15 |
-| stability, integrator.toml | extracted integrator A | 12 | 27 | 72 | 27 |
-| comparator | 30 samples | 18 to 42 each, 927 in all | | | |
-| crossings, noise | | under 40 s each | | | |
+| bench | run | tt | slow_hot | slow_cold | fast_cold | bench total |
+|---|---|---|---|---|---|---|
+| cal | search and record, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1037 | 1030 | 995 | 1194 | 10,654 with the samples |
+| cal | mismatch samples 1 to 6 | 1038, 1040, 1078, 1066, 1111, 1065 | | | | |
+| im3 | its own search, 1.38 us with the logic at xtrtol 3 | 747 | 715 | 737 | 828 | 6,143 |
+| im3 | record, 1.35 us, gear | 733 | 728 | 804 | 851 | |
+| response | codes 0, 32 and 63, three runs side by side | 596, 273, 290 | 554, 278, 279 | 574, 298, 292 | 651, 303, 326 | 4,714 |
+| duty | 64 codes | 269 | 280 | 317 | 292 | 1,158 |
+| comparator | 30 samples at tt | 29 to 42 each | | | | 1,041 |
+| stability | 24 loops | 15 | 18 | 38 | 11 | 82 |
+| stability, integrator.toml | extracted integrator A | 29 | 34 | 84 | 34 | 182 |
+| crossings | stability on A's full extraction at three crossings | 91, 45 and 42 | | | | 178 |
+| fault | stability without the nulling resistors | 9 | 14 | 39 | 14 | 75 |
+| noise | both static phases | under 5 | | | | |
 
-The signoff tool runs the benches in the order of the specification's rows on eight cores, so the ten calibration runs take two rounds and the twelve response runs start last, about 50 minutes into the CI, sharing the cores with the last calibrations. A calibration run cost 1,491 to 1,756 s of one core in that CI, under the plan's 30 minutes (1,800 s), and 1,588 to 2,006 s in the CI of 232b874, where four of the ten were over it. A perf profile of a calibration put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs (about 860 with the power-down clamps), 534 of them in the duty generator. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response, a pass over the duty generator's devices) are in doc/design_review.rst, L1.
+The ngspice runs add up to about 24,160 s; the rest is the layout, its extraction and DRC, and pytest. signoff runs the benches in the order of the specification's rows on eight cores, so eight of the ten calibrations take the first 18 minutes, and the im3 searches start with the last two. The twelve response runs start about 40 minutes into the CI and share the cores with the im3 records. No run is over 30 minutes of one core (the longest, a calibration at fast_cold, took 1,194 s), and no bench command over 50 minutes (im3 at fast_cold, 1,679 s for its search and record in sequence). A perf profile of a calibration put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs. The duty generator's 292 MOSFETs, in place of 534, took a calibration from 1,491 to 1,756 s in the CI of 555a9cd to 995 to 1,194 s, and the response bench at tt from 925, 344 and 509 s to 596, 273 and 290 s. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response) are in doc/design_review.rst, L1.
 
 The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The cutoff record needs trtol 1: in a gear record without the logic, trtol 3 and 7 read the cutoff 0.16 and 0.38 % above trtol 1, while looser vntol and abstol changed nothing (+0.001 %) and saved nothing. The trapezoidal rule in that record read 0.02 % above gear in 716 s against 1076 s, and gear moved toward it as its largest step shrank (+1.817, +1.822 and +1.828 % at 50, 40 and 30 ps, with no saving). The whole calibration with the trapezoidal rule took 1487 s against 2057 s with gear, with the same code and the cutoff 0.03 % higher (+1.827 against +1.800 %), so the calibration deck uses it. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear; the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt and moved code 63 by -0.6 %. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
