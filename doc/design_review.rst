@@ -166,7 +166,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The extracted integrator is a device per finger, so the whole circuit still simulates A's schematic.
      - serious
      - scripts/pex_reduce.py merges the fingers (summed width, finger count and junction areas) under the schematic's instance names, adds back the gate fringe that the kit divides by the finger count, keeps the couplings of 1 fF or more between moving nets and grounds the rest. The switch of signoff/fincal.toml to it is not made: at slow_cold the stability bench's second operating point and the cal search's operating point failed on it.
-     - Stability on the reduced against the full extraction within 0.18 degrees in every loop at tt, slow_hot and fast_cold; no figure at slow_cold (development runs of 2026-12-25 at 8dea1bf). Listed in signoff/pending (whole_circuit_extracted).
+     - Stability on the reduced against the full extraction within 0.18 degrees in every loop at tt, slow_hot and fast_cold; no figure at slow_cold (development runs of 2026-12-25 at 8dea1bf). With 100 Gohm shunts (rshunt 1e10) the deck ran at slow_cold on the reduced netlist, A's loops within 0.5 degrees of the full extraction (development run after the CI of c3095ff). Listed in signoff/pending (whole_circuit_extracted).
    * - P3
      - The drawn integrator is a 27:1 row with long virtual grounds.
      - moderate
