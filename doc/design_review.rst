@@ -191,7 +191,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The CI's CPU.
      - serious
      - The duty generator is rebuilt at 292 MOSFETs from 534 (a starved line of 32 two-inverter stages with shared sources, a buffer on each tap read, a 4-way fine and an 8-way coarse mux whose taps are s + 0.5 stages apart, and a majority gate).
-     - Response bench at tt: 506, 253 and 263 s of CPU for codes 0, 32 and 63 against 815, 313 and 425 s with the old generator (signoff sim, 2026-12-25); duty bench 251 s against 422 s at tt. The CI of c3095ff took 58 minutes and 24,519 CPU seconds on 8 cores, no run over 1,194 s of one core (README, CPU).
+     - At the crossings (make crossings at 8b02684, outside CI) the new generator misses both duty rows at ff, 1.32 V, 85 C with wcs passives (26.96 to 72.28 %, span 2.30 ns, where 5.0 MHz needs 74.4 %); listed in signoff/pending (duty_span_crossing). Response bench at tt: 506, 253 and 263 s of CPU for codes 0, 32 and 63 against 815, 313 and 425 s with the old generator (signoff sim, 2026-12-25); duty bench 251 s against 422 s at tt. The CI of c3095ff took 58 minutes and 24,519 CPU seconds on 8 cores, no run over 1,194 s of one core (README, CPU).
    * - Q1
      - Merging the fingers does not bring the extracted A's CPU back.
      - serious
