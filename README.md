@@ -35,7 +35,7 @@ The table gives each row of the specification with its figure from the CI run of
 | phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg on A's full extraction (57.99, 56.27 and 57.24 at ss with bcs passives, 1.08 V, -40 and 85 C, and ff at 1.08 V, 85 C with bcs passives; the least is integrator B's DM loop in phase 2) | three crossings | yes |
 | model_agreement, logic and flow rows | | not built yet | | pending |
 
-The duty generator now has 292 MOSFETs in place of 534. Its 32-stage span is 3.03 ns at tt, 4.15 at slow_hot, 4.36 at slow_cold and 2.96 at fast_cold, shorter than the plan's 3.2 ns at tt and fast_cold, and its largest step is 1.33, 1.49, 1.50 and 1.19 times the median, with every step rising (duty bench, same CI run). Both duty rows hold, with less room than before at fast_cold. In the same CI run, the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 93.2 uA at tt, 99.0 uA at slow_hot, 69.5 uA at slow_cold and 102.1 uA at fast_cold. While en is low the chip draws 3.25 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt, and its record read the cutoff at +1.817 % (re-enable run at 96178c7, with the earlier duty generator, outside CI, doc/design_review.rst, V4).
+The duty generator now has 292 MOSFETs in place of 534. Its 32-stage span is 3.03 ns at tt, 4.15 at slow_hot, 4.36 at slow_cold and 2.96 at fast_cold, shorter than the plan's 3.2 ns at tt and fast_cold, and its largest step is 1.33, 1.49, 1.50 and 1.19 times the median, with every step rising (duty bench, same CI run). Both duty rows hold at the locked corners, with less room than before at fast_cold, but at ff, 1.32 V, 85 C with wcs passives, a crossing outside CI, the span is 2.30 ns and the duty runs only from 26.96 to 72.28 %, short of the 74.4 % that 5.0 MHz needs there (make crossings at 8b02684, signoff/pending, duty_span_crossing). In the same CI run, the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 93.2 uA at tt, 99.0 uA at slow_hot, 69.5 uA at slow_cold and 102.1 uA at fast_cold. While en is low the chip draws 3.25 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt, and its record read the cutoff at +1.817 % (re-enable run at 96178c7, with the earlier duty generator, outside CI, doc/design_review.rst, V4).
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending, and `signoff run signoff/integrator.toml` judges the drawn integrator A (DRC, LVS, its layout fault and the phase margin on its extracted netlist).
 
