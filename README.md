@@ -101,9 +101,9 @@ The CM loop was the one that the wiring hurt. With long risers and the CM nets a
 | slow_cold | 61.0 | A, DM, phase 2 | 420 |
 | fast_cold | 60.2 | A, DM, phase 2 | 457 |
 
-The layout is one row, about 1,600 by 58 µm (93,269 µm² as signoff reports it in the CI run of c3095ff). In the extraction the virtual grounds carry about 260 fF of wiring each, against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C, so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gave 59.9 degrees there (doc/failures.md). The crossings bench simulates A's full extraction in place of its schematic.
+The layout is one row, about 1,600 by 58 µm (93,269 µm² as signoff reports it in the CI run of c3095ff). In the extraction the virtual grounds carry about 260 fF of wiring each (261 and 257 fF in a development extraction of 2026-12-25), against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C (development run of 2026-12-25), so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gives 59.9 degrees there (crossings bench in the CI run of c3095ff; doc/failures.md has the steps). The crossings bench simulates A's full extraction in place of its schematic.
 
-scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches (`make layout-reduced`, build/layout/integrator.reduced.spice, generated). Each device's fingers become one instance named after its schematic instance (xota.xm6p), with their summed width, finger count and junction areas, and the gate fringe that the kit's model divides by the finger count is added back as capacitors. Couplings of 1 fF or more between moving nets stay, and the rest go to ground at full value. signoff's match and half-capacitance check accept it, and tests/test_pex_reduce.py checks that every device probe in benches/ resolves in it. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with its wire estimates, because at slow_cold the operating points failed on the reduced netlist (signoff/pending, whole_circuit_extracted).
+scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches (`make layout-reduced`, build/layout/integrator.reduced.spice, generated). Each device's fingers become one instance named after its schematic instance (xota.xm6p), with their summed width, finger count and junction areas, and the gate fringe that the kit's model divides by the finger count is added back as capacitors. Couplings of 1 fF or more between moving nets stay, and the rest go to ground at full value. signoff's match and half-capacitance check accepted it in development runs of 2026-12-25 (at 8dea1bf), and tests/test_pex_reduce.py checks that every device probe in benches/ resolves in it. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with its wire estimates, because at slow_cold the operating points failed on the reduced netlist (signoff/pending, whole_circuit_extracted).
 
 ## Benches
 
