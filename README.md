@@ -163,7 +163,7 @@ The whole CI of commit c3095ff on a clean clone (`.ci/run` with an empty HOME, 2
 | fault | stability without the nulling resistors | 9 | 14 | 39 | 14 | 75 |
 | noise | both static phases | under 5 | | | | |
 
-The ngspice runs add up to about 24,160 s; the rest is the layout, its extraction and DRC, and pytest. signoff runs the benches in the order of the specification's rows on eight cores, so eight of the ten calibrations take the first 18 minutes, and the im3 searches start with the last two. The twelve response runs start about 40 minutes into the CI and share the cores with the im3 records. No run is over 30 minutes of one core (the longest, a calibration at fast_cold, took 1,194 s), and no bench command over 50 minutes (im3 at fast_cold, 1,679 s for its search and record in sequence). A perf profile of a calibration put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs. The duty generator's 292 MOSFETs, in place of 534, took a calibration from 1,491 to 1,756 s in the CI of 555a9cd to 995 to 1,194 s, and the response bench at tt from 925, 344 and 509 s to 596, 273 and 290 s. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response) are in doc/design_review.rst, L1.
+The ngspice runs add up to about 24,160 s; the rest is the layout, its extraction and DRC, and pytest. signoff runs the benches in the order of the specification's rows on eight cores, so eight of the ten calibrations take the first 18 minutes, and the im3 searches start with the last two. The twelve response runs start about 40 minutes into the CI and share the cores with the im3 records. No run is over 30 minutes of one core (the longest, a calibration at fast_cold, took 1,194 s), and no bench command over 50 minutes (im3 at fast_cold, 1,679 s for its search and record in sequence). A perf profile of a calibration (development run of 2026-12-24) put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs. The duty generator's 292 MOSFETs, in place of 534, took a calibration from 1,491 to 1,756 s in the CI of 555a9cd to 995 to 1,194 s, and the response bench at tt from 925, 344 and 509 s (CI of 555a9cd) to 596, 273 and 290 s. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response) are in doc/design_review.rst, L1.
 
 The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The cutoff record needs trtol 1: in a gear record without the logic, trtol 3 and 7 read the cutoff 0.16 and 0.38 % above trtol 1, while looser vntol and abstol changed nothing (+0.001 %) and saved nothing. The trapezoidal rule in that record read 0.02 % above gear in 716 s against 1076 s, and gear moved toward it as its largest step shrank (+1.817, +1.822 and +1.828 % at 50, 40 and 30 ps, with no saving). The whole calibration with the trapezoidal rule took 1487 s against 2057 s with gear, with the same code and the cutoff 0.03 % higher (+1.827 against +1.800 %), so the calibration deck uses it. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear; the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt and moved code 63 by -0.6 %. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
