@@ -9,9 +9,10 @@
 * source stepping both) with the 292-device duty generator, and with integrator A's reduced extraction.
 .option rshunt=1e12
 
-* supplies and references
-vdd vdd 0 {vdd}
-vddc vdd_cal 0 {vdd}
+* Supplies and references. The supplies ramp from 0 V over supply_ramp where a bench sets it,
+* and stand at vdd from t = 0 where it is 0.
+vdd vdd 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {supply_ramp + 1p} {vdd})
+vddc vdd_cal 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {supply_ramp + 1p} {vdd})
 vref vref_source 0 0.9
 rref vref_source vref 10
 iib 0 ibias 10u

@@ -8,8 +8,8 @@
 * largest step shrank from 50 to 30 ps. IM3 is recorded with gear (README, CPU).
 .option method=trap reltol=1e-3
 
-* enable released at 20 ns; the logic pins idle at their calibration values
-ven en_source 0 pwl(0 0 20n 0 20.1n {vdd})
+* enable released at en_release; the logic pins idle at their calibration values
+ven en_source 0 pwl(0 0 {en_release} 0 {en_release + 0.1n} {vdd})
 ren en_source en 50
 vbypass cal_bypass 0 0
 vci0 code_in0 0 0
@@ -18,6 +18,8 @@ vci2 code_in2 0 0
 vci3 code_in3 0 0
 vci4 code_in4 0 0
 vci5 code_in5 0 0
+
+.csparam search_stop={en_release + 1.79u}
 
 .control
 set wr_singlescale
@@ -29,4 +31,4 @@ save inp inn outp outn
 * at cal_done.
 set xtrtol=3
 stop when v(cal_done) > 0.6
-tran 20p 1.81u 0 50p
+tran 20p $&search_stop 0 50p

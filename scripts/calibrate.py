@@ -15,6 +15,9 @@ Every deck has the kit header (corner, temperature and mismatch seed) and the ce
 gives in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and instances the circuit in the same order, so a
 mismatch sample draws the same devices in the search and the record. Nothing is kept between runs.
 
+`power_up` is the cal bench started from a supply ramp: the supplies rise from 0 V in 20 ns and en
+is released 0.5 us later (benches/power_up_settle.sp prints how long the replica took to settle).
+
 `reenable` is a run outside CI whose search calibrates twice, with en low for 30 cycles between,
 and whose record (benches/cal_record.sp) runs without the logic at the second code.
 """
@@ -52,6 +55,14 @@ BENCHES = {
         "window": (0.35e-6, 1.35e-6), "measure": "im3", "figures": ("out_stage_min_ua",),
         "search_figures": ("cal_time_us", "code"),
     },
+    "power_up": {
+        "calibration": {**SMALL_TONES, "parts": ("benches/power_up.sp", "benches/search.sp", "benches/cal.sp",
+                                                 "benches/power_up_settle.sp", "benches/search_result.sp"),
+                        "trtol": ("Override trtol to 3", "Reducing trtol to 1"),
+                        "supply_ramp": 20e-9, "en_release": 520e-9},
+        **SMALL_TONES, "data": "cal.dat", "record_us": 0.25, "measure": "cutoff", "figures": (),
+        "search_figures": ("cal_time_us", "code", "replica_settle_us", "first_ramp_start_v"),
+    },
     # run outside CI: a second calibration that starts soon after the first
     "reenable": {
         "calibration": {**SMALL_TONES, "parts": ("benches/reenable.sp",), "trtol": ("Override trtol to 3",)},
@@ -87,11 +98,14 @@ def read_text(path):
 
 
 def compose(title, parameters, parts):
-    """A deck: the kit header and the cells from signoff, parameters, then the bench's own text."""
+    """A deck: the kit header and the cells from signoff, parameters, then the bench's own text.
+
+    The supplies stand at vdd from t = 0 unless the parameters give them a ramp.
+    """
     lines = [f"* {title}",
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}"]
-    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    lines += [f".param {name}={value}" for name, value in {"supply_ramp": 0, **parameters}.items()]
     for part in parts:
         lines.append(read_text(os.path.join(ROOT, part)).replace("$ROOT", ROOT))
     return "\n".join(lines) + "\n"
@@ -136,7 +150,8 @@ def search(calibration, directory):
     if not os.path.isfile(library):
         raise RunError(f"{library}: no such file; make cosim builds the logic")
     stimulus = {name: calibration[name] for name in ("tone", "f1", "f2")}
-    deck = compose("FINCAL calibration", stimulus, [LOGIC, CIRCUIT, *calibration["parts"]])
+    start = {"supply_ramp": calibration.get("supply_ramp", 0), "en_release": calibration.get("en_release", 20e-9)}
+    deck = compose("FINCAL calibration", {**stimulus, **start}, [LOGIC, CIRCUIT, *calibration["parts"]])
     figures, _ = simulate("calibration", deck, directory)
     text = read_text(os.path.join(directory, "calibration.log"))
     for line in calibration["trtol"]:
