@@ -26,9 +26,10 @@ rc5 c5s code5 50
 * The operating point is taken with the pins as the logic holds them before a search: code 0, the
 * replica in reset and powered. With the found code and cal_pd high from the start, the operating
 * point of mismatch sample 1 failed. At 5 ns the pins step to the logic's state after calibration:
-* the found code, reset released and cal_pd high.
+* the found code, reset and wake released and cal_pd high.
 vrst rst_source 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 rrst rst_source rep_rst 50
+rwake rst_source rep_wake 50
 vint rep_int 0 0
 vstr strobe 0 0
 vpd cal_pd_source 0 pwl(0 0 5n 0 5.1n {vdd})

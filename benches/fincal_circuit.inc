@@ -30,7 +30,7 @@ rinp inp_source2 inp 100
 rinn inn_source2 inn 100
 
 xdut inp inn outp outn clk ibias vref code0 code1 code2 code3 code4 code5
-+ rep_rst rep_int strobe cal_pd comp vdd vdd_cal 0 fincal
++ rep_rst rep_int rep_wake strobe cal_pd comp vdd vdd_cal 0 fincal
 
 * output load
 clp outp 0 2p

@@ -30,6 +30,7 @@ rc5 c5s code5 50
 vrst rsts 0 pwl(0 {vdd} {lead + 90.2n} {vdd} {lead + 90.3n} 0)
 vint ints 0 pwl(0 0 {lead + 100.2n} 0 {lead + 100.3n} {vdd} {lead + 260.2n} {vdd} {lead + 260.3n} 0)
 rrst rsts rep_rst 50
+rwake rsts rep_wake 50
 rint ints rep_int 50
 vstr strobe 0 0
 vpd cal_pd 0 0

@@ -59,22 +59,19 @@ vbeta beta 0 0.30
 * replica states, set in the control section
 vrst rst 0 {vdd}
 vint int 0 0
+vwake wake 0 0
 vpd pd 0 0
 vstr str 0 0
 
 * replica with probes at its OTA outputs, and the comparator on its outputs as in the analog top
-xrep beta beta rop ron drvrp drvrn vgpre prep pren vocmr ibr ph1 ph2 rst int pd vdd 0 replica
+xrep beta beta rop ron drvrp drvrn vgpre prep pren vocmr ibr ph1 ph2 rst int wake pd vdd 0 replica
 xprp drvrp rop probe
 xprn drvrn ron probe
 xcomp rop ron pren prep rst str pd decision vdd 0 strongarm
 
-* The replica's power-up flag and the comparator's output latch can hold either state here.
-* Each is pulled to the level the state needs (the flag is high only in the reset after a
-* power-up), so no current flows once the latch agrees. Left free, the output latch made source
-* stepping fail. The flag is pulled through 1 kohm and the latch through 100 kohm. The cell skews
-* the flag to come up set, and with 100 kohm on it source stepping failed at slow_cold.
-vpup pupset 0 0
-rpup pupset xrep.pup 1k
+* The comparator's output latch can hold either state here. It is pulled through 100 kohm to the
+* level it holds in reset, so no current flows once the latch agrees. Left free, it made source
+* stepping fail.
 rheld xcomp.held 0 100k
 
 * The ramp has no DC path from the outputs to the virtual grounds. The DM part of 200 kohm
@@ -189,23 +186,23 @@ foreach phase 1 2
   let t_b_cm_ph$phase = v(xbq.xb.xota.vcms) / (1 - v(xbq.xb.xota.vcms))
   set plots_b_cm_ph$phase = $curplot
 
-  * replica in trial reset, in the reset after a power-up (settle high) and in the ramp
+  * replica in trial reset, in the reset under wake (slow nodes shorted) and in the ramp
   foreach state reset powerup ramp
     strcmp not_ramp $state ramp
     strcmp not_powerup $state powerup
     if $not_ramp = 0
       alter vrst dc = 0
       alter vint dc = $supply_volts
-      alter vpup dc = 0
+      alter vwake dc = 0
       alter vdcon dc = 1
     else
       alter vrst dc = $supply_volts
       alter vint dc = 0
       alter vdcon dc = 0
       if $not_powerup = 0
-        alter vpup dc = $supply_volts
+        alter vwake dc = $supply_volts
       else
-        alter vpup dc = 0
+        alter vwake dc = 0
       end
     end
 

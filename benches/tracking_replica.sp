@@ -31,9 +31,10 @@ cwph2 ph2 0 100f
 * point of the cycle, so each end carries the same ripple.
 vrst rst 0 pwl(0 {vdd} 300.2n {vdd} 300.3n 0)
 vint int 0 pwl(0 0 310.3n 0 310.4n {vdd} 470.3n {vdd} 470.4n 0)
+vwake wake 0 pwl(0 {vdd} 300.2n {vdd} 300.3n 0)
 vstr str 0 0
 
-xrep betap betan rop ron rop ron vgpre prep pren vocmr ibr ph1 ph2 rst int pd vdd 0 replica
+xrep betap betan rop ron rop ron vgpre prep pren vocmr ibr ph1 ph2 rst int wake pd vdd 0 replica
 xcomparator rop ron pren prep rst str pd decision vdd 0 strongarm
 
 * Unit probes, apart from the replica: its R1 and R2 paths with their switches on a 0.30 V

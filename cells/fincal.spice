@@ -1,6 +1,6 @@
 * FINCAL analog top: filter, duty generator, calibration front end and bias
 .subckt fincal inp inn outp outn clk ibias vref code0 code1 code2 code3 code4 code5
-+ rep_rst rep_int strobe cal_pd comp vdd vdd_cal vss
++ rep_rst rep_int rep_wake strobe cal_pd comp vdd vdd_cal vss
 
 * logic inputs, two inverters each
 xbc0 code0 c0 vdd vss logic_buffer
@@ -11,6 +11,7 @@ xbc4 code4 c4 vdd vss logic_buffer
 xbc5 code5 c5 vdd vss logic_buffer
 xbrst rep_rst rst vdd_cal vss logic_buffer
 xbint rep_int int vdd_cal vss logic_buffer
+xbwake rep_wake wake vdd_cal vss logic_buffer
 xbstr strobe str vdd_cal vss logic_buffer
 xbpd cal_pd pd vdd_cal vss logic_buffer
 
@@ -25,7 +26,7 @@ xduty clk c0 c1 c2 c3 c4 c5 ibd ph1 ph2 vdd vss duty_gen
 
 * calibration front end: the replica starts 9/16 of alpha VREF below its CM and the
 * comparator holds pren - prep (+alpha VREF/2) as its threshold
-xreplica betap betan rop ron rop ron vgpre prep pren vocmr ibr ph1 ph2 rst int pd vdd_cal vss replica
+xreplica betap betan rop ron rop ron vgpre prep pren vocmr ibr ph1 ph2 rst int wake pd vdd_cal vss replica
 xcomparator rop ron pren prep rst str pd decision vdd_cal vss strongarm
 
 * decision to the logic

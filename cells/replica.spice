@@ -1,5 +1,5 @@
 * Replica S-2R integrator of the calibration: ramp of beta*VREF over 16 periods from a charge preset
-.subckt replica inp inn outp outn drvp drvn vgpre prep pren vocm ib ph1 ph2 rst int pd vdd vss
+.subckt replica inp inn outp outn drvp drvn vgpre prep pren vocm ib ph1 ph2 rst int wake pd vdd vss
 
 * The replica runs at 1/8 of the biquad's unit (R1 = 12 kohm), so the string's tap resistance
 * (about 0.3 kohm) stays small beside R1. The preset capacitors are 9/16 of C_rep, so the ramp
@@ -35,17 +35,10 @@ xdl4p rstd d3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsb1n rstdb rstd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsb1p rstdb rstd vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* Power-up flag: set by pd, cleared when the first ramp starts. The OTA's slow nodes are
-* shorted only in the reset cycles under the flag, so later trials reset with the OTA's own loops.
-xpf1pa pup int pf1m vdd sg13_lv_pmos w=1u l=0.13u
-xpf1pb pf1m pupb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpf1na pup int vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpf1nb pup pupb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpf2pa pupb pd pf2m vdd sg13_lv_pmos w=1u l=0.13u
-xpf2pb pf2m pup vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpf2na pupb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpf2nb pupb pup vss vss sg13_lv_nmos w=1u l=0.13u $ twice its pair, to favour the set state in the operating point (not every sample takes it)
-xsettle rsta pup settle vdd vss and_gate
+* The OTA's slow nodes are shorted in reset while the logic holds wake, from the supply's power-up
+* or a power-down to the first trial's ramp, so later trials reset with the OTA's own loops.
+* The logic's state decides it, because a latch here came up in either state after a supply ramp.
+xsettle rsta wake settle vdd vss and_gate
 xstln settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u
 xstlp settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u
 

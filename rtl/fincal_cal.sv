@@ -2,7 +2,8 @@
 // to power up, then searches the 6-bit duty code from the MSB, each trial being 4 reset, 16 ramp
 // and 1 strobe cycles, and clears a bit when the ramp passed its threshold. The code is then held
 // and the replica and comparator power down. They stay on, in reset, while en is low, because the
-// replica OTA's slow CM path needs microseconds to settle after a power-down.
+// replica OTA's slow CM path needs microseconds to settle after a power-down; rep_wake has the
+// replica short its slow nodes from then until the first trial's ramp.
 module fincal_cal (
     input  logic       clk,
     input  logic       en,
@@ -12,6 +13,7 @@ module fincal_cal (
     output logic [5:0] code,
     output logic       rep_rst,
     output logic       rep_int,
+    output logic       rep_wake,
     output logic       strobe,
     output logic       cal_pd,
     output logic       cal_done
@@ -101,6 +103,7 @@ module fincal_cal (
   // the replica's reset ends one cycle early, so its preset charge settles before the ramp
   assign rep_rst  = state == IDLE || state == POWER_UP || (state == RESET && count != 0);
   assign rep_int  = state == RAMP;
+  assign rep_wake = state == IDLE || state == POWER_UP || (state == RESET && bit_index == 3'd5);
   assign cal_pd   = cal_bypass || state == DONE;
   assign cal_done = cal_bypass || state == DONE;
 

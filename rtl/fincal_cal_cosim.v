@@ -5,17 +5,19 @@
 
 module fincal_cal_cosim (
     input  [9:0]  din,   // {code_in[5:0], cal_bypass, comp, en, clk}
-    output [10:0] dout   // {cal_done, cal_pd, strobe, rep_int, rep_rst_n, code[5:0]}
+    output [11:0] dout   // {rep_wake_n, cal_done, cal_pd, strobe, rep_int, rep_rst_n, code[5:0]}
 );
   wire rep_rst;
+  wire rep_wake;
 
-  // d_cosim leaves its outputs at 0 in the operating point, so the reset leaves inverted and is
-  // turned back by an XSPICE inverter, which is evaluated there. The replica and comparator then
-  // start in reset, as the logic holds them while en is low.
+  // d_cosim leaves its outputs at 0 in the operating point, so the reset and the wake leave
+  // inverted and are turned back by XSPICE inverters, which are evaluated there. The replica and
+  // comparator then start in reset, as the logic holds them while en is low.
   fincal_cal calibration (
       .clk(din[0]), .en(din[1]), .comp(din[2]), .cal_bypass(din[3]), .code_in(din[9:4]),
-      .code(dout[5:0]), .rep_rst(rep_rst), .rep_int(dout[7]), .strobe(dout[8]), .cal_pd(dout[9]),
-      .cal_done(dout[10]));
+      .code(dout[5:0]), .rep_rst(rep_rst), .rep_int(dout[7]), .rep_wake(rep_wake), .strobe(dout[8]),
+      .cal_pd(dout[9]), .cal_done(dout[10]));
 
   assign dout[6] = ~rep_rst;
+  assign dout[11] = ~rep_wake;
 endmodule

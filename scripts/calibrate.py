@@ -16,7 +16,7 @@ gives in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and instances the circuit in the 
 mismatch sample draws the same devices in the search and the record. Nothing is kept between runs.
 
 `power_up` is the cal bench started from a supply ramp: the supplies rise from 0 V in 20 ns and en
-is released 0.5 us later (benches/power_up_settle.sp prints how long the replica took to settle).
+is released 0.5 us later (benches/power_up.sp prints how long the replica took to settle).
 
 `reenable` is a run outside CI whose search calibrates twice, with en low for 30 cycles between,
 and whose record (benches/cal_record.sp) runs without the logic at the second code.
@@ -56,8 +56,8 @@ BENCHES = {
         "search_figures": ("cal_time_us", "code"),
     },
     "power_up": {
-        "calibration": {**SMALL_TONES, "parts": ("benches/power_up.sp", "benches/search.sp", "benches/cal.sp",
-                                                 "benches/power_up_settle.sp", "benches/search_result.sp"),
+        "calibration": {**SMALL_TONES, "parts": ("benches/search.sp", "benches/cal.sp", "benches/power_up.sp",
+                                                 "benches/search_result.sp"),
                         "trtol": ("Override trtol to 3", "Reducing trtol to 1"),
                         "supply_ramp": 20e-9, "en_release": 520e-9},
         **SMALL_TONES, "data": "cal.dat", "record_us": 0.25, "measure": "cutoff", "figures": (),

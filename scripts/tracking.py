@@ -58,10 +58,11 @@ rib ib vss 10k
 .ends replica_ota
 """
 
-# A first ramp before the measured one, as in the response bench, where the replica's power-up
-# flag has been cleared by an earlier ramp
+# A first ramp before the measured one, so that the measured ramp follows a reset without wake,
+# as a later trial of the calibration does
 TWO_RAMPS = """vrst rst 0 pwl(0 {vdd} 60.2n {vdd} 60.3n 0 240.3n 0 240.4n {vdd} 300.2n {vdd} 300.3n 0)
 vint int 0 pwl(0 0 70.3n 0 70.4n {vdd} 230.3n {vdd} 230.4n 0 310.3n 0 310.4n {vdd} 470.3n {vdd} 470.4n 0)
+vwake wake 0 pwl(0 {vdd} 60.2n {vdd} 60.3n 0)
 """
 
 # the bias cell in place of the ideal currents and CM levels, as in the whole circuit
@@ -207,7 +208,7 @@ def build(variant, static, header, cells, folder, block="biquad", two_ramps=Fals
             if count != 1:
                 raise RunError("the replica deck has no loads on iba and ibb")
         if two_ramps:
-            deck, count = re.subn(r"^vrst rst 0 .*\nvint int 0 .*\n", TWO_RAMPS, deck, flags=re.M)
+            deck, count = re.subn(r"^vrst rst 0 .*\nvint int 0 .*\nvwake wake 0 .*\n", TWO_RAMPS, deck, flags=re.M)
             if count != 1:
                 raise RunError("the replica deck has no reset and ramp sources")
     deck = re.sub(r"^\.include cells/.*\n", "", deck, flags=re.M)

@@ -1,15 +1,0 @@
-* FINCAL power-up bench after benches/cal.sp: how long the replica took to settle in reset after the
-* supply ramp, and where the first trial's ramp started (-0.45 V when the replica is settled)
-
-* settled: both outputs within 10 mV of their levels at the release of en, from the ramp's start
-meas tran t_release when v(en)=0.6 rise=1
-meas tran rop_release find v(xdut.rop) at=$&t_release
-meas tran ron_release find v(xdut.ron) at=$&t_release
-let away = (abs(v(xdut.rop) - rop_release) > 0.01) + (abs(v(xdut.ron) - ron_release) > 0.01)
-let unsettled = (away > 0) * (time < t_release) * time
-let replica_settle_us = vecmax(unsettled) * 1e6
-echo "replica_settle_us = $&replica_settle_us"
-
-meas tran t_first_ramp when v(rep_int)=0.6 rise=1
-meas tran first_ramp_start_v find ramp at=$&t_first_ramp
-echo "first_ramp_start_v = $&first_ramp_start_v"
