@@ -135,7 +135,7 @@ The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck th
 | outp, outn | out | CM 0.45 V, into 2 pF per side |
 | clk | in | 100 MHz, 50 % duty, from 50 ohm |
 | ibias | in | 10 uA into the pin |
-| vref | in | 0.9 V (0.8 to 1.0 V), 250 uA while calibrating (0.9 V across the 3.6 kOhm string, by hand), none after |
+| vref | in | 0.9 V, 250 uA while calibrating (0.9 V across the 3.6 kOhm string, by hand), none after. The replica's ramp scales with VREF, so below 0.9 V it shrinks in proportion, and at 0.8 V it falls short of the 0.8 V that the replica_ramp row needs |
 | en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration; low for at least 30 cycles between two calibrations |
 | cal_bypass, code_in[5:0] | in | with cal_bypass high the duty code is code_in |
 | code[5:0], cal_done | out | the held code; cal_done is high once the code is valid |
