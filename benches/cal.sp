@@ -49,7 +49,7 @@ let record_from_us = t_record * 1e6
 echo "record_from_us = $&record_from_us"
 meas tran idd avg vdd#branch from=$&t_record to=$&t_record_end
 meas tran idd_cal avg vddc#branch from=$&t_record to=$&t_record_end
-let power_mw = -(idd + idd_cal) * v(vdd)[0] * 1e3
+let power_mw = -(idd + idd_cal) * vecmax(v(vdd)) * 1e3
 let cal_current_ua = -idd_cal * 1e6
 echo "power_mw = $&power_mw"
 echo "cal_current_ua = $&cal_current_ua"

@@ -5,8 +5,8 @@
 meas tran t_release when v(en)=0.6 rise=1
 meas tran rop_release find v(xdut.rop) at=$&t_release
 meas tran ron_release find v(xdut.ron) at=$&t_release
-let away = (abs(v(xdut.rop) - rop_release) > 0.01) + (abs(v(xdut.ron) - ron_release) > 0.01)
-let unsettled = (away > 0) * (time < t_release) * time
+let away = (abs(v(xdut.rop) - rop_release) gt 0.01) + (abs(v(xdut.ron) - ron_release) gt 0.01)
+let unsettled = (away gt 0) * (time lt t_release) * time
 let replica_settle_us = vecmax(unsettled) * 1e6
 echo "replica_settle_us = $&replica_settle_us"
 
