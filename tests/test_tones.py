@@ -21,6 +21,26 @@ def two_tone_record(fc, q, h0=1.0, record=0.5e-6, steps=20000, amplitude=0.025):
     return time, stimulus, response
 
 
+def tone_record(fc, q, frequencies, h0=1.0, delay=0.0, record=0.25e-6, steps=20000, amplitude=0.02):
+    """Stimulus and response of an ideal low-pass with a pure delay behind it."""
+    time = np.linspace(0, record, steps + 1)
+    stimulus = np.zeros_like(time)
+    response = np.zeros_like(time)
+    for frequency in frequencies:
+        gain = lowpass(frequency, fc, q, h0) * np.exp(-2j * np.pi * frequency * delay)
+        stimulus += amplitude * np.cos(2 * np.pi * frequency * time)
+        response += amplitude * abs(gain) * np.cos(2 * np.pi * frequency * time + np.angle(gain))
+    return time, stimulus, response
+
+
+@pytest.mark.xfail(strict=True, reason="the fit takes the excess phase of a delay for a lower cutoff")
+def test_delay_does_not_move_the_cutoff():
+    time, stimulus, response = tone_record(5e6, 1 / np.sqrt(2), [4e6, 8e6, 12e6], delay=1.6e-9)
+    found, q, _ = tones.cutoff(time, stimulus, response, [4e6, 8e6, 12e6], 0, 0.25e-6)
+    assert found == pytest.approx(5e6, rel=1e-3)
+    assert q == pytest.approx(1 / np.sqrt(2), rel=1e-2)
+
+
 def test_phasor_amplitude_and_phase():
     time = np.linspace(0, 1e-6, 5001)
     signal = 0.3 * np.cos(2 * np.pi * 3e6 * time - 0.7) + 0.1 * np.cos(2 * np.pi * 100e6 * time)
