@@ -1,4 +1,4 @@
-* FINCAL cal bench after the search (benches/search.sp): on with the code held for a record of two
+* FINCAL cal bench after the search (benches/search.sp): on with the code held for a record of the
 * small tones, which gives the cutoff. benches/search_result.sp follows.
 
 * The tone record runs at trtol 1, to which ngspice lowers trtol for XSPICE devices: at code 41 at
@@ -41,7 +41,7 @@ let after_done_cal_ua = -idd_cal_done * 1e6
 echo "after_done_vdd_cal_ua = $&after_done_cal_ua"
 
 * The record starts 0.15 us after cal_done, over three decay times of the filter after the last
-* trial's code step, and lasts 0.25 us, coherent with both tones. The supplies are read over it,
+* trial's code step, and lasts 0.25 us, coherent with every tone. The supplies are read over it,
 * with the replica, the comparator and the VREF string powered down.
 let t_record = t_done + 150n
 let t_record_end = t_done + 400n

@@ -2,8 +2,8 @@
 * and the logic's other pins at their values after calibration (cal_pd high) from 5 ns. scripts/calibrate.py
 * puts the kit header, the cells, the code's bits (bit0 to bit5)
 * and the circuit (benches/fincal_circuit.inc) above this text.
-* Two tones of 25 mV peak differential each, coherent over the 0.25 us record from 0.35 us,
-* which is seven decay times of the filter's ring at 5 MHz after the tones start at t = 0.
+* The small tones of the cal bench, coherent over the 0.25 us record from 0.35 us, which is seven
+* decay times of the filter's ring at 5 MHz after the tones start at t = 0.
 
 * trtol 1 as in a run with the logic: at code 41 at tt the default of 7 read the cutoff 0.39 % higher
 .option trtol=1

@@ -1,5 +1,5 @@
-* FINCAL circuit shared by the calibration and record decks: supplies, clock, the bench's two tones
-* (tone, f1, f2 from scripts/calibrate.py) and the analog top with its output load.
+* FINCAL circuit shared by the calibration and record decks: supplies, clock, the bench's tones
+* (tone, f1, f2, ... from scripts/calibrate.py) and the analog top with its output load.
 * The analog top must stay the first subcircuit instance, so every deck draws its mismatch alike.
 * Each deck sets its own integration method.
 
@@ -20,13 +20,9 @@ iib 0 ibias 10u
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 rclk clk_source clk 50
 
-* two tones, each of tone/2 peak differential
-vinp inp_source 0 dc 0.3 sin(0.3 {tone/2} {f1})
-vinp2 inp_source2 inp_source sin(0 {tone/2} {f2})
-vinn inn_source 0 dc 0.3 sin(0.3 {-tone/2} {f1})
-vinn2 inn_source2 inn_source sin(0 {-tone/2} {f2})
-rinp inp_source2 inp 100
-rinn inn_source2 inn 100
+* the bench's tones f1, f2, ..., each of tone peak differential, through 100 ohm per side
+* scripts/calibrate.py writes a sine source a side for each tone, in series from 0.3 V, here
+$TONES
 
 xdut inp inn outp outn clk ibias vref code0 code1 code2 code3 code4 code5
 + rep_rst rep_int strobe cal_pd comp vdd vdd_cal 0 fincal

@@ -1,7 +1,7 @@
 * FINCAL re-enable: en falls 50 ns after the first cal_done and rises again 30 cycles later, the
 * least low time that the README gives, so the second search starts with the replica just powered
 * up. Run outside CI by scripts/calibrate.py reenable, which puts the kit header, the cells, the
-* logic and the tones (tone, f1, f2) above this text.
+* logic and the tones (tone, f1, f2, ...) above this text.
 
 .option method=gear reltol=1e-3
 

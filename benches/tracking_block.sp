@@ -44,13 +44,17 @@ xphases x ph1 ph2 vdd 0 phase_driver
 cwph1 ph1 0 100f
 cwph2 ph2 0 100f
 
-* two tones of 25 mV peak differential each, coherent over the record
-vinp inp_source 0 dc 0.3 sin(0.3 12.5m 4meg)
-vinp2 inp_source2 inp_source sin(0 12.5m 8meg)
-vinn inn_source 0 dc 0.3 sin(0.3 -12.5m 4meg)
-vinn2 inn_source2 inn_source sin(0 -12.5m 8meg)
-rinp inp_source2 inp 100
-rinn inn_source2 inn 100
+* the response bench's tones, 20 mV peak differential each, coherent over the 0.5 us record
+vinp inp_source 0 dc 0.3 sin(0.3 10m 2meg)
+vinp2 inp_source2 inp_source sin(0 10m 4meg)
+vinp3 inp_source3 inp_source2 sin(0 10m 6meg)
+vinp4 inp_source4 inp_source3 sin(0 10m 8meg)
+vinn inn_source 0 dc 0.3 sin(0.3 -10m 2meg)
+vinn2 inn_source2 inn_source sin(0 -10m 4meg)
+vinn3 inn_source3 inn_source2 sin(0 -10m 6meg)
+vinn4 inn_source4 inn_source3 sin(0 -10m 8meg)
+rinp inp_source4 inp 100
+rinn inn_source4 inn 100
 
 xdut inp inn outp outn ap an ap an bp bn bp bn vocma vocmb iba ibb ph1 ph2 vdd 0 biquad
 
@@ -110,7 +114,7 @@ echo "r2_ohms = $r2_ohms"
 echo "c_farads = $c_farads"
 
 save inp inn outp outn ph1 ph2
-tran 20p 0.6u 0 50p
+tran 20p 0.85u 0 50p
 wrdata tracking.dat v(inp) v(inn) v(outp) v(outn) v(ph1) v(ph2)
 rusage everything
 .endc

@@ -4,7 +4,7 @@ signoff runs this as the command of the cal and im3 benches, once for each corne
 sample. Each bench runs its own search, the whole circuit with the calibration logic in d_cosim
 from the release of en to cal_done (benches/search.sp), and then:
 
-- cal goes on in the same run with the code held (benches/cal.sp) and records two small tones,
+- cal goes on in the same run with the code held (benches/cal.sp) and records three small tones,
   which give the cutoff. The run also prints the calibration time, the replica's figures and the
   supplies with en low and after power-down.
 - im3 stops the search 20 ns after cal_done (benches/im3_search.sp) and records two large tones in
@@ -31,8 +31,14 @@ import wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# The calibration runs with the cal record's small tones at the input, in both benches.
-SMALL_TONES = {"tone": 25e-3, "f1": 4e6, "f2": 8e6}
+# The calibration runs with the cal record's small tones at the input: three of 20 mV peak
+# differential on the 4 MHz grid of the 0.25 us record, which is as few as the fit of fc, Q and H0
+# takes. A 2 MHz grid would need a 0.5 us record, and every calibration would run 0.25 us longer
+# at trtol 1.
+SMALL_TONES = {"tone": 20e-3, "frequencies": (4e6, 8e6, 12e6)}
+# im3's search keeps the two small tones that its figures were taken with. The search does not
+# read the input, so its code does not rest on them.
+IM3_SEARCH_TONES = {"tone": 25e-3, "frequencies": (4e6, 8e6)}
 SEARCH_FIGURES = ("cal_time_us", "code", "ramp_v", "ramp_ratio_8_16", "replica_low_v",
                   "en_low_vdd_ua", "en_low_vdd_cal_ua", "after_done_vdd_cal_ua")
 BENCHES = {
@@ -45,10 +51,10 @@ BENCHES = {
         "search_figures": SEARCH_FIGURES,
     },
     "im3": {
-        "calibration": {**SMALL_TONES, "parts": ("benches/search.sp", "benches/im3_search.sp",
-                                                 "benches/search_result.sp"),
+        "calibration": {**IM3_SEARCH_TONES, "parts": ("benches/search.sp", "benches/im3_search.sp",
+                                                      "benches/search_result.sp"),
                         "trtol": ("Override trtol to 3",)},
-        "tone": 250e-3, "f1": 2e6, "f2": 3e6, "record": "benches/im3_record.sp", "data": "im3.dat",
+        "tone": 250e-3, "frequencies": (2e6, 3e6), "record": "benches/im3_record.sp", "data": "im3.dat",
         "window": (0.35e-6, 1.35e-6), "measure": "im3", "figures": ("out_stage_min_ua",),
         "search_figures": ("cal_time_us", "code"),
     },
@@ -86,14 +92,43 @@ def read_text(path):
         return stream.read()
 
 
+def tone_parameters(stimulus):
+    """The deck parameters of a stimulus: tone, the peak differential of each, and f1, f2, ..."""
+    parameters = {"tone": stimulus["tone"]}
+    parameters.update({f"f{index}": frequency for index, frequency in enumerate(stimulus["frequencies"], 1)})
+    return parameters
+
+
+def tone_sources(count):
+    """A sine source on each side for each of tones f1 to f{count}, in series from 0.3 V, and 100 ohm."""
+    lines = []
+    for side, sign in (("p", ""), ("n", "-")):
+        lines.append(f"vin{side} in{side}_source 0 dc 0.3 sin(0.3 {{{sign}tone/2}} {{f1}})")
+        for index in range(2, count + 1):
+            previous = f"in{side}_source{index - 1}" if index > 2 else f"in{side}_source"
+            lines.append(f"vin{side}{index} in{side}_source{index} {previous} sin(0 {{{sign}tone/2}} {{f{index}}})")
+    last = f"{count}" if count > 1 else ""
+    lines += [f"rinp inp_source{last} inp 100", f"rinn inn_source{last} inn 100"]
+    return "\n".join(lines)
+
+
 def compose(title, parameters, parts):
-    """A deck: the kit header and the cells from signoff, parameters, then the bench's own text."""
+    """A deck: the kit header and the cells from signoff, parameters, then the bench's own text,
+    with the sources of the tones f1, f2, ... of the parameters in place of $TONES."""
     lines = [f"* {title}",
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
+    count = 0
+    while f"f{count + 1}" in parameters:
+        count += 1
     for part in parts:
-        lines.append(read_text(os.path.join(ROOT, part)).replace("$ROOT", ROOT))
+        text = read_text(os.path.join(ROOT, part)).replace("$ROOT", ROOT)
+        if "$TONES" in text:
+            if not count or "tone" not in parameters:
+                raise RunError(f"{part} places tones, and the bench gives none")
+            text = text.replace("$TONES", tone_sources(count))
+        lines.append(text)
     return "\n".join(lines) + "\n"
 
 
@@ -135,8 +170,7 @@ def search(calibration, directory):
     library = os.path.join(ROOT, LIBRARY)
     if not os.path.isfile(library):
         raise RunError(f"{library}: no such file; make cosim builds the logic")
-    stimulus = {name: calibration[name] for name in ("tone", "f1", "f2")}
-    deck = compose("FINCAL calibration", stimulus, [LOGIC, CIRCUIT, *calibration["parts"]])
+    deck = compose("FINCAL calibration", tone_parameters(calibration), [LOGIC, CIRCUIT, *calibration["parts"]])
     figures, _ = simulate("calibration", deck, directory)
     text = read_text(os.path.join(directory, "calibration.log"))
     for line in calibration["trtol"]:
@@ -185,9 +219,9 @@ def run(bench):
         figures["first_code"] = found_code(calibrated["first_code"])
 
     if "record" in settings:
-        stimulus = {name: settings[name] for name in ("tone", "f1", "f2")}
         bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
-        record, _ = simulate("record", compose(f"FINCAL {bench} record at code {code}", {**stimulus, **bits},
+        record, _ = simulate("record", compose(f"FINCAL {bench} record at code {code}",
+                                               {**tone_parameters(settings), **bits},
                                                [CIRCUIT, settings["record"]]), directory)
         window = settings["window"]
     else:
@@ -202,7 +236,7 @@ def run(bench):
     columns = wrdata.read(path)
     time = wrdata.column(columns, "time", path)
     output = tones.differential(columns, "v(outp),v(outn)", path)
-    frequencies = [settings["f1"], settings["f2"]]
+    frequencies = settings["frequencies"]
     if settings["measure"] == "cutoff":
         source = tones.differential(columns, "v(inp),v(inn)", path)
         fc, q, h0 = tones.cutoff(time, source, output, frequencies, *window)

@@ -12,7 +12,7 @@ BAND_HZ = (1.0e5, 5.0e6)
 
 
 def natural_frequency(frequency, response, path=""):
-    """f0 of a second-order low-pass fitted as H(f) (1 - a f^2 + j b f) = H0, so f0 = 1/sqrt(a).
+    """f0 of a second-order low-pass from the magnitude of its response (tones.natural_frequency).
 
     Only the points within 10 dB of the DC gain are fitted, so the OTA and pad poles far above
     the cutoff do not pull the result.

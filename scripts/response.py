@@ -17,8 +17,9 @@ CODES = (0, 32, 63)
 # settling before each code's replica sequence and tone record (benches/response.sp)
 LEADS = {0: 0.45e-6, 32: 0.0, 63: 0.0}
 DECK = "benches/response.sp"
-STIMULUS = {"tone": 25e-3, "f1": 4e6, "f2": 8e6}
-TONES = (4e6, 8e6)
+# Code 0 sits near 2 MHz at the slow corners, so the tones start there, on the 2 MHz grid of a
+# 0.5 us record. The cal bench's 4 MHz grid read its cutoff 11 % low at tt.
+STIMULUS = {"tone": 20e-3, "frequencies": (2e6, 4e6, 6e6, 8e6)}
 R1 = 1.5e3
 C = 13.3e-12
 PERIOD = 10e-9
@@ -59,7 +60,7 @@ def measure_code(columns, path, window, ramp_times, beta_time, replica_ratio):
     time = wrdata.column(columns, "time", path)
     stimulus = tones.differential(columns, "v(inp),v(inn)", path)
     response = tones.differential(columns, "v(outp),v(outn)", path)
-    fc, q, _ = tones.cutoff(time, stimulus, response, TONES, *window)
+    fc, q, _ = tones.cutoff(time, stimulus, response, STIMULUS["frequencies"], *window)
     m = phase_duty(time, wrdata.column(columns, "v(xdut.ph1)", path), *window)
 
     replica = tones.differential(columns, "v(xdut.rop),v(xdut.ron)", path)
@@ -94,8 +95,8 @@ def simulate(directory):
         folder = os.path.join(directory, f"code{code}")
         os.makedirs(folder, exist_ok=True)
         bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
-        deck = calibrate.compose(f"FINCAL response at code {code}", {**STIMULUS, **bits, "lead": LEADS[code]},
-                                 [calibrate.CIRCUIT, DECK])
+        parameters = {**calibrate.tone_parameters(STIMULUS), **bits, "lead": LEADS[code]}
+        deck = calibrate.compose(f"FINCAL response at code {code}", parameters, [calibrate.CIRCUIT, DECK])
         path = os.path.join(folder, "response.sp")
         with open(path, "w") as stream:
             stream.write(deck)
@@ -142,7 +143,7 @@ def main():
     parser = argparse.ArgumentParser(description="Response bench: codes 0, 32 and 63 simulated and measured.")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="where the runs go (default $SIGNOFF_DIR)")
     parser.add_argument("--measure-only", action="store_true", help="measure the records already in --folder")
-    parser.add_argument("--window", default="0.2e-6,0.45e-6", help="start,stop of the tone record after the lead, s")
+    parser.add_argument("--window", default="0.2e-6,0.7e-6", help="start,stop of the tone record after the lead, s")
     parser.add_argument("--ramp", default="99e-9,265e-9", help="times before and after the replica's 16 periods, after the lead")
     # Read beta*VREF in the reset, before 90 ns. Just after the reset the preset gates pull the
     # string, and at slow_hot it read 11 % low 5 ns later.

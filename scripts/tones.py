@@ -1,10 +1,16 @@
-"""Tone phasors of transient records, the two-tone cutoff fit and IM3."""
+"""Tone phasors of transient records, the cutoff of a low-pass and IM3."""
 
 import argparse
 
 import numpy as np
 
 import wrdata
+
+# largest departures from the fitted low-pass: |H| relative, and excess phase in radians
+MISFIT = 0.02
+EXCESS_PHASE = np.radians(30)
+# fc within this factor of the tones, and Q between its inverse and itself
+REACH = 4.0
 
 
 def phasors(time, signal, frequencies, start, stop):
@@ -30,30 +36,60 @@ def phasors(time, signal, frequencies, start, stop):
 
 
 def natural_frequency(frequencies, responses):
-    """Fit H (1 - a f^2 + j b f) = H0 with H0 real; returns (fc, q, h0)."""
+    """Natural frequency, Q and DC gain of a second-order low-pass from its response at three or
+    more tones; returns (fc, q, h0).
+
+    The fit uses magnitudes only, so excess phase (a delay or a far pole) does not move fc:
+    |H|^-2 = (1 - f^2/fc^2)^2 / H0^2 + f^2 / (fc Q H0)^2 is a quadratic in f^2, fitted for
+    equal relative error at every tone. The phases then give the sign of H0 and must be those
+    of a low-pass.
+    """
     frequencies, responses = np.asarray(frequencies, float), np.asarray(responses, complex)
-    if len(frequencies) < 2 or len(frequencies) != len(responses):
-        raise wrdata.MeasureError("the fit needs at least two tones, each with its response")
+    if len(frequencies) != len(responses):
+        raise wrdata.MeasureError(f"{len(frequencies)} tones against {len(responses)} responses")
+    if len(frequencies) < 3 or len(set(frequencies)) != len(frequencies) or np.any(frequencies <= 0):
+        raise wrdata.MeasureError("the fit needs three or more distinct tones above DC")
     if not np.all(np.isfinite(responses)) or np.any(np.abs(responses) == 0):
         raise wrdata.MeasureError("a tone has no response")
 
-    # a f^2 H - b (j f H) + H0 = H in MHz, split into real and imaginary rows
-    scaled = frequencies / 1e6
-    rows = np.column_stack([scaled ** 2 * responses, -1j * scaled * responses, np.ones(len(responses))])
-    matrix = np.vstack([rows.real, rows.imag])
-    target = np.concatenate([responses.real, responses.imag])
-    (a, b, h0), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if a <= 0:
-        raise wrdata.MeasureError("the response does not fit a second-order low-pass (a <= 0)")
-    fc = 1e6 / np.sqrt(a)
-    b /= 1e6
-    return fc, 1.0 / (b * fc) if b != 0 else float("inf"), h0
+    # c0 + c1 y + c2 y^2 = |H|^-2 with y in MHz^2, each row divided by its own |H|^-2
+    squared = (frequencies / 1e6) ** 2
+    inverse = np.abs(responses) ** -2.0
+    rows = np.column_stack([np.ones_like(squared), squared, squared ** 2]) / inverse[:, None]
+    (c0, c1, c2), *_ = np.linalg.lstsq(rows, np.ones_like(squared), rcond=None)
+    damping = c1 / np.sqrt(c0 * c2) + 2 if c0 > 0 and c2 > 0 else -1.0
+    if damping <= 0:
+        raise wrdata.MeasureError("the magnitudes fit no second-order low-pass")
+    fc = 1e6 * (c0 / c2) ** 0.25
+    q = 1 / np.sqrt(damping)
+    gain = 1 / np.sqrt(c0)
+
+    # A first-order response fits as fc far above the tones with Q near 0.
+    if not (min(frequencies) / REACH <= fc <= REACH * max(frequencies) and 1 / REACH <= q <= REACH):
+        raise wrdata.MeasureError(f"the fit gives fc {fc:.4g} Hz and Q {q:.3g}, out of the tones' reach")
+
+    shape = 1 / (1 - (frequencies / fc) ** 2 + 1j * frequencies / (fc * q))
+    misfit = np.max(np.abs(gain * np.abs(shape) / np.abs(responses) - 1))
+    if misfit > MISFIT:
+        raise wrdata.MeasureError(f"the magnitudes depart {100 * misfit:.1f} % from the fitted low-pass")
+    excess = np.angle(responses / shape)
+    if np.all(np.abs(excess) < EXCESS_PHASE):
+        sign = 1.0
+    elif np.all(np.abs(excess) > np.pi - EXCESS_PHASE):
+        sign = -1.0
+    else:
+        raise wrdata.MeasureError(f"the phases depart up to {np.degrees(np.max(np.abs(excess))):.0f} degrees "
+                                  "from the fitted low-pass")
+    return fc, q, sign * gain
 
 
 def cutoff(time, stimulus, response, tones, start, stop):
-    """Natural frequency of a low-pass from two or more coherent tones."""
-    gains = phasors(time, response, tones, start, stop) / phasors(time, stimulus, tones, start, stop)
-    return natural_frequency(tones, gains)
+    """Natural frequency, Q and DC gain of a low-pass from three or more coherent tones."""
+    inputs = phasors(time, stimulus, tones, start, stop)
+    weakest = np.argmin(np.abs(inputs))
+    if abs(inputs[weakest]) < 0.1 * np.max(np.abs(inputs)):
+        raise wrdata.MeasureError(f"the stimulus has no tone at {tones[weakest]:g} Hz")
+    return natural_frequency(tones, phasors(time, response, tones, start, stop) / inputs)
 
 
 def im3(time, response, tones, start, stop):

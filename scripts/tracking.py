@@ -17,10 +17,10 @@ import wrdata
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = {"biquad": os.path.join(ROOT, "benches", "tracking_block.sp"),
          "replica": os.path.join(ROOT, "benches", "tracking_replica.sp")}
-TONES = (4e6, 8e6)
+TONES = response.STIMULUS["frequencies"]
 PERIOD = 10e-9
 SETTLE = 0.35e-6
-RECORD = 0.25e-6
+RECORD = 0.5e-6
 SWITCH_OHMS = {"xs1": 58.0, "xs2": 232.0}
 REPLICA_G = 0.125
 RAMP_WINDOW = (328e-9, 448e-9)
@@ -101,7 +101,7 @@ foreach phase 1 2
     alter vph1 dc = 0
     alter vph2 dc = $supply_volts
   end
-  ac lin 3 4meg 8meg
+  ac lin 4 2meg 8meg
   wrdata static_ph{$phase}.dat v(inp) v(inn) v(outp) v(outn)
 end
 .endc
@@ -373,7 +373,7 @@ def measure_static(folder, name, unit_ohms, c_farads):
         rows = [int(np.argmin(np.abs(frequency - tone))) for tone in TONES]
         stimulus = tones.differential(columns, "v(inp),v(inn)", path)[rows]
         output = tones.differential(columns, "v(outp),v(outn)", path)[rows]
-        fc, _, _ = tones.natural_frequency(TONES, output / stimulus)
+        fc, _, _ = tones.natural_frequency(frequency[rows], output / stimulus)
         reference = design_fc(m, unit_ohms + SWITCH_OHMS["xs1"], c_farads)
         found[f"m{int(100 * m)}_fc_mhz"] = fc / 1e6
         found[f"m{int(100 * m)}_loss_pct"] = 100 * (fc / reference - 1)

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import calibrate
@@ -57,7 +58,7 @@ def fake_ngspice(monkeypatch, tmp_path, log):
     monkeypatch.setenv("PATH", f"{script.parent}:/usr/bin:/bin")
 
 
-CALIBRATION = {"tone": 25e-3, "f1": 4e6, "f2": 8e6, "parts": (), "trtol": ("Override trtol to 3",)}
+CALIBRATION = {"tone": 20e-3, "frequencies": (4e6, 8e6, 12e6), "parts": (), "trtol": ("Override trtol to 3",)}
 
 
 def search_setup(monkeypatch, tmp_path):
@@ -107,3 +108,83 @@ def test_failed_search_is_an_error(monkeypatch, tmp_path):
     with pytest.raises(calibrate.RunError, match="no such model"):
         calibrate.search(CALIBRATION, str(folder))
 
+
+
+def test_two_tones_keep_the_im3_sources():
+    assert calibrate.tone_sources(2).splitlines() == [
+        "vinp inp_source 0 dc 0.3 sin(0.3 {tone/2} {f1})",
+        "vinp2 inp_source2 inp_source sin(0 {tone/2} {f2})",
+        "vinn inn_source 0 dc 0.3 sin(0.3 {-tone/2} {f1})",
+        "vinn2 inn_source2 inn_source sin(0 {-tone/2} {f2})",
+        "rinp inp_source2 inp 100",
+        "rinn inn_source2 inn 100"]
+
+
+def test_three_tones_in_series():
+    lines = calibrate.tone_sources(3).splitlines()
+    assert "vinp3 inp_source3 inp_source2 sin(0 {tone/2} {f3})" in lines
+    assert "vinn3 inn_source3 inn_source2 sin(0 {-tone/2} {f3})" in lines
+    assert lines[-2:] == ["rinp inp_source3 inp 100", "rinn inn_source3 inn 100"]
+
+
+def test_small_tones_are_small_and_coherent_over_the_record():
+    assert calibrate.SMALL_TONES["tone"] <= 25e-3
+    for frequency in calibrate.SMALL_TONES["frequencies"]:
+        cycles = frequency * calibrate.BENCHES["cal"]["record_us"] * 1e-6
+        assert cycles == pytest.approx(round(cycles)) and cycles >= 1
+
+
+def composing(monkeypatch, tmp_path, text):
+    monkeypatch.setattr(calibrate, "ROOT", str(tmp_path))
+    (tmp_path / "circuit.inc").write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+
+def test_compose_places_the_tones(monkeypatch, tmp_path):
+    composing(monkeypatch, tmp_path, "* tones\n$TONES\nxdut inp inn\n")
+    deck = calibrate.compose("title", calibrate.tone_parameters(calibrate.SMALL_TONES), ["circuit.inc"])
+    assert ".param f3=12000000.0" in deck
+    assert "$TONES" not in deck
+    assert "rinn inn_source3 inn 100\nxdut inp inn" in deck
+
+
+def test_compose_without_tones_is_an_error(monkeypatch, tmp_path):
+    composing(monkeypatch, tmp_path, "$TONES\n")
+    with pytest.raises(calibrate.RunError, match="gives none"):
+        calibrate.compose("title", {"bit0": 1}, ["circuit.inc"])
+
+
+def cal_record(path, fc, delay):
+    """A cal.dat of an ideal low-pass with a delay, over the cal bench's record from 1.55 us."""
+    time = np.linspace(1.5e-6, 1.81e-6, 31001)
+    stimulus = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for frequency in calibrate.SMALL_TONES["frequencies"]:
+        ratio = frequency / fc
+        gain = np.exp(-2j * np.pi * frequency * delay) / (1 - ratio ** 2 + 1j * ratio * np.sqrt(2))
+        phase = 2 * np.pi * frequency * time
+        stimulus += calibrate.SMALL_TONES["tone"] * np.cos(phase)
+        output += calibrate.SMALL_TONES["tone"] * abs(gain) * np.cos(phase + np.angle(gain))
+    table = np.column_stack([time, 0.3 + stimulus / 2, 0.3 - stimulus / 2, 0.45 + output / 2, 0.45 - output / 2])
+    np.savetxt(path, table, header="time v(inp) v(inn) v(outp) v(outn)", comments=" ")
+
+
+def test_cal_reads_the_cutoff_through_a_delay(monkeypatch, tmp_path, capsys):
+    folder = search_setup(monkeypatch, tmp_path)
+    for part in calibrate.BENCHES["cal"]["calibration"]["parts"]:
+        (tmp_path / part).write_text("* part\n")
+    cal_record(tmp_path / "cal.dat", 5.1e6, 1.6e-9)
+    log = ("Override trtol to 3\\nReducing trtol to 1\\ncode = 42\\nrecord_from_us = 1.55\\n" +
+           "".join(f"{name} = 1\\n" for name in calibrate.SEARCH_FIGURES if name != "code") +
+           "power_mw = 3.8\\ncal_current_ua = 0.02\\n")
+    fake_ngspice(monkeypatch, tmp_path, log)
+    script = tmp_path / "bin" / "ngspice"
+    script.write_text(script.read_text() + f"cp {tmp_path}/cal.dat .\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    calibrate.run("cal")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["code"] == "42"
+    assert float(printed["fc_mhz"]) == pytest.approx(5.1, rel=1e-3)
+    assert float(printed["fc_error_pct"]) == pytest.approx(2.0, abs=0.1)
+    assert float(printed["q"]) == pytest.approx(1 / np.sqrt(2), rel=1e-2)

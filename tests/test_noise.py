@@ -36,11 +36,10 @@ def test_natural_frequency_of_a_second_order_response():
     assert noise.natural_frequency(RESPONSE_F, low_pass(RESPONSE_F, 7.4e6, 0.72)) == pytest.approx(7.4e6, rel=1e-4)
 
 
-def test_far_pole_reads_as_a_lower_cutoff():
-    # a far pole fp turns a = 1/f0^2 into a + b/fp, with b = 1/(Q f0)
-    a, b, fp = 1 / 7.4**2, 1 / (0.72 * 7.4), 300.0
-    response = low_pass(RESPONSE_F, 7.4e6, 0.72, far_pole=fp * 1e6)
-    assert noise.natural_frequency(RESPONSE_F, response) == pytest.approx(1e6 / np.sqrt(a + b / fp), rel=2e-3)
+def test_far_pole_barely_moves_the_cutoff():
+    # The fit reads magnitudes, and a pole at 300 MHz takes 0.06 % off |H| at 10 MHz.
+    response = low_pass(RESPONSE_F, 7.4e6, 0.72, far_pole=300e6)
+    assert noise.natural_frequency(RESPONSE_F, response) == pytest.approx(7.4e6, rel=1e-3)
 
 
 def test_response_that_never_falls_fails():

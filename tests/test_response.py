@@ -76,3 +76,36 @@ def test_record_without_replica_fails():
     columns = {"time": np.linspace(0, 1e-6, 11), "v(inp)": np.zeros(11)}
     with pytest.raises(wrdata.MeasureError, match="no column"):
         response.measure_code(columns, "r.dat", (0.3e-6, 0.8e-6), (99e-9, 265e-9), 95e-9, 1.25)
+
+
+def test_tones_are_small_and_coherent_over_the_record():
+    assert response.STIMULUS["tone"] <= 25e-3
+    for frequency in response.STIMULUS["frequencies"]:
+        cycles = frequency * 0.5e-6
+        assert cycles == pytest.approx(round(cycles)) and cycles >= 1
+
+
+def code_record(fc, delay, duty_cycle=0.5, stop=0.7e-6, steps=70001):
+    """Columns of a response record: an ideal low-pass with a delay, phase 1 and the replica."""
+    time = np.linspace(0, stop, steps)
+    stimulus = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for frequency in response.STIMULUS["frequencies"]:
+        ratio = frequency / fc
+        gain = np.exp(-2j * np.pi * frequency * delay) / (1 - ratio ** 2 + 1j * ratio * np.sqrt(2))
+        stimulus += 0.02 * np.cos(2 * np.pi * frequency * time)
+        output += 0.02 * abs(gain) * np.cos(2 * np.pi * frequency * time + np.angle(gain))
+    _, phase = square(duty_cycle, stop, steps)
+    ramp = np.clip((time - 100e-9) / 160e-9, 0, 1) * 0.8
+    return {"time": time, "v(inp)": 0.3 + stimulus / 2, "v(inn)": 0.3 - stimulus / 2,
+            "v(outp)": 0.45 + output / 2, "v(outn)": 0.45 - output / 2, "v(xdut.ph1)": phase,
+            "v(xdut.rop)": 0.4 + ramp / 2, "v(xdut.ron)": 0.4 - ramp / 2,
+            "v(xdut.betap)": np.full_like(time, 0.5), "v(xdut.betan)": np.full_like(time, 0.4)}
+
+
+@pytest.mark.parametrize("fc", [2.3e6, 4.6e6])
+def test_code_cutoff_through_a_delay(fc):
+    found = response.measure_code(code_record(fc, 1.6e-9), "r.dat", (0.2e-6, 0.7e-6), (99e-9, 265e-9), 85e-9, 1.174)
+    assert found["fc"] == pytest.approx(fc, rel=1e-3)
+    assert found["q"] == pytest.approx(1 / np.sqrt(2), rel=1e-2)
+    assert found["duty"] == pytest.approx(0.5, abs=2e-3)
