@@ -18,7 +18,8 @@ CODES = (0, 32, 63)
 LEADS = {0: 0.45e-6, 32: 0.0, 63: 0.0}
 DECK = "benches/response.sp"
 # Code 0 sits near 2 MHz at the slow corners, so the tones start there, on the 2 MHz grid of a
-# 0.5 us record. The cal bench's 4 MHz grid read its cutoff 11 % low at tt.
+# 0.5 us record. With every tone above its cutoff, on the cal bench's 4 MHz grid, code 0 read 11 %
+# low at tt in a development record.
 STIMULUS = {"tone": 20e-3, "frequencies": (2e6, 4e6, 6e6, 8e6)}
 R1 = 1.5e3
 C = 13.3e-12

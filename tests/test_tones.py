@@ -14,7 +14,7 @@ def lowpass(frequency, fc, q, h0=1.0):
 
 def tone_record(fc, q, frequencies, h0=1.0, delay=0.0, record=0.25e-6, steps=20000, amplitude=0.02,
                 pole=None, noise=0.0, shape=None):
-    """Stimulus and response of an ideal low-pass with a pure delay behind it."""
+    """Stimulus and response of an ideal low-pass, or of shape, with a delay and a far pole behind it."""
     time = np.linspace(0, record, steps + 1)
     stimulus = np.zeros_like(time)
     response = np.zeros_like(time)
@@ -155,7 +155,7 @@ def flat(frequency):
 @pytest.mark.parametrize("frequencies, record", BENCHES)
 @pytest.mark.parametrize("shape", [highpass, bandpass, first_order, third_order, flat])
 def test_no_low_pass_fails(frequencies, record, shape):
-    time, stimulus, response = tone_record(0, 0, frequencies, record=record, shape=shape)
+    time, stimulus, response = tone_record(None, None, frequencies, record=record, shape=shape)
     with pytest.raises(wrdata.MeasureError):
         tones.cutoff(time, stimulus, response, frequencies, 0, record)
 
@@ -174,7 +174,6 @@ def test_a_tone_off_the_low_pass_fails():
 
 
 def test_tone_without_response_fails():
-    time, stimulus, _ = tone_record(5e6, BUTTERWORTH, [4e6, 8e6, 12e6])
     with pytest.raises(wrdata.MeasureError, match="no response"):
         tones.natural_frequency([4e6, 8e6, 12e6], [0.8, 0.3, 0.0])
 
