@@ -24,7 +24,7 @@ vci5 code_in5 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd en cal_done rep_int code0 code1 code2 code3 code4 code5 xdut.rop xdut.ron vdd#branch vddc#branch
+save vdd en cal_done rep_int code0 code1 code2 code3 code4 code5 xdut.rop xdut.ron xdut.vocmr vdd#branch vddc#branch
 save inp inn outp outn
 
 * The search runs at xtrtol 3, which found the same code as trtol 1 at tt (README, CPU), and stops
