@@ -112,7 +112,7 @@ scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches 
 | cal | scripts/calibrate.py runs benches/search.sp with benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with two 25 mV tones at 4 and 8 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct, power_mw, cal_current_ua, supply currents with en low |
 | im3 | scripts/calibrate.py runs its own search (benches/search.sp with benches/im3_search.sp, stopped 20 ns after cal_done), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
 | response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, the three runs side by side: 0.9 us for code 0 (0.45 us of settling first), 0.45 us for the others | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
-| duty | the duty generator alone at all 64 codes | duty_min_pct, duty_max_pct, steps |
+| duty | the duty generator at all 64 codes, fed from the bias block's ibd mirror and loaded by the biquad's switch gates, the replica's gates and the phase wiring as in the top | duty_min_pct, duty_max_pct, steps, ibd_ua, idd_ua, bias_idd_ua |
 | comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
 | noise | the biquad in static phase 1 and phase 2 (.noise), weighted by the duty for 5.0 MHz | vn_in_uvrms |
 | stability | the biquad's and the replica's OTA loops, DM and CM, in static phases and in the replica's reset, power-up reset and ramp | pm_min_deg and every loop's margin |
