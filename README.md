@@ -68,7 +68,7 @@ The machine needs ngspice 45, Verilator, Magic, Netgen, KLayout, `signoff` and t
 | `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset, charge preset with floating preset capacitors during the ramp, power-up flag; OTA outputs as probe ports |
 | `replica_ota` | cells/replica_ota.spice | the replica's OTA: the biquad's core with its class-AB gates clamped in power-down and its slow nodes shorted in the first reset after a power-down |
 | `strongarm` | cells/strongarm.spice | threshold storage, two preamplifier stages, StrongARM latch, SR output latch, power-down |
-| `bias` | cells/bias.spice | IBIAS mirrors, the fixed VOCM levels and the 18-unit VREF string |
+| `bias` | cells/bias.spice | IBIAS mirrors (the delay line's cascoded), the fixed VOCM levels and the 18-unit VREF string |
 | `and_gate`, `transmission_gate`, `logic_buffer` | cells/ | small gates of the replica's control and the logic pins |
 | `fincal` | cells/fincal.spice | the analog top |
 | `fincal_cal` | rtl/fincal_cal.sv | the SAR sequence, code hold and bypass |

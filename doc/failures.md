@@ -240,6 +240,11 @@ The first stopped delay line put PMOS switches in the starving path of stages 10
 - Failed: the whole circuit's operating point at slow_cold failed (gmin and source stepping both, then the transient fallback) in the cal bench with the 292-device duty generator, and with integrator A's reduced extraction.
 - Fix: 1 Tohm from every node to ground (.option rshunt=1e12) in the whole-circuit decks, as the stability bench already had; an operating-point deck of the failed run then converged by source stepping (development runs of 2026-12-25).
 
+### The delay line's bias sink ran the line fast at fast_cold
+- Failed: fed from the bias block as the top feeds it, the duty bench read 24.29 to 74.70 % at fast_cold, short of 75 %, and 27.95 to 71.15 % at ff, 1.32 V, 85 C with wcs passives. With the ideal 10 uA sink that the bench used before, fast_cold read 20.33 to 78.92 %.
+- Cause: the ibd mirror's drain sits on the line's bias node, 0.41 to 0.82 V up, while the reference diode sits at 0.33 to 0.44 V. With about 3.5 uA/V of output conductance the mirror sank 11.49 uA at fast_cold, 10.67 uA at tt and 9.88 uA at slow_cold. The injector takes a nearly fixed share of that current, so at fast_cold the line's diode carried 2.08 uA in place of 1.13 uA (operating point with the clock stopped), and every starving source with it.
+- Fix: a cascode on the ibd sink. Its gate comes from a stack of a diode like the reference under a diode like the cascode, fed 2.5 uA by a copy of the VOCM branch's PMOS diode, so the mirror's drain sits within 20 mV of the reference diode wherever the line's node leaves room. The sink gives 9.78 to 10.04 uA over the locked corners and the crossings, and the bench reads 20.45 to 78.70 % at fast_cold. At the slow corners the line's node sits below the stack, and the mirror gets 9.82 and 9.78 uA there against 9.99 and 9.88 uA before. The bias block draws 2.84 uA more on vdd at tt, and the generator 1.5 uA less.
+
 ## Comparator
 
 ### Kickback turned into offset by the input switches
