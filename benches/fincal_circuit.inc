@@ -9,10 +9,9 @@
 * source stepping both) with the 292-device duty generator, and with integrator A's reduced extraction.
 .option rshunt=1e12
 
-* Supplies and references. The supplies ramp from 0 V over supply_ramp where a bench sets it,
-* and stand at vdd from t = 0 where it is 0.
-vdd vdd 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {supply_ramp + 1p} {vdd})
-vddc vdd_cal 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {supply_ramp + 1p} {vdd})
+* Supplies and references. scripts/calibrate.py writes the supplies here, at vdd, or ramped from 0 V
+* where a bench ramps them.
+$SUPPLIES
 vref vref_source 0 0.9
 rref vref_source vref 10
 iib 0 ibias 10u

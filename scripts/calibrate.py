@@ -123,14 +123,25 @@ def tone_sources(count):
     return "\n".join(lines)
 
 
+def supply_sources(ramp):
+    """vdd and vdd_cal at vdd, or rising from 0 V over ramp seconds.
+
+    Source stepping failed the whole circuit's operating point at fast_cold with piecewise-linear
+    supplies that stood at vdd from t = 0, so supplies that do not ramp are plain DC sources.
+    """
+    if ramp <= 0:
+        return "vdd vdd 0 {vdd}\nvddc vdd_cal 0 {vdd}"
+    return f"vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})\nvddc vdd_cal 0 pwl(0 0 {ramp:g} {{vdd}})"
+
+
 def compose(title, parameters, parts):
     """A deck: the kit header and the cells from signoff, parameters, then the bench's own text,
-    with the sources of the tones f1, f2, ... of the parameters in place of $TONES. The supplies
-    stand at vdd from t = 0 unless the parameters give them a ramp."""
+    with the sources of the tones f1, f2, ... of the parameters in place of $TONES, and the supplies
+    in place of $SUPPLIES."""
     lines = [f"* {title}",
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}"]
-    lines += [f".param {name}={value}" for name, value in {"supply_ramp": 0, **parameters}.items()]
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
     count = 0
     while f"f{count + 1}" in parameters:
         count += 1
@@ -140,6 +151,7 @@ def compose(title, parameters, parts):
             if not count or "tone" not in parameters:
                 raise RunError(f"{part} places tones, and the bench gives none")
             text = text.replace("$TONES", tone_sources(count))
+        text = text.replace("$SUPPLIES", supply_sources(parameters.get("supply_ramp", 0)))
         lines.append(text)
     return "\n".join(lines) + "\n"
 

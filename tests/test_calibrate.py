@@ -188,3 +188,9 @@ def test_cal_reads_the_cutoff_through_a_delay(monkeypatch, tmp_path, capsys):
     assert float(printed["fc_mhz"]) == pytest.approx(5.1, rel=1e-3)
     assert float(printed["fc_error_pct"]) == pytest.approx(2.0, abs=0.1)
     assert float(printed["q"]) == pytest.approx(1 / np.sqrt(2), rel=1e-2)
+
+
+def test_supplies_stand_at_vdd_unless_ramped():
+    assert calibrate.supply_sources(0) == "vdd vdd 0 {vdd}\nvddc vdd_cal 0 {vdd}"
+    ramped = calibrate.supply_sources(20e-9).splitlines()
+    assert ramped == ["vdd vdd 0 pwl(0 0 2e-08 {vdd})", "vddc vdd_cal 0 pwl(0 0 2e-08 {vdd})"]

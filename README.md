@@ -65,15 +65,15 @@ The machine needs ngspice 45, Verilator, Magic, Netgen, KLayout, `signoff` and t
 | `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping, feedback and isolation; each OTA output is a port apart from the network it drives, for the stability bench's probes |
 | `delay_line` | cells/delay_line.spice | 32 stages of two equal inverters, both starved from ib; stages k and k+16 share their starving sources; the muxes read the middle nodes r1 to r4 and every fourth tap |
 | `duty_gen` | cells/duty_gen.spice | delay line, a buffer on each tap read, a 4-way fine mux and an 8-way coarse mux whose taps are s + 0.5 stages apart, majority gate, non-overlap and switch drivers; 292 MOSFETs |
-| `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset, charge preset with floating preset capacitors during the ramp, power-up flag; OTA outputs as probe ports |
-| `replica_ota` | cells/replica_ota.spice | the replica's OTA: the biquad's core with its class-AB gates clamped in power-down and its slow nodes shorted in the first reset after a power-down |
+| `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset, charge preset with floating preset capacitors during the ramp, its OTA's slow nodes shorted in reset while the logic holds wake; OTA outputs as probe ports |
+| `replica_ota` | cells/replica_ota.spice | the replica's OTA: the biquad's core with its class-AB gates clamped in power-down and its slow nodes shorted while settle is high |
 | `strongarm` | cells/strongarm.spice | threshold storage, two preamplifier stages, StrongARM latch, SR output latch, power-down |
 | `bias` | cells/bias.spice | IBIAS mirrors (the delay line's cascoded), the fixed VOCM levels and the 18-unit VREF string |
 | `and_gate`, `transmission_gate`, `logic_buffer` | cells/ | small gates of the replica's control and the logic pins |
 | `fincal` | cells/fincal.spice | the analog top |
 | `fincal_cal` | rtl/fincal_cal.sv | the SAR sequence, code hold and bypass |
 
-The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `code_in` and `cal_done`, because the sequencer runs in d_cosim beside it rather than inside the SPICE netlist: its pins are `inp inn outp outn clk ibias vref code0..code5 rep_rst rep_int strobe cal_pd comp vdd vdd_cal vss`, and each logic pin passes two inverters. The benches connect it to `fincal_cal` through benches/fincal_cal_cosim.inc.
+The analog top `fincal` has the logic's pins in place of `en`, `cal_bypass`, `code_in` and `cal_done`, because the sequencer runs in d_cosim beside it rather than inside the SPICE netlist: its pins are `inp inn outp outn clk ibias vref code0..code5 rep_rst rep_int rep_wake strobe cal_pd comp vdd vdd_cal vss`, and each logic pin passes two inverters. The benches connect it to `fincal_cal` through benches/fincal_cal_cosim.inc.
 
 ## Layout of integrator A
 
@@ -136,13 +136,13 @@ The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck th
 | clk | in | 100 MHz, 50 % duty, from 50 ohm |
 | ibias | in | 10 uA into the pin |
 | vref | in | 0.9 V, 250 uA while calibrating (0.9 V across the 3.6 kOhm string, by hand), none after. The replica's ramp scales with VREF, so below 0.9 V it shrinks in proportion, and at 0.8 V it falls short of the 0.8 V that the replica_ramp row needs |
-| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration; low for at least 30 cycles between two calibrations |
+| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration. en must stay low for at least 0.3 us (30 cycles) after the supplies are up and between two calibrations: after a 20 ns supply ramp the replica settled 0.20 us after the ramp began at tt and 0.23 us at slow_cold (power_up bench at bce1a0c) |
 | cal_bypass, code_in[5:0] | in | with cal_bypass high the duty code is code_in |
 | code[5:0], cal_done | out | the held code; cal_done is high once the code is valid |
 
 ## Calibration sequence
 
-While `en` is low the replica and comparator are on and held in reset. The replica's own OTA clamps its slow nodes when it powers down and shorts them in the first reset after a power-down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again (replica-only development deck, 2026-12-23), so `en` must stay low for at least 30 cycles (0.3 us) between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
+While `en` is low the replica and comparator are on and held in reset, and the sequencer holds `rep_wake` high, so the replica's OTA shorts its slow CM resistor and its class-AB bias resistors in reset. Wake stays high through the power-up cycles and the first trial's reset, and later trials reset with the OTA's own loops. The state comes from the logic, which `en` low resets, so it is the same after a supply ramp as after a calibration. The replica's OTA clamps its slow nodes when it powers down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again after a power-down (replica-only development deck, 2026-12-23), and about 20 to 23 cycles after a supply ramp (power_up bench), so `en` must stay low for at least 30 cycles (0.3 us) after the supplies are up and between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
 
 ## CPU
 

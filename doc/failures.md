@@ -89,6 +89,9 @@ At ss, 1.08 V with bcs resistors and capacitors the least OTA margin was 53.6 de
 ### Preset gate too weak for the pren tap at slow_cold
 In the cal bench at slow_cold the replica's last ramp started at -0.346 V instead of -0.45 V, so the ramp over 16 periods was 0.751 V and the search ended at code 46 (-9.7 %). A replica-only deck with the bias block and the comparator gave the same start. The transmission gate that steps qp onto the 0.65 V pren tap has 0.44 V of gate drive on its NMOS at 1.08 V, and its PMOS, with the well at vdd, was over 4 kohm at -40 C (1.1 kohm at tt), so the charge step stopped 0.13 V short within its cycle. The reset was clear, the OTA settled and the taps right. Eight PMOS fingers in the four preset gates bring the start to -0.428 V in that deck at slow_cold and leave tt at -0.453 V; the rest is the reset's own tail (about 11 mV) and the step still 20 mV short.
 
+### Replica not settled after a supply power-up
+The replica shorted its OTA's slow CM resistor and class-AB Rb in reset only under a power-up flag, a latch that cal_pd set and the first ramp cleared. After a supply ramp cal_pd is low, so the flag took whatever state the latch came up in, and the cell's skew toward set did not hold in every mismatch sample. With the flag cleared the replica's outputs sat at ground while vcmslow charged through its RC. The power_up bench (supplies from 0 V in 20 ns, en 0.5 us later, tt) with the flag held cleared by a bench switch showed it: the outputs were at 0.011 V when en rose, the first trial's ramp started at -0.137 V instead of -0.45 V, and the search ended at code 31, -9.09 % (c1f61f1 with its settling measure mended, on the two-tone fit of that time). Fixed by taking the flag's state from the logic, which en low resets: the sequencer drives rep_wake from its reset through the first trial's reset, and the replica shorts its slow nodes in reset while wake is high. The same bench then ended at code 42 with the first ramp from -0.455 V, the replica settled 0.20 us after the ramp started, and 0.23 us at slow_cold (code 56, -0.441 V, outside CI), both at bce1a0c.
+
 ## OTA, S-2R pair, integrator and biquad
 
 
