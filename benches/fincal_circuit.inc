@@ -5,9 +5,10 @@
 
 .param period=10n
 
-* 1 Tohm from every node to ground. Without it the operating point failed at slow_cold (gmin and
-* source stepping both) with the 292-device duty generator, and with integrator A's reduced extraction.
-.option rshunt=1e12
+* 10 Gohm from every node to ground. Without a shunt the operating point failed at slow_cold (gmin
+* and source stepping both) with the 292-device duty generator, and with 1 Tohm source stepping
+* failed the transient's operating point at fast_cold once the delay line's sink was cascoded.
+.option rshunt=1e10
 
 * Supplies and references. scripts/calibrate.py writes the supplies here, at vdd, or ramped from 0 V
 * where a bench ramps them.

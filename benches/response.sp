@@ -8,8 +8,8 @@
 * second-order low-pass.
 
 .option method=gear reltol=1e-3
-* 1 Tohm from every node to ground, for the operating point at slow_cold (benches/fincal_circuit.inc)
-.option rshunt=1e12
+* 10 Gohm from every node to ground, for the operating point (benches/fincal_circuit.inc)
+.option rshunt=1e10
 .csparam tstop={lead + 700n}
 
 * code pins and replica sequence from 50 ohm logic-level sources
