@@ -1,19 +1,8 @@
 * FINCAL stability: loop gains of the biquad's and the replica's OTAs, DM and CM, static phases
-.include cells/ota.spice
-.include cells/s2r.spice
-.include cells/s2r_core.spice
-.include cells/integrator.spice
-.include cells/integrator_b.spice
-.include cells/biquad.spice
-.include cells/and_gate.spice
-.include cells/transmission_gate.spice
-.include cells/replica_ota.spice
-.include cells/replica.spice
-.include cells/strongarm.spice
 
-* Every OTA output is a cell port apart from the network it drives, and the probes go between
-* the two. A loop is added by giving it a DM and a CM block in the control section and its
-* vector to the gather and wrdata lines.
+* The DM probes go between each OTA output and the network it drives, which are cell ports apart.
+* Each CM probe goes between the sense node vcms and the error amplifier's gates, which
+* scripts/stability.py moves to vcmg in its copy of the netlist.
 
 * Tian probe: vz injects in series (load minus drive), iz into the drive side
 .subckt probe drive load
@@ -21,13 +10,16 @@ vz load drive dc 0 ac 0
 iz 0 drive dc 0 ac 0
 .ends probe
 
-* supplies, bias and references
+* supplies apart, as in the analog top
 vdd vdd 0 {vdd}
-iba iba 0 10u
-ibb ibb 0 10u
-ibr ibr 0 10u
-vocma vocma 0 0.36
-vocmb vocmb 0 0.45
+vddc vdd_cal 0 {vdd}
+
+* Bias block from 10 uA, with the VREF string on (cal_pd low). It gives the OTA references, the
+* output CM levels and the replica's taps, so their source impedances are in every loop.
+iib 0 ibias 10u
+vref vref_source 0 0.9
+rref vref_source vref 10
+xbias ibias vref pd iba ibb ibr ibd vocma vocmb vocmr vgpre prep pren betap betan vdd vdd_cal 0 bias
 
 * static phases, set in the control section
 vph1 ph1s 0 {vdd}
@@ -40,34 +32,37 @@ vcm cm 0 0.3
 rinp cm inp 100
 rinn cm inn 100
 
-* biquad with probes at its OTA outputs, and the output load
+* biquad with probes at its OTA outputs and CM sense nodes, and the output load
 xbq inp inn outp outn drvap drvan ap an drvbp drvbn bp bn vocma vocmb iba ibb ph1 ph2 vdd 0 biquad
 xpap drvap ap probe
 xpan drvan an probe
 xpbp drvbp bp probe
 xpbn drvbn bn probe
+xpca xbq.xa.xota.vcms xbq.xa.xota.vcmg probe
+xpcb xbq.xb.xota.vcms xbq.xb.xota.vcmg probe
 clp outp 0 2p
 cln outn 0 2p
 
-* String taps at VREF = 0.9 V. Both beta inputs sit at the taps' mean, so the ramp stands still.
-vocmr vocmr 0 0.45
-vgpre vgpre 0 0.30
-vprep prep 0 0.25
-vpren pren 0 0.65
-vbeta beta 0 0.30
+* replica logic pins through the top's buffers, states set in the control section
+vrst rst_pin 0 {vdd}
+vint int_pin 0 0
+vwake wake_pin 0 0
+vcalpd cal_pd_pin 0 0
+vstr str_pin 0 0
+xbrst rst_pin rst vdd_cal 0 logic_buffer
+xbint int_pin int vdd_cal 0 logic_buffer
+xbwake wake_pin wake vdd_cal 0 logic_buffer
+xbpd cal_pd_pin pd vdd_cal 0 logic_buffer
+xbstr str_pin str vdd_cal 0 logic_buffer
 
-* replica states, set in the control section
-vrst rst 0 {vdd}
-vint int 0 0
-vwake wake 0 0
-vpd pd 0 0
-vstr str 0 0
-
-* replica with probes at its OTA outputs, and the comparator on its outputs as in the analog top
-xrep beta beta rop ron drvrp drvrn vgpre prep pren vocmr ibr ph1 ph2 rst int wake pd vdd 0 replica
+* Replica with probes at its OTA outputs and CM sense node, and the comparator on its outputs.
+* Both inputs sit on the vgpre tap (0.30 V, the mean of the beta taps), so the ramp stands still.
+xrep vgpre vgpre rop ron drvrp drvrn vgpre prep pren vocmr ibr ph1 ph2 rst int wake pd vdd_cal 0 replica
 xprp drvrp rop probe
 xprn drvrn ron probe
-xcomp rop ron pren prep rst str pd decision vdd 0 strongarm
+xpcr xrep.xota.vcms xrep.xota.vcmg probe
+xcomp rop ron pren prep rst str pd decision vdd_cal 0 strongarm
+xbcomp decision comp vdd_cal 0 logic_buffer
 
 * The comparator's output latch can hold either state here. It is pulled through 100 kohm to the
 * level it holds in reset, so no current flows once the latch agrees. Left free, it made source
@@ -108,12 +103,15 @@ option noinit
 
 * Gmin stepping fails on this circuit, and ngspice then falls back to source stepping. Going
 * there at once finds the same operating point (within 2 nV at tt) in a tenth of the iterations.
-* Every node also gets 1 Tohm to ground, which was first added for the floating plates and gates.
+* Every node also gets 100 Gohm to ground. With 1 Tohm, source stepping failed at slow_cold in
+* the reset with wake high in phase 2, once the bias block fed the circuit. 100 Gohm moved no
+* margin at tt by more than 0.01 degree.
 option gminsteps=0
-option rshunt=1e12
-save vdd drvap drvan ap an drvbp drvbn bp bn xbq.vgap xbq.vgan xbq.vgbp xbq.vgbn xbq.xa.xota.vcms xbq.xb.xota.vcms
+option rshunt=1e10
+save vdd drvap drvan ap an drvbp drvbn bp bn xbq.vgap xbq.vgan xbq.vgbp xbq.vgbn
+save xbq.xa.xota.vcms xbq.xa.xota.vcmg xbq.xb.xota.vcms xbq.xb.xota.vcmg v.xpca.vz#branch v.xpcb.vz#branch
 save v.xpap.vz#branch v.xpan.vz#branch v.xpbp.vz#branch v.xpbn.vz#branch
-save drvrp drvrn rop ron xrep.xota.vcms v.xprp.vz#branch v.xprn.vz#branch
+save drvrp drvrn rop ron xrep.xota.vcms xrep.xota.vcmg v.xprp.vz#branch v.xprn.vz#branch v.xpcr.vz#branch
 
 op
 let supply = v(vdd)
@@ -170,20 +168,34 @@ foreach phase 1 2
   let a_b_ph$phase = {$voltage_plot}.gain
   set plots_b_dm_ph$phase = $curplot
 
-  * A, CM: the CMFB loop closes inside the OTA, where no probe can go, so it is driven from
-  * vocm. The error amplifier sees vocm - vcms, so the loop gain is Hs/(1 - Hs) with
-  * Hs = vcms/vocm. This takes the error amplifier as purely differential.
-  alter vocma acmag = 1
+  * A, CM: voltage injection
+  alter @v.xpca.vz[acmag] = 1
   ac dec 40 1k 10g
-  alter vocma acmag = 0
-  let t_a_cm_ph$phase = v(xbq.xa.xota.vcms) / (1 - v(xbq.xa.xota.vcms))
+  alter @v.xpca.vz[acmag] = 0
+  let tv = -v(xbq.xa.xota.vcms) / v(xbq.xa.xota.vcmg)
+  set voltage_plot = $curplot
+
+  * A, CM: current injection
+  alter @i.xpca.iz[acmag] = 1
+  ac dec 40 1k 10g
+  alter @i.xpca.iz[acmag] = 0
+  let ti = -(1 + i(v.xpca.vz)) / i(v.xpca.vz)
+  let t_a_cm_ph$phase = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
   set plots_a_cm_ph$phase = $curplot
 
-  * B, CM
-  alter vocmb acmag = 1
+  * B, CM: voltage injection
+  alter @v.xpcb.vz[acmag] = 1
   ac dec 40 1k 10g
-  alter vocmb acmag = 0
-  let t_b_cm_ph$phase = v(xbq.xb.xota.vcms) / (1 - v(xbq.xb.xota.vcms))
+  alter @v.xpcb.vz[acmag] = 0
+  let tv = -v(xbq.xb.xota.vcms) / v(xbq.xb.xota.vcmg)
+  set voltage_plot = $curplot
+
+  * B, CM: current injection
+  alter @i.xpcb.iz[acmag] = 1
+  ac dec 40 1k 10g
+  alter @i.xpcb.iz[acmag] = 0
+  let ti = -(1 + i(v.xpcb.vz)) / i(v.xpcb.vz)
+  let t_b_cm_ph$phase = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
   set plots_b_cm_ph$phase = $curplot
 
   * replica in trial reset, in the reset under wake (slow nodes shorted) and in the ramp
@@ -225,11 +237,19 @@ foreach phase 1 2
     let t_dm = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
     set plots_dm_$state$phase = $curplot
 
-    * replica, CM
-    alter vocmr acmag = 1
+    * replica, CM: voltage injection
+    alter @v.xpcr.vz[acmag] = 1
     ac dec 40 1k 10g
-    alter vocmr acmag = 0
-    let t_cm = v(xrep.xota.vcms) / (1 - v(xrep.xota.vcms))
+    alter @v.xpcr.vz[acmag] = 0
+    let tv = -v(xrep.xota.vcms) / v(xrep.xota.vcmg)
+    set voltage_plot = $curplot
+
+    * replica, CM: current injection
+    alter @i.xpcr.iz[acmag] = 1
+    ac dec 40 1k 10g
+    alter @i.xpcr.iz[acmag] = 0
+    let ti = -(1 + i(v.xpcr.vz)) / i(v.xpcr.vz)
+    let t_cm = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
     set plots_cm_$state$phase = $curplot
   end
   alter vrst dc = $supply_volts

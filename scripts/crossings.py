@@ -14,6 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import stability
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
@@ -133,7 +135,10 @@ def cells(integrator=None):
 def deck(crossing, bench, integrator=None):
     title, *body = (ROOT / bench.deck).read_text().splitlines()
     body = [line for line in body if not re.match(r"\s*\.include\s+cells/", line, re.IGNORECASE)]
-    return "\n".join([title, header(crossing), cells(integrator), *body]) + "\n"
+    library = cells(integrator)
+    if bench.name == "stability":
+        library, _ = stability.break_cm_loops(library, ("integrator",) if integrator else ())
+    return "\n".join([title, header(crossing), library, *body]) + "\n"
 
 
 def figures(text):
