@@ -26,6 +26,12 @@ xmtail tail vbp vdd vdd sg13_lv_pmos w=320u l=1u ng=40
 xm1p s1p inp tail tail sg13_lv_pmos w=240u l=0.5u ng=24
 xm1n s1n inn tail tail sg13_lv_pmos w=240u l=0.5u ng=24
 
+* The same positive loop runs through the tail's gate. Its gate-drain capacitance couples the
+* tail's CM swing into vbp, and the 320 um device turns that into tail current. 3 pF from vbp
+* to vdd holds vbp near the CM crossover, which took B's CM loop in phase 2 at slow_hot from
+* 50.9 to 59.7 degrees (67.0 with vbp held ideally).
+xcvbp vbp vdd cap_cmim w=44.7u l=44.7u
+
 * First-stage loads, 200 uA each. 40 uA follows the fast CMFB path, which sets the CM crossover.
 * The other 160 uA sits in a long, low-noise device driven from the slow path through a 200 kHz
 * RC, so its large gate adds DC gain to the CM loop without a pole near the crossover.
@@ -83,10 +89,14 @@ xccmn outn vcms cap_cmim w=11.5u l=11.5u
 * CM error amplifier, 60 uA (6x). The vcms side is split 2:1 into the fast and slow paths, each
 * into its own diode, so that each mirror keeps its own channel length. The input devices run
 * deep in weak inversion to keep cmtail low enough for vocm = 0.45 V at 1.08 V and -40 C.
+* They are short because their gate capacitance against the 200 fF sense capacitors puts a lag
+* into the CM loop below its crossover. At 0.25 um rather than 0.35 um, B's CM loop in phase 2
+* at slow_hot gained 1.7 degrees. 0.2 um gave one more, but source stepping then failed in the
+* whole-circuit decks at tt.
 xmcmtail cmtail vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=6
-xm8sf vcmfb vcms cmtail cmtail sg13_lv_pmos w=28u l=0.35u ng=4
-xm8ss vcmlong vcms cmtail cmtail sg13_lv_pmos w=14u l=0.35u ng=2
-xm8r vcmd vocm cmtail cmtail sg13_lv_pmos w=42u l=0.35u ng=6
+xm8sf vcmfb vcms cmtail cmtail sg13_lv_pmos w=28u l=0.25u ng=4
+xm8ss vcmlong vcms cmtail cmtail sg13_lv_pmos w=14u l=0.25u ng=2
+xm8r vcmd vocm cmtail cmtail sg13_lv_pmos w=42u l=0.25u ng=6
 xm9f vcmfb vcmfb vss vss sg13_lv_nmos w=2.5u l=1u
 xm9l vcmlong vcmlong vss vss sg13_lv_nmos w=1.25u l=3u
 xm9r vcmd vcmd vss vss sg13_lv_nmos w=3.75u l=1u ng=3

@@ -258,6 +258,7 @@ mos xmsink n 2 0.5 1 {vbo vbn vss vss}
 mos xmbo p 2 0.25 1 {vbo vbo vdd vdd}
 mos xmbopd p 1 0.13 1 {vbo pdb vdd vdd}
 mos xmpdbn n 1 0.13 1 {vbn pd vss vss}
+cap xcvbp 44.7 {vbp vdd}
 
 # The CM loop's sense, error amplifier and fast loads sit together beside the input pair,
 # which keeps their high-impedance nets short. The extracted CM margin was 35 degrees when
@@ -266,14 +267,14 @@ mos xmpdbn n 1 0.13 1 {vbn pd vss vss}
 # vcms, vcmfb and the tail a few microns long.
 set lift 21.0
 mos xm9r n 1.25 1 3 {vcmd vcmd vss vss}
-mos xm8r p 7 0.35 6 {vcmd vocm cmtail cmtail}
+mos xm8r p 7 0.25 6 {vcmd vocm cmtail cmtail}
 mos xmcmtail p 8 1 6 {cmtail vbp vdd vdd}
 segmented xrcmp 0.5 116 0 3 {drvp vcms}
 cap xccmp 11.5 {drvp vcms}
 cap xccmn 11.5 {drvn vcms}
 segmented xrcmn 0.5 116 0 3 {drvn vcms}
-mos xm8ss p 7 0.35 2 {vcmlong vcms cmtail cmtail}
-mos xm8sf p 7 0.35 4 {vcmfb vcms cmtail cmtail}
+mos xm8ss p 7 0.25 2 {vcmlong vcms cmtail cmtail}
+mos xm8sf p 7 0.25 4 {vcmfb vcms cmtail cmtail}
 mos xm9f n 2.5 1 1 {vcmfb vcmfb vss vss}
 mos xmpdcm n 1 0.13 1 {vcmfb pd vss vss}
 mos xm3fp n 2.5 1 2 {s1p vcmfb vss vss}
