@@ -28,8 +28,11 @@ xm1n s1n inn tail tail sg13_lv_pmos w=240u l=0.5u ng=24
 * First-stage loads, 200 uA each. 40 uA follows the fast CMFB path, which sets the CM crossover.
 * The other 160 uA sits in a long device driven from the slow path through an RC well below
 * the CM crossover, so its large gate adds DC gain to the CM loop without a pole near it.
-xm3fp s1p vcmfb vss vss sg13_lv_nmos w=5u l=1u ng=2
-xm3fn s1n vcmfb vss vss sg13_lv_nmos w=5u l=1u ng=2
+* The fast loads and their diode are short, with a quarter of the gate area on vcmfb, which
+* moves its pole up (6 degrees in the reset with wake at fast_cold). The biquad's OTA keeps
+* 1 um for flicker noise.
+xm3fp s1p vcmfb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=2
+xm3fn s1n vcmfb vss vss sg13_lv_nmos w=2.5u l=0.5u ng=2
 xm3sp s1p vcmslow vss vss sg13_lv_nmos w=20u l=3u ng=16
 xm3sn s1n vcmslow vss vss sg13_lv_nmos w=20u l=3u ng=16
 xrslow vcmlong vcmslow vss rppd w=0.5u l=97u b=1
@@ -76,14 +79,23 @@ xccmn outn vcms cap_cmim w=11.5u l=11.5u
 
 * CM error amplifier, 60 uA (6x). The vcms side is split 2:1 into the fast and slow paths, each
 * into its own diode, so that each mirror keeps its own channel length. The input devices run
-* deep in weak inversion to keep cmtail low enough for vocm = 0.45 V at 1.08 V and -40 C.
+* deep in weak inversion to keep cmtail low enough for vocm = 0.45 V at 1.08 V and -40 C, and
+* are short for the small gate capacitance on vcms, as in the biquad's OTA.
 xmcmtail cmtail vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=6
-xm8sf vcmfb vcms cmtail cmtail sg13_lv_pmos w=28u l=0.35u ng=4
-xm8ss vcmlong vcms cmtail cmtail sg13_lv_pmos w=14u l=0.35u ng=2
-xm8r vcmd vocm cmtail cmtail sg13_lv_pmos w=42u l=0.35u ng=6
-xm9f vcmfb vcmfb vss vss sg13_lv_nmos w=2.5u l=1u
+xm8sf vcmfb vcms cmtail cmtail sg13_lv_pmos w=28u l=0.25u ng=4
+xm8ss vcmlong vcms cmtail cmtail sg13_lv_pmos w=14u l=0.25u ng=2
+xm8r vcmd vocmf cmtail cmtail sg13_lv_pmos w=42u l=0.25u ng=6
+xm9f vcmfb vcmfb vss vss sg13_lv_nmos w=1.25u l=0.5u
 xm9l vcmlong vcmlong vss vss sg13_lv_nmos w=1.25u l=3u
 xm9r vcmd vcmd vss vss sg13_lv_nmos w=3.75u l=1u ng=3
+
+* The vocm tap of the VREF string moves with the replica's output CM, because the preset
+* capacitors and the comparator carry that CM into the neighbouring taps. The error amplifier
+* then saw part of its own output as its reference, which cost the CM loop 10 to 13 degrees.
+* 19 kohm and 1 pF filter the reference above 8 MHz, with a 20 ns time constant after the
+* string turns on.
+xrvocm vocm vocmf vss rppd w=0.5u l=38u b=0
+xcvocm vocmf vss cap_cmim w=26u l=26u
 
 * power-down clamps
 xmpds1p s1p pd vss vss sg13_lv_nmos w=1u l=0.13u
