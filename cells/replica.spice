@@ -4,11 +4,11 @@
 * The replica runs at 1/8 of the biquad's unit (R1 = 12 kohm), so the string's tap resistance
 * (about 0.3 kohm) stays small beside R1. The preset capacitors are 9/16 of C_rep, so the ramp
 * starts at -0.45 V and must reach the +0.40 V threshold: 0.85 V at VREF = 0.9 V, clear of the
-* 0.8 V least ramp. C_rep/(C/8) = 1.285 is 1.257 (16 T 2 pi 5 MHz times beta over the 0.85 V ramp,
-* 16/17 of alpha/beta = 4), less 2.6 % for the tap resistance, plus half a code to turn the
-* search's truncation into rounding, and plus 13 % because the biquad's integrators run about
-* that much below (1 + 3m)/(4 R1 C) at the signal frequency while the replica's slow ramp does
-* not (set from the response bench's tracking at codes 32 and 63 at tt).
+* 0.8 V least ramp. C_rep/(C/8) = 1.232 is 1.137 from the ramp (16 T 2 pi 5 MHz times beta over
+* the 0.85 V ramp, 16/17 of alpha/beta = 4, less 2.6 % for the tap resistance, plus half a code
+* to turn the search's truncation into rounding), and plus 8.4 % because the biquad's integrators
+* run below (1 + 3m)/(4 R1 C) at the signal frequency while the replica's slow ramp does not. The
+* trim centres the cal bench's calibrated cutoffs at the four corners (+3.8 to +4.9 % with 13 %).
 
 * control
 xpd1n pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -46,13 +46,13 @@ xstlp settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u
 * stability testbench can open them. The parent ties each pair.
 xota vgp vgn drvp drvn vocm ib pd settle settleb vdd vss replica_ota
 
-* C_rep, two 1.06 pF units a side, and 1.20 pF preset capacitors (9/16 of C_rep)
-xcp1 outp vgn cap_cmim w=26.64u l=26.64u
-xcp2 outp vgn cap_cmim w=26.64u l=26.64u
-xcn1 outn vgp cap_cmim w=26.64u l=26.64u
-xcn2 outn vgp cap_cmim w=26.64u l=26.64u
-xcqp qp vgn cap_cmim w=28.26u l=28.26u
-xcqn qn vgp cap_cmim w=28.26u l=28.26u
+* C_rep, two 1.02 pF units a side, and 1.15 pF preset capacitors (9/16 of C_rep)
+xcp1 outp vgn cap_cmim w=26.09u l=26.09u
+xcp2 outp vgn cap_cmim w=26.09u l=26.09u
+xcn1 outn vgp cap_cmim w=26.09u l=26.09u
+xcn2 outn vgp cap_cmim w=26.09u l=26.09u
+xcqp qp vgn cap_cmim w=27.67u l=27.67u
+xcqn qn vgp cap_cmim w=27.67u l=27.67u
 
 * Preset: each output steps by 9/16 of (pren - prep), so the ramp starts at -0.45 V.
 * qp sits on prep during reset and moves to pren, qn the other way round.
@@ -120,9 +120,9 @@ cn1n n1n vss 5f
 cn2n n2n vss 5f
 
 * Dummy branches to vgpre bring the replica's branch conductance over C_rep to the mean of the
-* biquad's integrators (2.70 G over C): 0.125 * (2.695 * 1.285 - 1) = 0.308.
-xdmp vgpre vgn p1 p2 vss s2r g=0.308
-xdmn vgpre vgp p1 p2 vss s2r g=0.308
+* biquad's integrators (2.70 G over C): 0.125 * (2.695 * 1.232 - 1) = 0.290.
+xdmp vgpre vgn p1 p2 vss s2r g=0.290
+xdmn vgpre vgp p1 p2 vss s2r g=0.290
 
 * Power-down clamps. Left floating, these nodes sat below ground after a power-down and
 * returned charge to vdd_cal as leakage from the string taps lifted them.

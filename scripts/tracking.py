@@ -26,7 +26,7 @@ REPLICA_G = 0.125
 RAMP_WINDOW = (328e-9, 448e-9)
 # the response bench's ramp times around the 16 periods, on this deck's int
 WHOLE_RAMP = (309e-9, 475e-9)
-REPLICA_RATIO = 1.174
+REPLICA_RATIO = 1.126
 # Each variant makes these pieces ideal:
 # switch  each S-2R switch a phase-gated conductance of its design on-resistance
 # ota     each OTA a VCVS of 100 dB, outputs at vocm
