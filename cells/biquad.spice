@@ -8,10 +8,18 @@
 * integrator A with its damping (Q = 0.707) and B's output returned crossed, which gives the
 * negative outer loop.
 xa inp inn ap an drvap drvan vgap vgan vocma iba vss ph1 ph2 vdd vss integrator
-xqp ap vgan ph1 ph2 vss s2r g=1.41
-xqn an vgap ph1 ph2 vss s2r g=1.41
+xqp ap vgan ph1 ph2 vss s2r g=1.128
+xqn an vgap ph1 ph2 vss s2r g=1.128
 xfbp bn vgan ph1 ph2 vss s2r g=1
 xfbn bp vgap ph1 ph2 vss s2r g=1
+
+* A fifth of the damping comes from B's output through 3.75 pF (0.282 of A's C) beside the
+* feedback branch. B integrates A's output, so the capacitor carries what 0.282 G from A's output
+* would, and B's input branch switches it with the phases. It adds no noise and refers B's noise
+* to the input with less gain, which took the noise at slow_hot from 102.1 to 96.9 uVrms. It
+* carries no DC, so A's virtual grounds sit about 4 mV below 0.30 V.
+xcqp bn vgan cap_cmim w={94.2u*sqrt(0.282)} l={94.2u*sqrt(0.282)}
+xcqn bp vgap cap_cmim w={94.2u*sqrt(0.282)} l={94.2u*sqrt(0.282)}
 
 * A's estimated wire loads, for schematic runs until its extracted netlist takes their place
 cvgap vgap vss 40f
