@@ -55,17 +55,17 @@ Bidx idx 0 v = (v(c0s) + 2*v(c1s) + 4*v(c2s) + 8*v(c3s) + 16*v(c4s) + 32*v(c5s))
 xdut clk code0 code1 code2 code3 code4 code5 ib ph1 ph2 vdd 0 duty_gen
 
 * switch load: the biquad's S-2R switches with source and drain at the virtual ground, by their
-* branch scale g: A's inputs and B's feedback (g = 1), A's CM shift (0.78), A's damping (1.41),
+* branch scale g: A's inputs and B's feedback (g = 1), A's CM shift (0.78), A's damping (1.128),
 * B's inputs (2) and B's CM shift (0.4), two of each
 Vvg vg 0 0.3
 xs1a vg ph1 vg 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=4
 xs1b vg ph1 vg 0 sg13_lv_nmos w=15.6u l=0.13u ng=3 m=2
-xs1c vg ph1 vg 0 sg13_lv_nmos w=28.2u l=0.13u ng=6 m=2
+xs1c vg ph1 vg 0 sg13_lv_nmos w=22.56u l=0.13u ng=5 m=2
 xs1d vg ph1 vg 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=2
 xs1e vg ph1 vg 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=2
 xs2a vg ph2 vg 0 sg13_lv_nmos w=5u l=0.13u m=4
 xs2b vg ph2 vg 0 sg13_lv_nmos w=3.9u l=0.13u m=2
-xs2c vg ph2 vg 0 sg13_lv_nmos w=7.05u l=0.13u m=2
+xs2c vg ph2 vg 0 sg13_lv_nmos w=5.64u l=0.13u m=2
 xs2d vg ph2 vg 0 sg13_lv_nmos w=10u l=0.13u m=2
 xs2e vg ph2 vg 0 sg13_lv_nmos w=2u l=0.13u m=2
 

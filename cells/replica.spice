@@ -120,9 +120,9 @@ cn1n n1n vss 5f
 cn2n n2n vss 5f
 
 * Dummy branches to vgpre bring the replica's branch conductance over C_rep to the mean of the
-* biquad's integrators (2.70 G over C): 0.125 * (2.695 * 1.232 - 1) = 0.290.
-xdmp vgpre vgn p1 p2 vss s2r g=0.290
-xdmn vgpre vgp p1 p2 vss s2r g=0.290
+* biquad's integrators (2.55 G over C): 0.125 * (2.554 * 1.232 - 1) = 0.268.
+xdmp vgpre vgn p1 p2 vss s2r g=0.268
+xdmn vgpre vgp p1 p2 vss s2r g=0.268
 
 * Power-down clamps. Left floating, these nodes sat below ground after a power-down and
 * returned charge to vdd_cal as leakage from the string taps lifted them.
