@@ -8,8 +8,8 @@
 * second-order low-pass.
 
 .option method=gear reltol=1e-3
-* 10 Gohm from every node to ground, for the operating point (benches/fincal_circuit.inc)
-.option rshunt=1e10
+* 1 Gohm from every node to ground, for the operating point (benches/fincal_circuit.inc)
+.option rshunt=1e9
 .csparam tstop={lead + 700n}
 
 * code pins and replica sequence from 50 ohm logic-level sources
