@@ -32,8 +32,7 @@ coutan an vss 30f
 xb ap an bp bn drvbp drvbn vgbp vgbn vocmb ibb vss ph1 ph2 vdd vss integrator_b
 
 * 150 ohm in series with each output turns the pad load into a resistance above 520 MHz, which
-* keeps B's phase margin. Any lag at the pins reads as a lower cutoff in the two-tone fit (about
-* pi fc tau / Q), so the resistor is the smallest that holds B's phase-2 margin at fast_cold.
+* keeps B's phase margin.
 xisop bp outp vss rppd w=6.6u l=3.62u b=0
 xison bn outn vss rppd w=6.6u l=3.62u b=0
 

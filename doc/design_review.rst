@@ -1,7 +1,7 @@
 FINCAL design review
 ====================
 
-The plan was reviewed against the specification before design work began, by reading it and working concrete cases through it by hand. Eight faults came out of that review (R1 to R8), and a second reading of the plan added two more (S1 and S2). Building the first cut of the whole circuit found further faults (N1 to N4). The review of the first landing (L1 to L9) and of its revision (V1 to V6) follow them, and then the review of the corners landing (P1 to P7) and of its revision (Q1 to Q5). The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure it gave. Figures marked "CI" come from the CI run of this landing (the results table of the README, with its date and commit); the others name the development run that made them.
+The plan was reviewed against the specification before design work began, by reading it and working concrete cases through it by hand. Eight faults came out of that review (R1 to R8), and a second reading of the plan added two more (S1 and S2). Building the first cut of the whole circuit found further faults (N1 to N4). The review of the first landing (L1 to L9) and of its revision (V1 to V6) follow them, and then the review of the corners landing (P1 to P7) and of its revision (Q1 to Q5). Faults found later in the landed design close the table (W1 to W5). The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure it gave. Figures marked "CI" come from the CI run of this landing (the results table of the README, with its date and commit); the others name the development run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,31 @@ The plan was reviewed against the specification before design work began, by rea
      - serious
      - As P7: the duty generator's device count first, then im3's own search.
      - The README's CPU table, with each run's and each bench's CPU and the total: 58 minutes and 24,519 CPU seconds with im3's own searches (CI of c3095ff).
+   * - W1
+     - After a supply ramp the replica's power-up flag could come up cleared, and a calibration at tt ended at code 31 (-9.1 %).
+     - serious
+     - The sequencer drives rep_wake, which shorts the replica's slow nodes in reset.
+     - power_up bench, fc_calibrated_power_up (CI).
+   * - W2
+     - The CM loops were estimated from vocm, which reads high: 39 to 55 degrees by Tian's break at the vcms gates.
+     - serious
+     - Loops broken at those gates; 3 pF on vbp, shorter error amplifiers, filtered vocm in the replica.
+     - stability bench in both configurations (CI).
+   * - W3
+     - Fed from the bias block, the duty generator spanned only 24.29 to 74.70 % at fast_cold.
+     - moderate
+     - The delay line's sink is cascoded.
+     - duty bench on the bias block (CI).
+   * - W4
+     - The two-tone fit read the filter's 1.6 ns of excess delay as a cutoff about 3 % low.
+     - moderate
+     - Cutoff from the magnitude at three or more tones; C_rep trim 8.4 %; part of A's damping capacitive, for noise.
+     - tests/test_tones.py; cal, response and noise benches (CI).
+   * - W5
+     - The pin table allowed VREF from 0.8 V, where the replica ramp misses its row.
+     - minor
+     - VREF is given as 0.9 V.
+     - None; a document.
 
 Error budget of the calibrated cutoff
 -------------------------------------

@@ -89,6 +89,12 @@ At ss, 1.08 V with bcs resistors and capacitors the least OTA margin was 53.6 de
 ### Preset gate too weak for the pren tap at slow_cold
 In the cal bench at slow_cold the replica's last ramp started at -0.346 V instead of -0.45 V, so the ramp over 16 periods was 0.751 V and the search ended at code 46 (-9.7 %). A replica-only deck with the bias block and the comparator gave the same start. The transmission gate that steps qp onto the 0.65 V pren tap has 0.44 V of gate drive on its NMOS at 1.08 V, and its PMOS, with the well at vdd, was over 4 kohm at -40 C (1.1 kohm at tt), so the charge step stopped 0.13 V short within its cycle. The reset was clear, the OTA settled and the taps right. Eight PMOS fingers in the four preset gates bring the start to -0.428 V in that deck at slow_cold and leave tt at -0.453 V; the rest is the reset's own tail (about 11 mV) and the step still 20 mV short.
 
+### The cutoff fit read the filter's lag as a lower cutoff
+The cal, response and noise benches fitted H (1 - a f^2 + j b f) = H0 to the complex response. At tt the filter lags the second-order phase of its own magnitude by about 1.6 ns, and the fit took that lag for a lower natural frequency, by about pi fc tau / Q. At code 42 it read 5.069 MHz where the magnitude gives 5.244 MHz. Fixed by fitting |H|^-2 as a quadratic in f^2 at three or more tones (4, 8 and 12 MHz in the cal bench), so a delay or a far pole cannot move the reading. The calibrated cutoffs then read +3.8 to +4.9 % at the four corners with the 13 % C_rep trim that the old fit had set, and the trim came down to 8.4 %.
+
+### The 4 MHz grid misread code 0
+At code 0 at tt the magnitude fit read 2.67 MHz on tones at 4, 8 and 12 MHz and 3.00 MHz on 2 to 8 MHz (eight-tone development record). Every tone of the 4 MHz grid lies above that cutoff, and a feedthrough of about -63 dB at the pins is a few percent of the response that far into the stopband. The response bench therefore takes four tones at 2, 4, 6 and 8 MHz over a 0.5 us record.
+
 ### Replica not settled after a supply power-up
 The replica shorted its OTA's slow CM resistor and class-AB Rb in reset only under a power-up flag, a latch that cal_pd set and the first ramp cleared. After a supply ramp cal_pd is low, so the flag took whatever state the latch came up in, and the cell's skew toward set did not hold in every mismatch sample. With the flag cleared the replica's outputs sat at ground while vcmslow charged through its RC. The power_up bench (supplies from 0 V in 20 ns, en 0.5 us later, tt) with the flag held cleared by a bench switch showed it: the outputs were at 0.011 V when en rose, the first trial's ramp started at -0.137 V instead of -0.45 V, and the search ended at code 31, -9.09 % (c1f61f1 with its settling measure mended, on the two-tone fit of that time). Fixed by taking the flag's state from the logic, which en low resets: the sequencer drives rep_wake from its reset through the first trial's reset, and the replica shorts its slow nodes in reset while wake is high. The same bench then ended at code 42 with the first ramp from -0.455 V, the replica settled 0.20 us after the ramp started, and 0.23 us at slow_cold (code 56, -0.441 V, outside CI), both at bce1a0c.
 
@@ -152,6 +158,15 @@ Any lag at the pins reads as a lower two-tone cutoff, by about pi fc tau / Q. Cu
 ### LVS refused the S-2R pair's wire estimates
 cells/s2r.spice carried two 5 fF capacitors on its switch nodes as wire estimates, and signoff's LVS fails a schematic with ideal elements, so integrator A could not be matched. The devices moved into cells/s2r_core.spice with the switch nodes as ports, and s2r is now s2r_core with the two estimates, for the blocks that are not drawn. Integrator A instances s2r_core.
 
+### The CM loops read 6 to 10 degrees high
+The stability bench estimated each CM loop as Hs/(1 - Hs) from an AC drive at vocm, which holds only for a purely differential error amplifier. In the OTA the vocm device drives its own diode and reaches vcmfb only through the shared tail, so the estimate read high, and the replica took its taps from ideal sources where the top feeds it from the VREF string. Each CM loop is now broken at the error amplifier's vcms gates with Tian's probe (scripts/stability.py moves those gates to a net of their own in a copy of the netlist), with the bias block and string feeding the circuit. On the circuit of 9715164 that read the least CM loop at 42.4, 42.8, 42.5 and 39.8 degrees at the four corners (the replica in reset with wake), and B in phase 2 at slow_hot at 50.9 degrees against 60.8 by the estimate.
+
+### The biquad's CM loops lost their margin in the input stage
+The virtual-ground CM follows the outputs. The tail's gate-drain capacitance couples that swing into vbp, and the 320 um tail turns it into CM current in the first stage, against the CMFB. With vbp held ideally, B's CM loop in phase 2 at slow_hot read 67.0 degrees against 50.9. Fixed by 3 pF from vbp to vdd and the error amplifier at 0.25 um in place of 0.35 um, which gave 61.4 degrees there. At 0.2 um the whole circuit's operating point failed source stepping in the response and im3-record decks at tt.
+
+### The replica compared its output CM with a tap that moved with it
+The vocmr tap of the VREF string moves with the replica's output CM through the preset capacitors and the comparator, which cost the replica's CM loop 10 to 13 degrees. Fixed by a 19 kohm, 1 pF filter on vocm inside the replica OTA, with the fast CM loads at 0.5 um and the error amplifier at 0.25 um. The least replica CM loop is now 59.5 degrees (reset with wake, fast_cold), and a 5 uA CM step in that state undershoots by 13.8 % of its peak at tt, against 23.3 % before (development decks).
+
 ### Extracted CM margin of integrator A
 The first drawn integrator A gave 25.4 degrees in its CM loop in phase 2 at tt on the extracted netlist, against 65.5 on the schematic. The CM sense and fast CM nets (vcms, vcmfb) ran the length of the row on long risers. Removing only their wiring capacitance from an intermediate extraction took that margin from 50.0 to 61.8 degrees, so the layout was reworked around them: rppd in segments of at most 44 um, the CM sense and error amplifier beside the input pair, drain and source straps on Metal3 with one riser each, 1.2 um between tracks, and the CM nets in their own lanes next to the row. That gave 57.9 degrees at tt and 55.7 at fast_cold. With this A in the whole biquad, the crossings bench then read 51.4 and 50.9 degrees for the same loop with slow transistors and fast passives at -40 and 85 C, against 57.3 and 56.3 on the schematic.
 
@@ -171,6 +186,15 @@ The stability bench of signoff/integrator.toml includes cells/biquad.spice, whic
 
 ### Second operating point failed at slow_cold on the merged extraction
 With A's merged extraction, the stability bench at slow_cold found its first operating point by source stepping and failed on the second, for the same circuit, with NaN from an rppd of the biquad's damping branch. The full extraction, a device per finger, passed. The bench had gmin stepping turned off (gminsteps=0), because it always fails on this circuit and source stepping alone took a tenth of the iterations. With gmin stepping left on, it fails and source stepping then finds both operating points (short deck and the whole bench at slow_cold, 2026-12-25), so the bench keeps it.
+
+### Noise over the limit after the magnitude fit
+Fitting the static cutoffs on magnitudes moved f1 at slow_hot from 5.97 to 6.32 MHz and m* from 0.779 to 0.722, and the noise estimate rose from 98.1 to 102.1 uVrms. Phase 2 carried 55 % of it, because B's noise reaches the input through a response that falls from 1.59 MHz, times the damping's gain of 1.41, and B's OTA noise does not fall with B's impedance. Fixed by taking a fifth of A's damping from B's output through 3.75 pF beside the feedback branch: B integrates A's output, so the capacitor injects what 0.282 G from A's output would, switching with the phases, but makes no noise. The resistive damping fell from g = 1.41 to 1.128, and the estimate to 96.9 uVrms at slow_hot (development run at d01d73e). B at 1.5 and 2 times its conductance gave only 98.96 and 97.27 uVrms, for 26.6 and 53.2 pF more MIM, and a 360 um input pair in both OTAs gave 96.2 uVrms but took A's DM loop in phase 2 to 47.6 degrees at fast_cold.
+
+### Damping capacitors on B's outputs
+On B's outputs at the unit compensation, the damping capacitors took B's DM loop in phase 2 to 50.9 degrees at fast_cold. After the isolation resistors they cost B's CM loop in phase 2 about 4 degrees at ss with bcs passives, 85 C. Fixed by keeping them on B's outputs and running B at 1.6 of the unit compensation (1.5 left B's DM loop at 56.2 degrees at that crossing).
+
+### Operating point at fast_cold with the cascoded sink
+With the delay line's sink cascoded, source stepping failed the cal bench's transient operating point at fast_cold with 1 Tohm on every node, though the same deck passed with the plain mirror, and it also failed with piecewise-linear supplies that stood at vdd from t = 0. With 10 Gohm it passed, and after part of A's damping became a capacitor it failed again and passed with 1 Gohm (operating-point decks cut from the failed runs, 2026-12-26). The whole-circuit decks now put 1 Gohm on every node and drive the supplies from DC sources except in the power-up bench. Gmin stepping still fails at every corner.
 
 ## Delay line and duty generator
 
