@@ -5,11 +5,11 @@
 
 .param period=10n
 
-* 1 Gohm from every node to ground. Without a shunt the operating point failed at slow_cold (gmin
-* and source stepping both) with the 292-device duty generator. At fast_cold source stepping failed
-* with 1 Tohm once the delay line's sink was cascoded, and with 10 Gohm once part of A's damping
-* became a capacitor. The shunts add their own current to the supply figures (about 1 nA a node).
-.option rshunt=1e9
+* A shunt from every node to ground, 1 Gohm or, where source stepping fails with that, 10 Gohm
+* (scripts/calibrate.py writes it). Without one the operating point failed at slow_cold, and which
+* value finds it has turned on small changes anywhere in the circuit. The shunts add their own
+* current to the supply figures (about 1 nA a node at 1 Gohm).
+.option rshunt=$RSHUNT
 
 * Supplies and references. scripts/calibrate.py writes the supplies here, at vdd, or ramped from 0 V
 * where a bench ramps them.

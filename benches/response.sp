@@ -1,16 +1,15 @@
-* FINCAL response at one code: cutoff from four tones and duty, with the replica's ramp
+* FINCAL response at one code: cutoff from its tones and duty, with the replica's ramp
 
 * After the lead, the replica resets for 90 ns, settles its preset for a period, integrates for
-* exactly 16 periods and holds, and the filter settles for 0.2 us before a 0.5 us tone record.
+* exactly 16 periods and holds, and the filter settles for 0.2 us before the tone record (1 us for
+* code 0, 0.5 us for the others, scripts/response.py).
 * Code 0 has a 0.45 us lead and the others none. The tones start at t = 0 and ring the filter at its
 * own cutoff, which for code 0 at the slow corners is about 1.7 MHz with a 170 ns decay. After
 * 0.2 us that ring was still 4 mV against an 8 MHz response of 0.9 mV, and the fit found no
 * second-order low-pass.
 
 .option method=gear reltol=1e-3
-* 1 Gohm from every node to ground, for the operating point (benches/fincal_circuit.inc)
-.option rshunt=1e9
-.csparam tstop={lead + 700n}
+.csparam tstop={lead + 200n + record}
 
 * code pins and replica sequence from 50 ohm logic-level sources
 * The operating point is taken at code 0 and the code steps in at 5 ns, in the replica's reset. With

@@ -273,56 +273,9 @@ Summed linearly the measured terms give 1.59 + 5.0 + 0.58 + 0.08, about 7.3 %, a
 Biquad loss against its formula
 -------------------------------
 
-The biquad runs below (1 + 3m)/(4 R1 C), and the replica must lose the same for the calibration to track over the corners. We ran the biquad alone with ideal bias, its phases from a copy of the duty generator's last driver stages at 50 % duty, and made one piece ideal at a time: the S-2R switches (a phase-gated conductance of their design on-resistance), the OTAs (a 100 dB VCVS), the phase edges and non-overlap, and the estimated wire loads. The formula takes the corner's own rppd unit and cap_cmim, so the passives' corner spread (-15 to +23 % on the nominal formula, shared with the replica by ratio) does not count as loss. The runs are `signoff sim benches/tracking.toml tracking_block` (scripts/tracking.py) at the four corners, 2026-12-24, on the schematic of eceafd4. The switch timing group is the base run against the run with ideal switches, edges and wires.
+The biquad runs below (1 + 3m)/(4 R1 C), and the replica must lose the same for the calibration to track over the corners. We ran the biquad alone with ideal bias, its phases from a copy of the duty generator's last driver stages at 50 % duty, and made one piece ideal at a time: the S-2R switches (a phase-gated conductance of their design on-resistance), the OTAs (a 100 dB VCVS), the phase edges and non-overlap, and the estimated wire loads (`signoff sim benches/tracking.toml tracking_block`, scripts/tracking.py, at the four corners, 2026-12-24, on the schematic of eceafd4). The OTAs' finite gain and bandwidth and the switch timing (on-resistance, late turn-on on slow edges, non-overlap) made up nearly all of the loss, the switch timing most at the slow corners. The replica, run the same way with the biquad on its phase nets (tracking_replica), shares the resistor and capacitor ratios, the non-overlap and most of the on-resistance, but not the late turn-on, because its own AND gates give its switches sharp edges, and its OTA costs it less than the biquad's OTAs cost the biquad. Sharing by design would end the replica's AND gates in a 1/8 copy of the duty generator's last driver stages and give its switches the biquad's 5 um finger. None of that is built yet.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Loss of fc at 50 % duty
-     - tt
-     - slow_hot
-     - slow_cold
-     - fast_cold
-   * - Base run, against the corner's formula
-     - -8.00 %
-     - -13.38 %
-     - -13.97 %
-     - -5.08 %
-   * - OTA gain and bandwidth
-     - -4.60 %
-     - -4.37 %
-     - -3.50 %
-     - -4.38 %
-   * - Switch timing (on-resistance, edges, non-overlap)
-     - -2.82 %
-     - -8.12 %
-     - -9.83 %
-     - -0.14 %
-   * - of which static on-resistance
-     - -0.03 %
-     - -3.01 %
-     - -3.69 %
-     - +1.46 %
-   * - of which non-overlap (phase 2 short of 1 - m)
-     - -1.60 %
-     - -2.62 %
-     - -2.64 %
-     - -1.05 %
-   * - of which late turn-on on slow edges
-     - -1.19 %
-     - -2.48 %
-     - -3.50 %
-     - -0.55 %
-   * - Left with everything ideal (150 ohm output resistor into 2 pF)
-     - -0.62 %
-     - -0.54 %
-     - -0.55 %
-     - -0.72 %
-
-The replica, run the same way with the biquad on its phase nets (tracking_replica), shares the resistor and capacitor ratios within 0.12 %, the non-overlap and most of the on-resistance. It does not share the late turn-on, because its own AND gates give its switches sharp edges, and its narrower switch finger loses 0.2 to 1.7 % more to on-resistance. Its OTA costs it only 2.1, 1.4, 1.1 and 2.6 % at the four corners. The two differences partly cancel, so the replica loses less than the biquad by 5.0, 5.2, 4.3 and 4.3 %, which the 13 % C_rep trim absorbs at tt. Sharing by design would end the replica's AND gates in a 1/8 copy of the duty generator's last driver stages and give its switches the biquad's 5 um finger. The OTA difference (1.2 % over the corners) would then be the largest term left. None of that is built or simulated yet.
-
-The whole-circuit response bench read tracking at code 32 from -2.5 % (fast_cold) to +9.7 % (slow_hot) in the CI of 96178c7, far wider than these block runs. Most of that was the reading. The bench took beta*VREF 95 ns into the replica's sequence, 5 ns after its reset ends, where the preset step pulls the string, and at slow_hot it read 0.1772 V there against 0.1985 V in the reset. Read at 85 ns, the same records give -2.15 % at tt and -2.10 % at slow_hot at code 32, and -2.78 and -2.98 % at code 63 (measure-only runs of scripts/response.py on the split response run at tt and on a whole-circuit response run at slow_hot, 2026-12-24). The calibration itself does not read beta*VREF, so only the bench's tracking figures moved. In the CI of 232b874 the bench, reading at 85 ns, gave -2.1, -1.7, -5.7 and -3.2 % at code 32 and -2.8, -3.1, -6.0 and -5.0 % at code 63 at tt, slow_hot, slow_cold and fast_cold. The slow_cold figures are the widest, and part of that is the ramp's start, which the bench reads before the preset step has settled there (3.2 % of the ramp in the block runs).
+Those runs and the response bench's tracking figures of earlier landings read the cutoff with the two-tone fit of the complex response, which took the filter's excess phase for a lower cutoff (W4), so their percentages are withdrawn. The tracking runs have not been repeated with the magnitude fit. The calibrated cutoffs of the README, read with it, span -0.1 to +1.3 % over the four corners in development runs of 2026-12-26, inside the ±1.5 % budgeted for tracking.
 
 Corner crossings
 ----------------
@@ -467,6 +420,6 @@ The 24 runs took about 3,000 CPU seconds, nine tenths of it in the duty bench.
 
 The OTA's phase margin misses its 55 deg row with slow transistors and fast passives, at 53.6 deg cold and 52.8 deg hot. The capacitor corner causes most of it. At ss, 1.08 V and -40 C the margin is 58.8 deg with wcs resistors and capacitors, 57.4 deg with only the resistors at bcs and 54.9 deg with only the capacitors at bcs. The MIM capacitors are 10 % smaller at bcs, which shrinks the Miller T and CM-sense capacitors, so integrator B's CM crossover in phase 2 rises from 44.6 MHz at slow_cold to 51.0 MHz while the slow transistors leave the output pole where it was. The ff, 1.08 V, 85 C crossing with bcs passives keeps only 0.3 deg. The OTA was then mended (next paragraph).
 
-Every other block works at every crossing. The duty generator meets both rows everywhere, but fast transistors at 85 C give the narrowest span, 3.07 ns at 1.32 V with wcs passives, which is below the 3.2 ns that case R7 gives for every corner. At that crossing the top duty is 77.3 % and the noise bench finds that 5.0 MHz needs 73.9 % (m_star in its static-phase estimate), so the top code leaves the calibration 3.4 points of duty. The noise estimate is 100.5 to 101.5 uVrms at three of the 85 C crossings, against 98.2 uVrms at slow_hot, where its row holds. It weights the two static phases by that duty, and phase 2 is the noisier one (113 to 138 uVrms against about 79 uVrms in phase 1 at 85 C). A corner that needs a short phase 1, such as bcs passives (42 to 43 % duty), or that raises the phase-2 noise, such as fast transistors at 1.08 V, therefore ends up higher than slow_hot. The comparator's current after power-down rises to 95 to 118 nA with fast transistors at 85 C, against at most 5 nA elsewhere. That is still well inside the 1 uA that the power-down row allows the replica and comparator together, but fast and hot is not a locked corner, so no CI run checks it.
+Every other block works at every crossing. The duty generator meets both rows everywhere, but fast transistors at 85 C give the narrowest span, 3.07 ns at 1.32 V with wcs passives, which is below the 3.2 ns that case R7 gives for every corner. The noise figures of the table were read with the two-tone fit of that time, which took excess phase for a lower static cutoff (W4), and are withdrawn. With the magnitude fit, the capacitive share of A's damping and the generator of today, the noise bench reads 97.1, 96.7 and 96.0 uVrms at ff 1.08 V 85 C, ss with bcs passives at 85 C and ff 1.32 V 85 C with wcs passives, and 74.3 and 73.3 uVrms at the two cold crossings, against 96.9 uVrms at slow_hot, where its row holds (scripts/crossings.py --bench noise --schematic at dd54cc9, 2026-12-26). At ff 1.32 V 85 C with wcs passives it puts 5.0 MHz at a duty of 67.6 %, under the 72.19 % top code of today's generator (signoff/pending, duty_span_crossing). The estimate weights the two static phases by that duty, and phase 2 is the noisier one (109 to 132 uVrms against about 73 uVrms in phase 1 at 85 C). A corner that needs a short phase 1, such as bcs passives (42 to 43 % duty), or that raises the phase-2 noise, such as fast transistors at 1.08 V, therefore ends up higher than slow_hot. The comparator's current after power-down rises to 95 to 118 nA with fast transistors at 85 C, against at most 5 nA elsewhere. That is still well inside the 1 uA that the power-down row allows the replica and comparator together, but fast and hot is not a locked corner, so no CI run checks it.
 
 The mend is in the OTA's CM sense and nulling resistors. The CM sense divider (15 kohm with 200 fF per side) has a pole-zero pair against the error amplifier's input capacitance, and it sat near 53 MHz, at the CM crossover. At 60 kohm it lies near 13 MHz, below the crossover, and the resistors load the outputs less in DM. Lowering the CM crossover instead made the margin worse (50.9 degrees with a wider CM diode). The same crossing also showed integrator B's DM loop in phase 2 at 54.3 degrees at ss, 1.08 V, 85 C with bcs passives, and a 455 ohm nulling resistor in place of 385 ohm lifts it by about 2.3 degrees. The OTA's current is unchanged and its DM unity-gain frequency rose by 3 to 8 %. The least margins became 56.3 degrees at ss, 1.08 V, 85 C with bcs passives, 57.3 at -40 C and 57.2 at ff, 1.08 V, 85 C with bcs passives, and at the locked corners 63.9 at tt, 61.7 at slow_hot, 62.1 at slow_cold and 58.1 at fast_cold for the biquad's loops (development runs, 2026-12-24). The project's configuration keeps these three crossings as the row phase_margin_crossings, run by the crossings bench.

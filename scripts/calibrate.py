@@ -82,7 +82,13 @@ CIRCUIT = "benches/fincal_circuit.inc"
 LOGIC = "benches/fincal_cal_cosim.inc"
 LIBRARY = "build/cosim/fincal_cal_cosim.so"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
-FAILURES = ("Transient op started", "Error:", "ERROR", "aborted", "imestep too small")
+OPERATING_POINT_FAILED = "Transient op started"
+FAILURES = (OPERATING_POINT_FAILED, "Error:", "ERROR", "aborted", "imestep too small")
+# Node shunts of the whole-circuit decks, in the order tried. Source stepping is marginal on this
+# circuit: 1 Gohm failed at tt mismatch samples 3 and 4, where 10 Gohm passed, and 10 Gohm failed
+# at fast_cold, where 1 Gohm passed (2026-12-26). A run whose operating point fails with one value
+# is run again with the next, and its log names the value that ran.
+SHUNTS = (1e9, 1e10)
 
 
 class RunError(Exception):
@@ -134,10 +140,10 @@ def supply_sources(ramp):
     return f"vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})\nvddc vdd_cal 0 pwl(0 0 {ramp:g} {{vdd}})"
 
 
-def compose(title, parameters, parts):
+def compose(title, parameters, parts, shunt=SHUNTS[0]):
     """A deck: the kit header and the cells from signoff, parameters, then the bench's own text,
-    with the sources of the tones f1, f2, ... of the parameters in place of $TONES, and the supplies
-    in place of $SUPPLIES."""
+    with the sources of the tones f1, f2, ... of the parameters in place of $TONES, the supplies
+    in place of $SUPPLIES and the node shunt in place of $RSHUNT."""
     lines = [f"* {title}",
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}"]
@@ -152,8 +158,24 @@ def compose(title, parameters, parts):
                 raise RunError(f"{part} places tones, and the bench gives none")
             text = text.replace("$TONES", tone_sources(count))
         text = text.replace("$SUPPLIES", supply_sources(parameters.get("supply_ramp", 0)))
+        text = text.replace("$RSHUNT", f"{shunt:g}")
         lines.append(text)
     return "\n".join(lines) + "\n"
+
+
+def simulate_shunted(name, deck, directory):
+    """simulate() on deck(shunt) with each of SHUNTS in turn, until the operating point is found."""
+    for index, shunt in enumerate(SHUNTS):
+        try:
+            result = simulate(name, deck(shunt), directory)
+        except RunError as error:
+            if OPERATING_POINT_FAILED not in str(error) or index + 1 == len(SHUNTS):
+                raise
+            print(f"{name}: operating point not found with rshunt {shunt:g}; again with {SHUNTS[index + 1]:g}",
+                  file=sys.stderr)
+            continue
+        print(f"{name}: rshunt {shunt:g}", file=sys.stderr)
+        return result
 
 
 def simulate(name, deck, directory):
@@ -195,9 +217,9 @@ def search(calibration, directory):
     if not os.path.isfile(library):
         raise RunError(f"{library}: no such file; make cosim builds the logic")
     start = {"supply_ramp": calibration.get("supply_ramp", 0), "en_release": calibration.get("en_release", 20e-9)}
-    deck = compose("FINCAL calibration", {**tone_parameters(calibration), **start},
-                   [LOGIC, CIRCUIT, *calibration["parts"]])
-    figures, _ = simulate("calibration", deck, directory)
+    parameters = {**tone_parameters(calibration), **start}
+    figures, _ = simulate_shunted("calibration", lambda shunt: compose(
+        "FINCAL calibration", parameters, [LOGIC, CIRCUIT, *calibration["parts"]], shunt), directory)
     text = read_text(os.path.join(directory, "calibration.log"))
     for line in calibration["trtol"]:
         if line not in text:
@@ -246,9 +268,9 @@ def run(bench):
 
     if "record" in settings:
         bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
-        record, _ = simulate("record", compose(f"FINCAL {bench} record at code {code}",
-                                               {**tone_parameters(settings), **bits},
-                                               [CIRCUIT, settings["record"]]), directory)
+        parameters = {**tone_parameters(settings), **bits}
+        record, _ = simulate_shunted("record", lambda shunt: compose(
+            f"FINCAL {bench} record at code {code}", parameters, [CIRCUIT, settings["record"]], shunt), directory)
         window = settings["window"]
     else:
         record = calibrated

@@ -17,10 +17,14 @@ CODES = (0, 32, 63)
 # settling before each code's replica sequence and tone record (benches/response.sp)
 LEADS = {0: 0.45e-6, 32: 0.0, 63: 0.0}
 DECK = "benches/response.sp"
-# Code 0 sits near 2 MHz at the slow corners, so the tones start there, on the 2 MHz grid of a
-# 0.5 us record. With every tone above its cutoff, on the cal bench's 4 MHz grid, code 0 read 11 %
-# low at tt in a development record.
-STIMULUS = {"tone": 20e-3, "frequencies": (2e6, 4e6, 6e6, 8e6)}
+# Tones and record of each code, which starts SETTLE after the code's lead. Code 0 sits near 1.5 MHz
+# at the slow corners, so its tones start at 1 MHz, on the grid of a 1 us record. With every tone
+# above its cutoff the magnitude fit found no low-pass there (2 to 8 MHz), and on the cal bench's
+# 4 MHz grid code 0 read 11 % low at tt.
+SETTLE = 0.2e-6
+WIDE = {"tone": 20e-3, "frequencies": (2e6, 4e6, 6e6, 8e6), "record": 0.5e-6}
+STIMULI = {0: {"tone": 20e-3, "frequencies": (1e6, 2e6, 3e6, 4e6, 5e6, 6e6), "record": 1e-6},
+           32: WIDE, 63: WIDE}
 R1 = 1.5e3
 C = 13.3e-12
 PERIOD = 10e-9
@@ -57,11 +61,11 @@ def nearest_to_half(duties):
     return min(duties, key=lambda code: abs(duties[code] - 0.5))
 
 
-def measure_code(columns, path, window, ramp_times, beta_time, replica_ratio):
+def measure_code(columns, path, frequencies, window, ramp_times, beta_time, replica_ratio):
     time = wrdata.column(columns, "time", path)
     stimulus = tones.differential(columns, "v(inp),v(inn)", path)
     response = tones.differential(columns, "v(outp),v(outn)", path)
-    fc, q, _ = tones.cutoff(time, stimulus, response, STIMULUS["frequencies"], *window)
+    fc, q, _ = tones.cutoff(time, stimulus, response, frequencies, *window)
     m = phase_duty(time, wrdata.column(columns, "v(xdut.ph1)", path), *window)
 
     replica = tones.differential(columns, "v(xdut.rop),v(xdut.ron)", path)
@@ -90,52 +94,63 @@ def figures(results):
 
 
 def simulate(directory):
-    """Run the three codes side by side, each in directory/codeN, and check that each ran."""
-    started = {}
-    for code in CODES:
-        folder = os.path.join(directory, f"code{code}")
-        os.makedirs(folder, exist_ok=True)
-        bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
-        parameters = {**calibrate.tone_parameters(STIMULUS), **bits, "lead": LEADS[code]}
-        deck = calibrate.compose(f"FINCAL response at code {code}", parameters, [calibrate.CIRCUIT, DECK])
-        path = os.path.join(folder, "response.sp")
-        with open(path, "w") as stream:
-            stream.write(deck)
-        with open(os.path.join(folder, "response.log"), "w") as log:
+    """Run the three codes side by side, each in directory/codeN, and check that each ran. A code whose
+    operating point fails runs again with the next of calibrate.SHUNTS."""
+    pending, failures = list(CODES), []
+    for index, shunt in enumerate(calibrate.SHUNTS):
+        started = {}
+        for code in pending:
+            folder = os.path.join(directory, f"code{code}")
+            os.makedirs(folder, exist_ok=True)
+            bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
+            parameters = {**calibrate.tone_parameters(STIMULI[code]), **bits, "lead": LEADS[code],
+                          "record": STIMULI[code]["record"]}
+            deck = calibrate.compose(f"FINCAL response at code {code}", parameters, [calibrate.CIRCUIT, DECK], shunt)
+            path = os.path.join(folder, "response.sp")
+            with open(path, "w") as stream:
+                stream.write(deck)
+            with open(os.path.join(folder, "response.log"), "w") as log:
+                try:
+                    started[code] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                                     stderr=subprocess.STDOUT)
+                except OSError as error:
+                    for process in started.values():
+                        process.kill()
+                        process.wait()
+                    raise calibrate.RunError(f"ngspice did not start: {error}") from None
+        pending = []
+        for code, process in started.items():
+            # CPU of each run from the kernel (ngspice's own timers read the wall clock)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            print(f"code {code}: CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.0f}, rshunt {shunt:g}",
+                  file=sys.stderr)
+            log = os.path.join(directory, f"code{code}", "response.log")
+            if process.returncode != 0:
+                failures.append(f"{log}: ngspice exited with {process.returncode}")
+                continue
             try:
-                started[code] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                                 stderr=subprocess.STDOUT)
-            except OSError as error:
-                for process in started.values():
-                    process.kill()
-                    process.wait()
-                raise calibrate.RunError(f"ngspice did not start: {error}") from None
-    failures = []
-    for code, process in started.items():
-        # CPU of each run from the kernel (ngspice's own timers read the wall clock)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        print(f"code {code}: CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.0f}", file=sys.stderr)
-        log = os.path.join(directory, f"code{code}", "response.log")
-        if process.returncode != 0:
-            failures.append(f"{log}: ngspice exited with {process.returncode}")
-            continue
-        try:
-            calibrate.checked_figures(f"code {code}", log)
-        except calibrate.RunError as error:
-            failures.append(str(error))
+                calibrate.checked_figures(f"code {code}", log)
+            except calibrate.RunError as error:
+                if calibrate.OPERATING_POINT_FAILED in str(error) and index + 1 < len(calibrate.SHUNTS):
+                    pending.append(code)
+                else:
+                    failures.append(str(error))
+        if not pending:
+            break
     if failures:
         raise calibrate.RunError("; ".join(failures))
 
 
-def measure(directory, window, ramp_times, beta_time, replica_ratio):
+def measure(directory, ramp_times, beta_time, replica_ratio):
     """Figures of the bench from the records in directory/codeN/response.dat."""
     results = {}
     for code in CODES:
         path = os.path.join(directory, f"code{code}", "response.dat")
         columns = wrdata.read(path)
-        lead = LEADS[code]
-        results[code] = measure_code(columns, path, tuple(lead + value for value in window),
+        lead, stimulus = LEADS[code], STIMULI[code]
+        window = (lead + SETTLE, lead + SETTLE + stimulus["record"])
+        results[code] = measure_code(columns, path, stimulus["frequencies"], window,
                                      tuple(lead + value for value in ramp_times), lead + beta_time, replica_ratio)
     return figures(results)
 
@@ -144,7 +159,6 @@ def main():
     parser = argparse.ArgumentParser(description="Response bench: codes 0, 32 and 63 simulated and measured.")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="where the runs go (default $SIGNOFF_DIR)")
     parser.add_argument("--measure-only", action="store_true", help="measure the records already in --folder")
-    parser.add_argument("--window", default="0.2e-6,0.7e-6", help="start,stop of the tone record after the lead, s")
     parser.add_argument("--ramp", default="99e-9,265e-9", help="times before and after the replica's 16 periods, after the lead")
     # Read beta*VREF in the reset, before 90 ns. Just after the reset the preset gates pull the
     # string, and at slow_hot it read 11 % low 5 ns later.
@@ -160,9 +174,8 @@ def main():
                 simulate(arguments.folder)
             except calibrate.RunError as error:
                 raise wrdata.MeasureError(str(error)) from None
-        window = tuple(float(value) for value in arguments.window.split(","))
         ramp_times = tuple(float(value) for value in arguments.ramp.split(","))
-        wrdata.report(measure(arguments.folder, window, ramp_times, arguments.beta_time, arguments.replica_ratio))
+        wrdata.report(measure(arguments.folder, ramp_times, arguments.beta_time, arguments.replica_ratio))
 
     wrdata.main(bench)
 

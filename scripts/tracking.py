@@ -17,7 +17,7 @@ import wrdata
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = {"biquad": os.path.join(ROOT, "benches", "tracking_block.sp"),
          "replica": os.path.join(ROOT, "benches", "tracking_replica.sp")}
-TONES = response.STIMULUS["frequencies"]
+TONES = response.STIMULI[32]["frequencies"]
 PERIOD = 10e-9
 SETTLE = 0.35e-6
 RECORD = 0.5e-6

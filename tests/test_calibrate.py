@@ -194,3 +194,28 @@ def test_supplies_stand_at_vdd_unless_ramped():
     assert calibrate.supply_sources(0) == "vdd vdd 0 {vdd}\nvddc vdd_cal 0 {vdd}"
     ramped = calibrate.supply_sources(20e-9).splitlines()
     assert ramped == ["vdd vdd 0 pwl(0 0 2e-08 {vdd})", "vddc vdd_cal 0 pwl(0 0 2e-08 {vdd})"]
+
+
+def test_operating_point_failure_runs_again_with_the_next_shunt(monkeypatch, tmp_path):
+    script = tmp_path / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\nif grep -q 'rshunt=1e+09' \"$2\"; then echo 'Note: Transient op started';"
+                      " else echo 'code = 41'; fi\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:/usr/bin:/bin")
+    decks = []
+
+    def deck(shunt):
+        decks.append(shunt)
+        return f"* deck\n.option rshunt={shunt:g}\n"
+
+    figures, _ = calibrate.simulate_shunted("search", deck, str(tmp_path))
+    assert figures == {"code": 41.0}
+    assert decks == list(calibrate.SHUNTS)
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, tmp_path, "Error: no such vector\\n")
+    with pytest.raises(calibrate.RunError, match="no such vector"):
+        calibrate.simulate_shunted("search", lambda shunt: "* deck\n", str(tmp_path))
+    assert (tmp_path / "runs").read_text().count("run") == 1

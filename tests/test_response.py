@@ -75,22 +75,28 @@ def test_missing_record_fails(tmp_path, monkeypatch, capsys):
 def test_record_without_replica_fails():
     columns = {"time": np.linspace(0, 1e-6, 11), "v(inp)": np.zeros(11)}
     with pytest.raises(wrdata.MeasureError, match="no column"):
-        response.measure_code(columns, "r.dat", (0.3e-6, 0.8e-6), (99e-9, 265e-9), 95e-9, 1.25)
+        response.measure_code(columns, "r.dat", (2e6, 4e6, 6e6), (0.3e-6, 0.8e-6), (99e-9, 265e-9), 95e-9, 1.25)
 
 
-def test_tones_are_small_and_coherent_over_the_record():
-    assert response.STIMULUS["tone"] <= 25e-3
-    for frequency in response.STIMULUS["frequencies"]:
-        cycles = frequency * 0.5e-6
+@pytest.mark.parametrize("code", response.CODES)
+def test_tones_are_small_and_coherent_over_the_record(code):
+    stimulus = response.STIMULI[code]
+    assert stimulus["tone"] <= 25e-3
+    for frequency in stimulus["frequencies"]:
+        cycles = frequency * stimulus["record"]
         assert cycles == pytest.approx(round(cycles)) and cycles >= 1
 
 
-def code_record(fc, delay, duty_cycle=0.5, stop=0.7e-6, steps=70001):
+def test_code_0_has_tones_below_a_slow_corner_cutoff():
+    assert min(response.STIMULI[0]["frequencies"]) < 1.5e6
+
+
+def code_record(fc, delay, frequencies, duty_cycle=0.5, stop=0.7e-6, steps=70001):
     """Columns of a response record: an ideal low-pass with a delay, phase 1 and the replica."""
     time = np.linspace(0, stop, steps)
     stimulus = np.zeros_like(time)
     output = np.zeros_like(time)
-    for frequency in response.STIMULUS["frequencies"]:
+    for frequency in frequencies:
         ratio = frequency / fc
         gain = np.exp(-2j * np.pi * frequency * delay) / (1 - ratio ** 2 + 1j * ratio * np.sqrt(2))
         stimulus += 0.02 * np.cos(2 * np.pi * frequency * time)
@@ -105,7 +111,17 @@ def code_record(fc, delay, duty_cycle=0.5, stop=0.7e-6, steps=70001):
 
 @pytest.mark.parametrize("fc", [2.3e6, 4.6e6])
 def test_code_cutoff_through_a_delay(fc):
-    found = response.measure_code(code_record(fc, 1.6e-9), "r.dat", (0.2e-6, 0.7e-6), (99e-9, 265e-9), 85e-9, 1.174)
+    frequencies = response.STIMULI[32]["frequencies"]
+    found = response.measure_code(code_record(fc, 1.6e-9, frequencies), "r.dat", frequencies, (0.2e-6, 0.7e-6),
+                                  (99e-9, 265e-9), 85e-9, 1.174)
     assert found["fc"] == pytest.approx(fc, rel=1e-3)
     assert found["q"] == pytest.approx(1 / np.sqrt(2), rel=1e-2)
     assert found["duty"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_code_0_cutoff_at_a_slow_corner():
+    stimulus = response.STIMULI[0]
+    window = (0.2e-6, 0.2e-6 + stimulus["record"])
+    columns = code_record(1.5e6, 1.6e-9, stimulus["frequencies"], stop=1.3e-6, steps=130001)
+    found = response.measure_code(columns, "r.dat", stimulus["frequencies"], window, (99e-9, 265e-9), 85e-9, 1.174)
+    assert found["fc"] == pytest.approx(1.5e6, rel=1e-3)

@@ -31,8 +31,9 @@ def tone_record(fc, q, frequencies, h0=1.0, delay=0.0, record=0.25e-6, steps=200
 
 
 BUTTERWORTH = 1 / np.sqrt(2)
-# the cal bench's tones over 0.25 us and the response bench's over 0.5 us
-BENCHES = [(calibrate.SMALL_TONES["frequencies"], 0.25e-6), (response.STIMULUS["frequencies"], 0.5e-6)]
+# the cal bench's tones over 0.25 us and the response bench's over their records
+BENCHES = [(calibrate.SMALL_TONES["frequencies"], 0.25e-6)] + [
+    (response.STIMULI[code]["frequencies"], response.STIMULI[code]["record"]) for code in (0, 32)]
 
 
 def test_delay_does_not_move_the_cutoff():
@@ -167,7 +168,7 @@ def test_dc_gain():
 
 
 def test_a_tone_off_the_low_pass_fails():
-    frequencies = np.array(response.STIMULUS["frequencies"])
+    frequencies = np.array(response.STIMULI[32]["frequencies"])
     gains = lowpass(frequencies, 5e6, BUTTERWORTH) * np.array([1.0, 1.0, 1.05, 1.0])
     with pytest.raises(wrdata.MeasureError, match="magnitudes depart"):
         tones.natural_frequency(frequencies, gains)

@@ -9,7 +9,7 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
                           ^ code[5:0]                      \--> replica (S-2R, C_rep, charge preset)
  vref --> bias (VREF string: beta, preset and threshold taps; VOCM levels; IBIAS mirrors)     |
  en ----> fincal_cal (SAR, d_cosim) <-- comp -- strongarm (threshold storage, SR latch) <-----+
-              \--> code, rep_rst, rep_int, strobe, cal_pd, cal_done
+              \--> code, rep_rst, rep_int, rep_wake, strobe, cal_pd, cal_done
 ```
 
 ## Results
@@ -57,16 +57,16 @@ The machine needs ngspice 45, Verilator, Magic, Netgen, KLayout, `signoff` and t
 
 | cell | file | contents |
 |---|---|---|
-| `ota` | cells/ota.spice | two-stage Miller fully differential OTA, PMOS input pair, class-AB output, T-shaped Miller compensation, resistive-sense CMFB (60 kohm), power-down |
+| `ota` | cells/ota.spice | two-stage Miller fully differential OTA, PMOS input pair, class-AB output, T-shaped Miller compensation, resistive-sense CMFB (60 kohm) with a 0.25 um error amplifier, 3 pF holding the tail's bias vbp, power-down |
 | `s2r` | cells/s2r.spice | one S-2R pair (`s2r_core`) with estimated wire loads on its two switch nodes, for the blocks not yet drawn |
 | `s2r_core` | cells/s2r_core.spice | the S-2R pair's devices, R1 = 1.5 kohm at g = 1 with its phase-1 switch, R2 = 4 R1 with a quarter-width phase-2 switch, switch nodes as ports |
 | `integrator` | cells/integrator.spice | integrator A: OTA at 0.9 of the unit compensation with 532 ohm nulling resistors, two cap_cmim C of 13.3 pF, input branches (R1 = 1.5 kohm) and CM-shift branches (0.78 G) on `s2r_core`; no wire loads, so that its layout can be compared with it |
-| `integrator_b` | cells/integrator_b.spice | integrator B at half impedance: OTA, two cap_cmim C of 26.6 pF, input and CM-shift (0.20 G) branches, estimated wire loads |
-| `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping, feedback and isolation; each OTA output is a port apart from the network it drives, for the stability bench's probes |
+| `integrator_b` | cells/integrator_b.spice | integrator B at half impedance: OTA at 1.6 of the unit compensation, two cap_cmim C of 26.6 pF, input and CM-shift (0.20 G) branches, estimated wire loads |
+| `biquad` | cells/biquad.spice | Tow-Thomas of integrators A (R1 = 1.5 kohm, C = 13.3 pF) and B (half impedance), damping (1.128 G from A's outputs and 3.75 pF from B's outputs), feedback and isolation; each OTA output is a port apart from the network it drives, for the stability bench's probes |
 | `delay_line` | cells/delay_line.spice | 32 stages of two equal inverters, both starved from ib; stages k and k+16 share their starving sources; the muxes read the middle nodes r1 to r4 and every fourth tap |
 | `duty_gen` | cells/duty_gen.spice | delay line, a buffer on each tap read, a 4-way fine mux and an 8-way coarse mux whose taps are s + 0.5 stages apart, majority gate, non-overlap and switch drivers; 292 MOSFETs |
 | `replica` | cells/replica.spice | replica S-2R integrator at 1/8 of the unit, C_rep, dummy branches, resistive reset, charge preset with floating preset capacitors during the ramp, its OTA's slow nodes shorted in reset while the logic holds wake; OTA outputs as probe ports |
-| `replica_ota` | cells/replica_ota.spice | the replica's OTA: the biquad's core with its class-AB gates clamped in power-down and its slow nodes shorted while settle is high |
+| `replica_ota` | cells/replica_ota.spice | the replica's OTA: the biquad's core with its class-AB gates clamped in power-down, its slow nodes shorted while settle is high, vocm filtered by 19 kohm and 1 pF, and 0.5 um fast CM loads |
 | `strongarm` | cells/strongarm.spice | threshold storage, two preamplifier stages, StrongARM latch, SR output latch, power-down |
 | `bias` | cells/bias.spice | IBIAS mirrors (the delay line's cascoded), the fixed VOCM levels and the 18-unit VREF string |
 | `and_gate`, `transmission_gate`, `logic_buffer` | cells/ | small gates of the replica's control and the logic pins |
@@ -109,18 +109,21 @@ scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches 
 
 | bench | what it runs | figures |
 |---|---|---|
-| cal | scripts/calibrate.py runs benches/search.sp with benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with two 25 mV tones at 4 and 8 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct, power_mw, cal_current_ua, supply currents with en low |
-| im3 | scripts/calibrate.py runs its own search (benches/search.sp with benches/im3_search.sp, stopped 20 ns after cal_done), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
-| response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, the three runs side by side: 0.9 us for code 0 (0.45 us of settling first), 0.45 us for the others | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
+| cal | scripts/calibrate.py runs benches/search.sp with benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with three 20 mV tones at 4, 8 and 12 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct with fc_mhz, q and h0, power_mw, cal_current_ua, supply currents with en low |
+| power_up | the cal bench from a supply ramp: vdd and vdd_cal rise from 0 V in 20 ns and en is released 0.5 us later, at tt (benches/power_up.sp after benches/cal.sp) | code, fc_error_pct, replica_settle_us (the last time before en rises that an output of the replica is over 10 mV from its level then), first_ramp_start_v |
+| im3 | scripts/calibrate.py runs its own search with two 25 mV tones at 4 and 8 MHz (benches/search.sp with benches/im3_search.sp, stopped 20 ns after cal_done), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
+| response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, with four 20 mV tones at 2, 4, 6 and 8 MHz and a 0.5 us record, the three runs side by side: 1.15 us for code 0 (0.45 us of settling first), 0.7 us for the others | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
 | duty | the duty generator at all 64 codes, fed from the bias block's ibd mirror and loaded by the biquad's switch gates, the replica's gates and the phase wiring as in the top | duty_min_pct, duty_max_pct, steps, ibd_ua, idd_ua, bias_idd_ua |
 | comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
 | noise | the biquad in static phase 1 and phase 2 (.noise), weighted by the duty for 5.0 MHz | vn_in_uvrms |
-| stability | the biquad's and the replica's OTA loops, DM and CM, in static phases and in the replica's reset, power-up reset and ramp | pm_min_deg and every loop's margin |
+| stability | scripts/stability.py runs benches/stability.sp on a copy of the netlist with each OTA's error-amplifier gates moved off vcms: every loop by Tian's method, DM and CM (broken at those gates), in static phases and in the replica's reset, reset with wake and ramp, with the bias block and the VREF string feeding the biquad and the replica | pm_min_deg and every loop's margin and crossover |
 | crossings | scripts/crossings.py: the stability bench on integrator A's full extraction at ss with bcs passives (1.08 V, -40 and 85 C) and at ff, 1.08 V, 85 C with bcs passives, where the margin ran shortest | pm_min_deg |
 
 Each of the cal and im3 benches runs its own search, so a calibration figure always comes from a run of the bench that prints it, and nothing is kept under build/ from one run to the next. The search deck (benches/search.sp) is the same in both. The cal bench goes on in the same run past cal_done (benches/cal.sp), and the im3 bench stops 20 ns after cal_done (benches/im3_search.sp) and records in a second run. The im3 record shares the kit header and the cells with the search, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). It takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). Two `signoff sim signoff/fincal.toml im3 --corner tt --samples 0` in a row each ran the search (983 and 872 s of CPU in their command.log, code 41 and -88.53 dBc in both, 2026-12-25 at 7a24613).
 
-The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts 1 Tohm from each node to ground (.option rshunt), without which the operating point at slow_cold failed with the smaller duty generator. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
+Every bench takes the cutoff as the natural frequency of the filter's pole pair, fitted to the magnitude of its response at three or more tones coherent over the record (scripts/tones.py). For a second-order low-pass |H|^-2 is a quadratic in f^2, so the fit gives fc, Q and the DC gain, and a delay or a far pole, which only add phase, cannot move it. At tt the filter lags the phase of its magnitude's low-pass by about 1.6 ns. The response bench uses a 2 MHz grid because at code 0 every tone of the 4 MHz grid lies above the cutoff.
+
+The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts 1 Gohm from each node to ground (.option rshunt), without which the operating point failed at slow_cold and, with the cascoded delay-line sink, at fast_cold. The shunts add about 1 nA a node to the supply figures. The supplies are DC sources, except in the power-up bench, because source stepping failed at fast_cold with piecewise-linear ones. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
 
 `make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
 
@@ -165,7 +168,7 @@ The whole CI of commit c3095ff on a clean clone (`.ci/run` with an empty HOME, 2
 
 The ngspice runs add up to about 24,160 s; the rest is the layout, its extraction and DRC, and pytest. signoff runs the benches in the order of the specification's rows on eight cores, so eight of the ten calibrations take the first 18 minutes, and the im3 searches start with the last two. The twelve response runs start about 40 minutes into the CI and share the cores with the im3 records. No run is over 30 minutes of one core (the longest, a calibration at fast_cold, took 1,194 s), and no bench command over 50 minutes (im3 at fast_cold, 1,679 s for its search and record in sequence). A perf profile of a calibration (development run of 2026-12-24) put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs. The duty generator's 292 MOSFETs, in place of 534, took a calibration from 1,491 to 1,756 s in the CI of 555a9cd to 995 to 1,194 s, and the response bench at tt from 925, 344 and 509 s (CI of 555a9cd) to 596, 273 and 290 s. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response) are in doc/design_review.rst, L1.
 
-The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 and 5.0877 MHz in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The cutoff record needs trtol 1: in a gear record without the logic, trtol 3 and 7 read the cutoff 0.16 and 0.38 % above trtol 1, while looser vntol and abstol changed nothing (+0.001 %) and saved nothing. The trapezoidal rule in that record read 0.02 % above gear in 716 s against 1076 s, and gear moved toward it as its largest step shrank (+1.817, +1.822 and +1.828 % at 50, 40 and 30 ps, with no saving). The whole calibration with the trapezoidal rule took 1487 s against 2057 s with gear, with the same code and the cutoff 0.03 % higher (+1.827 against +1.800 %), so the calibration deck uses it. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear; the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt and moved code 63 by -0.6 %. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
+The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The record runs at trtol 1, and the calibration deck integrates with the trapezoidal rule, which took 1487 s against 2057 s with gear for the same code. Those choices were made on cutoffs read with the earlier two-tone fit of the complex response, whose figures are withdrawn, and the comparisons have not been repeated with the magnitude fit. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear, and the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
 ## Documents
 
