@@ -178,6 +178,13 @@ def simulate_shunted(name, deck, directory):
         return result
 
 
+def exit_error(log, status):
+    """What a run that ngspice ended with an error status says, with a failed operating point named."""
+    text = read_text(log) if os.path.isfile(log) else ""
+    failed = f" after '{OPERATING_POINT_FAILED}'" if OPERATING_POINT_FAILED in text else ""
+    return f"{log}: ngspice exited with {status}{failed}"
+
+
 def simulate(name, deck, directory):
     """Run one deck in batch mode; returns its figures and CPU seconds, or raises on any sign of failure."""
     path = os.path.join(directory, f"{name}.sp")
@@ -194,7 +201,7 @@ def simulate(name, deck, directory):
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"{name}: CPU time (seconds) = {seconds:.0f}", file=sys.stderr)
     if status != 0:
-        raise RunError(f"{log}: ngspice exited with {status}")
+        raise RunError(exit_error(log, status))
     return checked_figures(name, log), seconds
 
 

@@ -126,10 +126,9 @@ def simulate(directory):
             print(f"code {code}: CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.0f}, rshunt {shunt:g}",
                   file=sys.stderr)
             log = os.path.join(directory, f"code{code}", "response.log")
-            if process.returncode != 0:
-                failures.append(f"{log}: ngspice exited with {process.returncode}")
-                continue
             try:
+                if process.returncode != 0:
+                    raise calibrate.RunError(calibrate.exit_error(log, process.returncode))
                 calibrate.checked_figures(f"code {code}", log)
             except calibrate.RunError as error:
                 if calibrate.OPERATING_POINT_FAILED in str(error) and index + 1 < len(calibrate.SHUNTS):

@@ -219,3 +219,15 @@ def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
     with pytest.raises(calibrate.RunError, match="no such vector"):
         calibrate.simulate_shunted("search", lambda shunt: "* deck\n", str(tmp_path))
     assert (tmp_path / "runs").read_text().count("run") == 1
+
+
+def test_a_run_that_exits_with_a_failed_operating_point_runs_again(monkeypatch, tmp_path):
+    script = tmp_path / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text("#!/bin/sh\nif grep -q 'rshunt=1e+09' \"$2\"; then echo 'Note: Transient op started'; exit 1;"
+                      " else echo 'code = 41'; fi\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{script.parent}:/usr/bin:/bin")
+    figures, _ = calibrate.simulate_shunted("search", lambda shunt: f"* deck\n.option rshunt={shunt:g}\n",
+                                            str(tmp_path))
+    assert figures == {"code": 41.0}

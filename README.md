@@ -112,7 +112,7 @@ scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches 
 | cal | scripts/calibrate.py runs benches/search.sp with benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with three 20 mV tones at 4, 8 and 12 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct with fc_mhz, q and h0, power_mw, cal_current_ua, supply currents with en low |
 | power_up | the cal bench from a supply ramp: vdd and vdd_cal rise from 0 V in 20 ns and en is released 0.5 us later, at tt (benches/power_up.sp after benches/cal.sp) | code, fc_error_pct, replica_settle_us (the last time before en rises that an output of the replica is over 10 mV from its level then), first_ramp_start_v |
 | im3 | scripts/calibrate.py runs its own search with two 25 mV tones at 4 and 8 MHz (benches/search.sp with benches/im3_search.sp, stopped 20 ns after cal_done), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
-| response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, with four 20 mV tones at 2, 4, 6 and 8 MHz and a 0.5 us record, the three runs side by side: 1.15 us for code 0 (0.45 us of settling first), 0.7 us for the others | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
+| response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, with 20 mV tones, the three runs side by side: code 0 with six tones at 1 to 6 MHz and a 1 us record, 1.65 us in all (0.45 us of settling first), the others with four tones at 2, 4, 6 and 8 MHz and a 0.5 us record, 0.7 us in all | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
 | duty | the duty generator at all 64 codes, fed from the bias block's ibd mirror and loaded by the biquad's switch gates, the replica's gates and the phase wiring as in the top | duty_min_pct, duty_max_pct, steps, ibd_ua, idd_ua, bias_idd_ua |
 | comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
 | noise | the biquad in static phase 1 and phase 2 (.noise), weighted by the duty for 5.0 MHz | vn_in_uvrms |
@@ -121,9 +121,9 @@ scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches 
 
 Each of the cal and im3 benches runs its own search, so a calibration figure always comes from a run of the bench that prints it, and nothing is kept under build/ from one run to the next. The search deck (benches/search.sp) is the same in both. The cal bench goes on in the same run past cal_done (benches/cal.sp), and the im3 bench stops 20 ns after cal_done (benches/im3_search.sp) and records in a second run. The im3 record shares the kit header and the cells with the search, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). It takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). Two `signoff sim signoff/fincal.toml im3 --corner tt --samples 0` in a row each ran the search (983 and 872 s of CPU in their command.log, code 41 and -88.53 dBc in both, 2026-12-25 at 7a24613).
 
-Every bench takes the cutoff as the natural frequency of the filter's pole pair, fitted to the magnitude of its response at three or more tones coherent over the record (scripts/tones.py). For a second-order low-pass |H|^-2 is a quadratic in f^2, so the fit gives fc, Q and the DC gain, and a delay or a far pole, which only add phase, cannot move it. At tt the filter lags the phase of its magnitude's low-pass by about 1.6 ns. The response bench uses a 2 MHz grid because at code 0 every tone of the 4 MHz grid lies above the cutoff.
+Every bench takes the cutoff as the natural frequency of the filter's pole pair, fitted to the magnitude of its response at three or more tones coherent over the record (scripts/tones.py). For a second-order low-pass |H|^-2 is a quadratic in f^2, so the fit gives fc, Q and the DC gain, and a delay or a far pole, which only add phase, cannot move it. At tt the filter lags the phase of its magnitude's low-pass by about 1.6 ns. The response bench uses a 1 MHz grid for code 0, whose cutoff is near 1.5 MHz at the slow corners, because a fit with every tone above the cutoff finds no low-pass.
 
-The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts 1 Gohm from each node to ground (.option rshunt), without which the operating point failed at slow_cold and, with the cascoded delay-line sink, at fast_cold. The shunts add about 1 nA a node to the supply figures. The supplies are DC sources, except in the power-up bench, because source stepping failed at fast_cold with piecewise-linear ones. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
+The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts a shunt from each node to ground (.option rshunt), without which the operating point failed at slow_cold. Source stepping is marginal on this circuit, and which shunt finds the point turns on small changes anywhere in it, so scripts/calibrate.py and scripts/response.py run a deck with 1 Gohm and, where its operating point fails, again with 10 Gohm, and the run's command.log names the value that ran. The shunts add about 1 nA a node to the supply figures at 1 Gohm. The supplies are DC sources, except in the power-up bench, because source stepping failed at fast_cold with piecewise-linear ones. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
 
 `make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
 

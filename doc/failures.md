@@ -194,7 +194,10 @@ Fitting the static cutoffs on magnitudes moved f1 at slow_hot from 5.97 to 6.32 
 On B's outputs at the unit compensation, the damping capacitors took B's DM loop in phase 2 to 50.9 degrees at fast_cold. After the isolation resistors they cost B's CM loop in phase 2 about 4 degrees at ss with bcs passives, 85 C. Fixed by keeping them on B's outputs and running B at 1.6 of the unit compensation (1.5 left B's DM loop at 56.2 degrees at that crossing).
 
 ### Operating point at fast_cold with the cascoded sink
-With the delay line's sink cascoded, source stepping failed the cal bench's transient operating point at fast_cold with 1 Tohm on every node, though the same deck passed with the plain mirror, and it also failed with piecewise-linear supplies that stood at vdd from t = 0. With 10 Gohm it passed, and after part of A's damping became a capacitor it failed again and passed with 1 Gohm (operating-point decks cut from the failed runs, 2026-12-26). The whole-circuit decks now put 1 Gohm on every node and drive the supplies from DC sources except in the power-up bench. Gmin stepping still fails at every corner.
+With the delay line's sink cascoded, source stepping failed the cal bench's transient operating point at fast_cold with 1 Tohm on every node, though the same deck passed with the plain mirror, and it also failed with piecewise-linear supplies that stood at vdd from t = 0. With 10 Gohm it passed, and after part of A's damping became a capacitor it failed again and passed with 1 Gohm (operating-point decks cut from the failed runs, 2026-12-26). In the CI of 71cd57d, with 1 Gohm, it then failed at tt mismatch samples 3 and 4, and an operating-point deck of sample 3 passed with 10 Gohm but failed with 100 Mohm, 1 Tohm, gmin stepping left out, more source steps, gear, KLU or a larger gmin. Swapping any one of the bias, OTA, replica OTA or biquad cells back to their earlier versions did not help either, so no single block decides it. The whole-circuit decks now drive the supplies from DC sources except in the power-up bench, and run with 1 Gohm and, where the operating point fails, again with 10 Gohm. Gmin stepping still fails at every corner.
+
+### Code 0 at the slow corners below every tone
+In the same CI the response bench gave no figure at slow_hot and slow_cold, because code 0 sits near 1.5 MHz there and all four tones (2 to 8 MHz) lay above it: the magnitudes alone then fit no second-order low-pass. Code 0 now takes six tones at 1 to 6 MHz over a 1 us record, and the other codes keep the 2 MHz grid.
 
 ## Delay line and duty generator
 
