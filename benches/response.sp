@@ -3,10 +3,10 @@
 * After the lead, the replica resets for 90 ns, settles its preset for a period, integrates for
 * exactly 16 periods and holds, and the filter settles for 0.2 us before the tone record (1 us for
 * code 0, 0.5 us for the others, scripts/response.py).
-* Code 0 has a 0.45 us lead and the others none. The tones start at t = 0 and ring the filter at its
-* own cutoff, which for code 0 at the slow corners is about 1.7 MHz with a 170 ns decay. After
-* 0.2 us that ring was still 4 mV against an 8 MHz response of 0.9 mV, and the fit found no
-* second-order low-pass.
+* Code 0 has a 0.8 us lead and the others none. The tones start at t = 0 and ring the filter at its
+* own cutoff, which for code 0 at the slow corners is about 1.5 MHz with a 140 ns decay. From
+* 0.65 us that ring still put about 70 uV into the 4 MHz tone, whose response is 2.8 mV there, and
+* the magnitudes departed 2.3 % from the fitted low-pass; from 1.0 us it is under 10 uV.
 
 .option method=gear reltol=1e-3
 .csparam tstop={lead + 200n + record}

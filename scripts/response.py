@@ -15,7 +15,7 @@ import wrdata
 
 CODES = (0, 32, 63)
 # settling before each code's replica sequence and tone record (benches/response.sp)
-LEADS = {0: 0.45e-6, 32: 0.0, 63: 0.0}
+LEADS = {0: 0.8e-6, 32: 0.0, 63: 0.0}
 DECK = "benches/response.sp"
 # Tones and record of each code, which starts SETTLE after the code's lead. Code 0 sits near 1.5 MHz
 # at the slow corners, so its tones start at 1 MHz, on the grid of a 1 us record. With every tone

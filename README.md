@@ -112,7 +112,7 @@ scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches 
 | cal | scripts/calibrate.py runs benches/search.sp with benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with three 20 mV tones at 4, 8 and 12 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct with fc_mhz, q and h0, power_mw, cal_current_ua, supply currents with en low |
 | power_up | the cal bench from a supply ramp: vdd and vdd_cal rise from 0 V in 20 ns and en is released 0.5 us later, at tt (benches/power_up.sp after benches/cal.sp) | code, fc_error_pct, replica_settle_us (the last time before en rises that an output of the replica is over 10 mV from its level then), first_ramp_start_v |
 | im3 | scripts/calibrate.py runs its own search with two 25 mV tones at 4 and 8 MHz (benches/search.sp with benches/im3_search.sp, stopped 20 ns after cal_done), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
-| response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, with 20 mV tones, the three runs side by side: code 0 with six tones at 1 to 6 MHz and a 1 us record, 1.65 us in all (0.45 us of settling first), the others with four tones at 2, 4, 6 and 8 MHz and a 0.5 us record, 0.7 us in all | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
+| response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, with 20 mV tones, the three runs side by side: code 0 with six tones at 1 to 6 MHz and a 1 us record, 2.0 us in all (0.8 us of settling first), the others with four tones at 2, 4, 6 and 8 MHz and a 0.5 us record, 0.7 us in all | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
 | duty | the duty generator at all 64 codes, fed from the bias block's ibd mirror and loaded by the biquad's switch gates, the replica's gates and the phase wiring as in the top | duty_min_pct, duty_max_pct, steps, ibd_ua, idd_ua, bias_idd_ua |
 | comparator | the StrongARM with its threshold storage, 30 mismatch samples at tt | offset_mv |
 | noise | the biquad in static phase 1 and phase 2 (.noise), weighted by the duty for 5.0 MHz | vn_in_uvrms |

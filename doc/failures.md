@@ -95,6 +95,9 @@ The cal, response and noise benches fitted H (1 - a f^2 + j b f) = H0 to the com
 ### The 4 MHz grid misread code 0
 At code 0 at tt the magnitude fit read 2.67 MHz on tones at 4, 8 and 12 MHz and 3.00 MHz on 2 to 8 MHz (eight-tone development record). Every tone of the 4 MHz grid lies above that cutoff, and a feedthrough of about -63 dB at the pins is a few percent of the response that far into the stopband. The response bench therefore takes four tones at 2, 4, 6 and 8 MHz over a 0.5 us record.
 
+### The ring of the tones' start misfitted code 0 at slow_cold
+In the CI run of 7afc8a2 the response bench stopped at slow_cold with "the magnitudes depart 2.3 % from the fitted low-pass" for code 0 (1.52 MHz there). The tones start at t = 0 and ring the filter with a decay of about 140 ns; from 0.65 us that ring was still about 0.3 mV and put some 70 uV into the 4 MHz tone, whose response was 2.8 mV, while the bins between the tones held 30 uV. The same fit at tt departed 0.1 %, where code 0's stopband response is three times larger. Fixed by settling code 0 for 0.8 us before its replica sequence, in place of 0.45 us.
+
 ### Replica not settled after a supply power-up
 The replica shorted its OTA's slow CM resistor and class-AB Rb in reset only under a power-up flag, a latch that cal_pd set and the first ramp cleared. After a supply ramp cal_pd is low, so the flag took whatever state the latch came up in, and the cell's skew toward set did not hold in every mismatch sample. With the flag cleared the replica's outputs sat at ground while vcmslow charged through its RC. The power_up bench (supplies from 0 V in 20 ns, en 0.5 us later, tt) with the flag held cleared by a bench switch showed it: the outputs were at 0.011 V when en rose, the first trial's ramp started at -0.137 V instead of -0.45 V, and the search ended at code 31, -9.09 % (c1f61f1 with its settling measure mended, on the two-tone fit of that time). Fixed by taking the flag's state from the logic, which en low resets: the sequencer drives rep_wake from its reset through the first trial's reset, and the replica shorts its slow nodes in reset while wake is high. The same bench then ended at code 42 with the first ramp from -0.455 V, the replica settled 0.20 us after the ramp started, and 0.23 us at slow_cold (code 56, -0.441 V, outside CI), both at bce1a0c.
 
