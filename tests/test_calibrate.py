@@ -196,13 +196,19 @@ def test_supplies_stand_at_vdd_unless_ramped():
     assert ramped == ["vdd vdd 0 pwl(0 0 2e-08 {vdd})", "vddc vdd_cal 0 pwl(0 0 2e-08 {vdd})"]
 
 
-def test_operating_point_failure_runs_again_with_the_next_shunt(monkeypatch, tmp_path):
+def shunt_ngspice(monkeypatch, tmp_path, failure):
+    """An ngspice on PATH whose operating point fails with 1 Gohm shunts (ending with FAILURE)
+    and that finds code 41 with any other shunt."""
     script = tmp_path / "bin" / "ngspice"
     script.parent.mkdir()
     script.write_text("#!/bin/sh\nif grep -q 'rshunt=1e+09' \"$2\"; then echo 'Note: Transient op started';"
-                      " else echo 'code = 41'; fi\n")
+                      f"{failure} else echo 'code = 41'; fi\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{script.parent}:/usr/bin:/bin")
+
+
+def test_operating_point_failure_runs_again_with_the_next_shunt(monkeypatch, tmp_path):
+    shunt_ngspice(monkeypatch, tmp_path, "")
     decks = []
 
     def deck(shunt):
@@ -222,12 +228,7 @@ def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
 
 
 def test_a_run_that_exits_with_a_failed_operating_point_runs_again(monkeypatch, tmp_path):
-    script = tmp_path / "bin" / "ngspice"
-    script.parent.mkdir()
-    script.write_text("#!/bin/sh\nif grep -q 'rshunt=1e+09' \"$2\"; then echo 'Note: Transient op started'; exit 1;"
-                      " else echo 'code = 41'; fi\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{script.parent}:/usr/bin:/bin")
+    shunt_ngspice(monkeypatch, tmp_path, " exit 1;")
     figures, _ = calibrate.simulate_shunted("search", lambda shunt: f"* deck\n.option rshunt={shunt:g}\n",
                                             str(tmp_path))
     assert figures == {"code": 41.0}

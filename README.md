@@ -14,28 +14,29 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with its figure from the CI run of commit c3095ff on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 58 minutes). The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, its full extraction is judged in signoff/integrator.toml and simulated by the crossings bench (see Layout of integrator A). A row that is not met stands in signoff/pending.
+The table gives each row of the specification with its figure from the CI run of commit f539e20 on a clean clone (`.ci/run` with an empty HOME, 2026-12-26, 64.5 minutes). The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, its full extraction is judged in signoff/integrator.toml and simulated by the crossings bench (see Layout of integrator A). A row that is not met stands in signoff/pending.
 
 | row | limit | figure | corner | met |
 |---|---|---|---|---|
-| fc_calibrated | within 5 % | +1.38 % (code 42) at tt, -0.75 % (code 58) at slow_hot, +0.26 % (code 56) at slow_cold, +2.93 % (code 19) at fast_cold | all | yes |
-| fc_calibrated_mismatch | within 5 %, 6 samples | +0.71, +0.96, -0.21, +1.60, +1.57 and +2.60 % (codes 42, 42, 41, 42, 43 and 43) | tt | yes |
+| fc_calibrated | within 5 % | +1.28 % (code 38) at tt, +1.07 % (code 55) at slow_hot, +0.70 % (code 53) at slow_cold, +0.46 % (code 17) at fast_cold | all | yes |
+| fc_calibrated_mismatch | within 5 %, 6 samples | +0.64, +0.85, -1.33, -1.56, -0.86 and +1.50 % (codes 38, 38, 36, 36, 36 and 39) | tt | yes |
 | cal_time | at most 4 us | 1.36 us | all | yes |
-| im3 | at most -55 dBc | -83.8 dBc at tt, -81.3 at slow_hot, -80.4 at slow_cold, -79.2 at fast_cold, each after the bench's own search (codes 42, 58, 56 and 19) | all | yes |
-| noise | at most 100 uVrms | 98.1 uVrms | slow_hot | yes |
-| phase_margin | at least 55 deg | 58.2 deg at tt, 59.5 at slow_hot, 61.4 at slow_cold, 57.5 at fast_cold (the least is the replica OTA's CM loop in the reset after a power-up, except at slow_cold, where it is integrator A's DM loop in phase 2) | all | yes |
-| power | at most 4 mW | 3.84 mW | tt | yes |
-| duty_span_low | at most 25 % | 19.11 % at tt, 7.29 % at slow_hot, 4.90 % at slow_cold, 20.33 % at fast_cold | all | yes |
-| duty_span_high | at least 75 % | 79.25 % at tt, 89.72 % at slow_hot, 91.44 % at slow_cold, 78.92 % at fast_cold | all | yes |
-| replica_ramp | at least 0.8 V | 0.858 V at tt, 0.840 at slow_hot, 0.828 at slow_cold, 0.847 at fast_cold | all | yes |
+| im3 | at most -55 dBc | -73.3 dBc at tt, -79.8 at slow_hot, -86.0 at slow_cold, -69.7 at fast_cold, each after the bench's own search (codes 38, 55, 53 and 17) | all | yes |
+| noise | at most 100 uVrms | 97.0 uVrms | slow_hot | yes |
+| phase_margin | at least 55 deg | 60.1 deg at tt, 59.8 at slow_hot, 61.1 at slow_cold, 59.6 at fast_cold (the least is the replica OTA's CM loop in reset with wake high, at every corner) | all | yes |
+| power | at most 4 mW | 3.85 mW | tt | yes |
+| duty_span_low | at most 25 % | 18.97 % at tt, 7.03 % at slow_hot, 4.44 % at slow_cold, 20.45 % at fast_cold | all | yes |
+| duty_span_high | at least 75 % | 79.21 % at tt, 89.76 % at slow_hot, 91.68 % at slow_cold, 78.70 % at fast_cold | all | yes |
+| replica_ramp | at least 0.8 V | 0.859 V at tt, 0.841 at slow_hot, 0.829 at slow_cold, 0.839 at fast_cold | all | yes |
 | comparator_offset | sigma at most 3 mV | 1.14 mV over 30 samples | tt | yes |
-| power_down | at most 1 uA | +0.021 uA at tt, +0.040 at slow_hot, +0.005 at slow_cold, +0.030 at fast_cold, read from 0.15 to 0.4 us after cal_done | all | yes |
-| response_formula | within 10 % | -7.96 % (code 32, m = 50.5 %) | tt | yes |
-| response_monotonic | 1 | 1 at every corner (2.87, 4.62 and 6.25 MHz at codes 0, 32 and 63 at tt; 2.31, 3.54, 5.34 at slow_hot; 2.04, 3.59, 5.60 at slow_cold; 3.96, 5.90, 7.74 at fast_cold) | all | yes |
-| phase_margin_crossings (the project's own row) | at least 55 deg | 56.3 deg on A's full extraction (57.99, 56.27 and 57.24 at ss with bcs passives, 1.08 V, -40 and 85 C, and ff at 1.08 V, 85 C with bcs passives; the least is integrator B's DM loop in phase 2) | three crossings | yes |
+| power_down | at most 1 uA | 0.170 uA at tt, 0.174 at slow_hot, 0.138 at slow_cold, 0.193 at fast_cold, read from 0.15 to 0.4 us after cal_done; the bench's 1 Gohm node shunts draw most of it (0.037 uA in the two samples that ran with 10 Gohm) | all | yes |
+| response_formula | within 10 % | -4.75 % (code 32, m = 50.5 %) | tt | yes |
+| response_monotonic | 1 | 1 at every corner (2.89, 4.78 and 6.62 MHz at codes 0, 32 and 63 at tt; 1.60, 3.70, 5.71 at slow_hot; 1.53, 3.72, 5.91 at slow_cold; 3.72, 6.12, 8.45 at fast_cold) | all | yes |
+| phase_margin_crossings (the project's own row) | at least 55 deg | 57.6 deg on A's full extraction (57.56, 58.12 and 60.48 at ss with bcs passives, 1.08 V, -40 and 85 C, and ff at 1.08 V, 85 C with bcs passives; the least is integrator A's CM loop in phase 2) | three crossings | yes |
+| fc_calibrated_power_up (the project's own row) | within 5 % | +1.50 % (code 38), calibrating from a 20 ns supply ramp with en released 0.5 us later; the replica settled 0.19 us after the ramp began and the first ramp started at -0.455 V | tt | yes |
 | model_agreement, logic and flow rows | | not built yet | | pending |
 
-The duty generator now has 292 MOSFETs in place of 534. Its 32-stage span is 3.03 ns at tt, 4.15 at slow_hot, 4.36 at slow_cold and 2.96 at fast_cold, shorter than the plan's 3.2 ns at tt and fast_cold, and its largest step is 1.33, 1.49, 1.50 and 1.19 times the median, with every step rising (duty bench, same CI run). Both duty rows hold at the locked corners, with less room than before at fast_cold, but at ff, 1.32 V, 85 C with wcs passives, a crossing outside CI, the span is 2.30 ns and the duty runs only from 26.96 to 72.28 %, short of the 74.4 % that 5.0 MHz needs there (make crossings at 8b02684, signoff/pending, duty_span_crossing). In the same CI run, the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 93.2 uA at tt, 99.0 uA at slow_hot, 69.5 uA at slow_cold and 102.1 uA at fast_cold. While en is low the chip draws 3.25 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset. A second calibration, 30 cycles after en falls 50 ns past cal_done, ended at the same code 41 at tt, and its record read the cutoff at +1.817 % (re-enable run at 96178c7, with the earlier duty generator, outside CI, doc/design_review.rst, V4).
+The duty generator's 32-stage span is 3.04 ns at tt, 4.16 at slow_hot, 4.39 at slow_cold and 2.95 at fast_cold, shorter than the plan's 3.2 ns at tt and fast_cold, and its largest step is 1.32, 1.49, 1.50 and 1.19 times the median, with every step rising (duty bench, fed from the bias block's cascoded ibd sink, same CI run). At ff, 1.32 V, 85 C with wcs passives, a crossing outside CI, the duty runs only from 26.92 to 72.19 %, missing both duty rows there, though 5.0 MHz needs a duty of 67.6 % there (the noise bench's static phases), which the top code still reaches with 4.6 points to spare (development runs of 2026-12-26, signoff/pending, duty_span_crossing). In the same CI run, the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 137.9 uA at tt, 137.0 uA at slow_hot, 101.3 uA at slow_cold and 126.4 uA at fast_cold. While en is low the chip draws 3.26 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset.
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending, and `signoff run signoff/integrator.toml` judges the drawn integrator A (DRC, LVS, its layout fault and the phase margin on its extracted netlist).
 
@@ -81,7 +82,7 @@ Integrator A is drawn by layout/integrator.tcl, a Magic script that places the k
 
 ![integrator A](doc/integrator_layout.png)
 
-The picture is generated: scripts/layout_png.py rendered it from build/layout/integrator.gds of the CI run of c3095ff, with wells, implants and markers hidden.
+The picture is generated: scripts/layout_png.py rendered it from build/layout/integrator.gds of the CI run of f539e20, with wells, implants and markers hidden.
 
 The OTA sits in the middle with the input pair interdigitated ABBA ABBA between dummies and its tail split on both sides. The CM sense, the error amplifier and the fast first-stage loads stand together beside the pair, the p half of the OTA to the left and the n half mirrored to the right, and the S-2R branches and the integrating capacitors at the ends. Every net has one horizontal Metal3 track in a channel above the transistors. Drains and sources rise on Metal2 (wider devices first join their fingers on Metal3 straps), gates and the lower resistor ends on Metal4, and the capacitor plates on Metal5 and TopMetal1. The ports are labelled on their tracks with the subcircuit's names.
 
@@ -92,16 +93,16 @@ A few things differ from a plain transcription of the schematic:
 - Magic writes no EXTBlock over an rppd, so scripts/layout_extblock.py adds it 0.18 µm around each resistor.
 - The stability bench probes the CM sense node as v(xbq.xa.xota.vcms), which signoff does not rename for the extracted netlist. scripts/pex_probes.py names those inner nets xota.NAME, so that ngspice finds them.
 
-The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt (development runs of 2026-12-24 and 25). Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it to 61.7 degrees (schematic 65.5). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of c3095ff). The row takes the least margin over every loop of the stability bench, 58.2, 59.5, 61.0 and 57.5 degrees at the four corners, and the table gives A's own loops:
+The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt (development runs of 2026-12-24 and 25). Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it within 2 degrees of the schematic: 62.4 against 64.4 degrees at tt, with the loop broken at the error amplifier's gates (CI run of f539e20). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of f539e20). The row takes the least margin over every loop of the stability bench, 60.1, 59.8, 61.1 and 59.6 degrees at the four corners (the replica OTA's CM loop in reset with wake high), and the table gives A's own loops:
 
 | corner | A's least margin (deg) | loop | A's DM crossover in phase 1 (MHz) |
 |---|---|---|---|
-| tt | 64.0 | A, CM, phase 2 | 345 |
-| slow_hot | 62.3 | A, CM, phase 2 | 275 |
-| slow_cold | 61.0 | A, DM, phase 2 | 420 |
-| fast_cold | 60.2 | A, DM, phase 2 | 457 |
+| tt | 62.4 | A, CM, phase 2 | 222 |
+| slow_hot | 60.4 | A, CM, phase 2 | 169 |
+| slow_cold | 61.2 | A, CM, phase 2 | 226 |
+| fast_cold | 62.3 | A, CM, phase 2 | 307 |
 
-The layout is one row, about 1,600 by 58 µm (93,269 µm² as signoff reports it in the CI run of c3095ff). In the extraction the virtual grounds carry about 260 fF of wiring each (261 and 257 fF in a development extraction of 2026-12-25), against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C (development run of 2026-12-25), so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gives 59.9 degrees there (crossings bench in the CI run of c3095ff; doc/failures.md has the steps). The crossings bench simulates A's full extraction in place of its schematic.
+The layout is one row, about 1,600 by 58 µm (95,994 µm² as signoff reports it in the CI run of f539e20). In the extraction the virtual grounds carry about 260 fF of wiring each (261 and 262 fF on vgp and vgn in the extraction of the CI run of f539e20, couplings counted in full), against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C (development run of 2026-12-25), so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gives 62.8 degrees there (crossings bench in the CI run of f539e20; doc/failures.md has the steps). The crossings bench simulates A's full extraction in place of its schematic.
 
 scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches (`make layout-reduced`, build/layout/integrator.reduced.spice, generated). Each device's fingers become one instance named after its schematic instance (xota.xm6p), with their summed width, finger count and junction areas, and the gate fringe that the kit's model divides by the finger count is added back as capacitors. Couplings of 1 fF or more between moving nets stay, and the rest go to ground at full value. signoff's match and half-capacitance check accepted it in development runs of 2026-12-25 (at 8dea1bf), and tests/test_pex_reduce.py checks that every device probe in benches/ resolves in it. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with its wire estimates, because at slow_cold the operating points failed on the reduced netlist (signoff/pending, whole_circuit_extracted).
 
@@ -139,34 +140,35 @@ The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck th
 | clk | in | 100 MHz, 50 % duty, from 50 ohm |
 | ibias | in | 10 uA into the pin |
 | vref | in | 0.9 V, 250 uA while calibrating (0.9 V across the 3.6 kOhm string, by hand), none after. The replica's ramp scales with VREF, so below 0.9 V it shrinks in proportion, and at 0.8 V it falls short of the 0.8 V that the replica_ramp row needs |
-| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration. en must stay low for at least 0.3 us (30 cycles) after the supplies are up and between two calibrations: after a 20 ns supply ramp the replica settled 0.20 us after the ramp began at tt and 0.23 us at slow_cold (power_up bench at bce1a0c) |
+| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration. en must stay low for at least 0.3 us (30 cycles) after the supplies are up and between two calibrations: after a 20 ns supply ramp the replica settled 0.19 us after the ramp began at tt (power_up bench, CI run of f539e20) and 0.23 us at slow_cold (power_up bench at bce1a0c, outside CI) |
 | cal_bypass, code_in[5:0] | in | with cal_bypass high the duty code is code_in |
 | code[5:0], cal_done | out | the held code; cal_done is high once the code is valid |
 
 ## Calibration sequence
 
-While `en` is low the replica and comparator are on and held in reset, and the sequencer holds `rep_wake` high, so the replica's OTA shorts its slow CM resistor and its class-AB bias resistors in reset. Wake stays high through the power-up cycles and the first trial's reset, and later trials reset with the OTA's own loops. The state comes from the logic, which `en` low resets, so it is the same after a supply ramp as after a calibration. The replica's OTA clamps its slow nodes when it powers down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again after a power-down (replica-only development deck, 2026-12-23), and about 20 to 23 cycles after a supply ramp (power_up bench), so `en` must stay low for at least 30 cycles (0.3 us) after the supplies are up and between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
+While `en` is low the replica and comparator are on and held in reset, and the sequencer holds `rep_wake` high, so the replica's OTA shorts its slow CM resistor and its class-AB bias resistors in reset. Wake stays high through the power-up cycles and the first trial's reset, and later trials reset with the OTA's own loops. The state comes from the logic, which `en` low resets, so it is the same after a supply ramp as after a calibration. The replica's OTA clamps its slow nodes when it powers down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again after a power-down (replica-only development deck, 2026-12-23), and about 19 cycles at tt and 23 at slow_cold after a supply ramp (power_up bench), so `en` must stay low for at least 30 cycles (0.3 us) after the supplies are up and between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
 
 ## CPU
 
-The whole CI of commit c3095ff on a clean clone (`.ci/run` with an empty HOME, 2026-12-25, 8 cores) took 58 minutes of wall time, from 09:38 to 10:36 UTC, and 24,519 CPU seconds (user and system time of .ci/run and all its children, from /usr/bin/time). For its first 11 minutes three development calibration runs shared the machine. That is inside the 90 minutes of the plan. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, im3 and response commands (scripts/calibrate.py and scripts/response.py log them in each run's command.log) and from process times sampled every 5 s for the decks.
+The whole CI of commit f539e20 on a clean clone (`.ci/run` with an empty HOME, 2026-12-26, 8 cores) took 64.5 minutes of wall time, from 06:52 to 07:56 UTC, and 26,468 CPU seconds (user and system time of .ci/run and all its children, from /usr/bin/time). That is inside the 90 minutes of the plan. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, power_up, im3, response and stability commands (scripts/calibrate.py, scripts/response.py and scripts/stability.py log them in each run's command.log) and from process times sampled every 5 s for the decks and the crossings.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold | bench total |
 |---|---|---|---|---|---|---|
-| cal | search and record, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1037 | 1030 | 995 | 1194 | 10,654 with the samples |
-| cal | mismatch samples 1 to 6 | 1038, 1040, 1078, 1066, 1111, 1065 | | | | |
-| im3 | its own search, 1.38 us with the logic at xtrtol 3 | 747 | 715 | 737 | 828 | 6,143 |
-| im3 | record, 1.35 us, gear | 733 | 728 | 804 | 851 | |
-| response | codes 0, 32 and 63, three runs side by side | 596, 273, 290 | 554, 278, 279 | 574, 298, 292 | 651, 303, 326 | 4,714 |
-| duty | 64 codes | 269 | 280 | 317 | 292 | 1,158 |
-| comparator | 30 samples at tt | 29 to 42 each | | | | 1,041 |
-| stability | 24 loops | 15 | 18 | 38 | 11 | 82 |
-| stability, integrator.toml | extracted integrator A | 29 | 34 | 84 | 34 | 182 |
-| crossings | stability on A's full extraction at three crossings | 91, 45 and 42 | | | | 178 |
-| fault | stability without the nulling resistors | 9 | 14 | 39 | 14 | 75 |
-| noise | both static phases | under 5 | | | | |
+| cal | search and record, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1061 | 1041 | 1004 | 1107 | 10,503 with the samples |
+| cal | mismatch samples 1 to 6 (samples 3 and 4 after 26 and 34 s on a failed operating point with 1 Gohm shunts) | 1059, 1053, 1021, 1069, 1007, 1021 | | | | |
+| power_up | search and record from a supply ramp, 2.31 us with the logic | 891 | | | | 891 |
+| im3 | its own search, 1.38 us with the logic at xtrtol 3 | 687 | 680 | 701 | 671 | 5,648 |
+| im3 | record, 1.35 us, gear | 710 | 732 | 725 | 742 | |
+| response | codes 0, 32 and 63, three runs side by side | 936, 350, 378 | 887, 372, 378 | 802 (after 20 s on a failed operating point with 1 Gohm shunts), 366, 344 | 917, 363, 373 | 6,486 |
+| duty | 64 codes | 285 | 314 | 317 | 326 | 1,242 |
+| comparator | 30 samples at tt | 23 to 37 each | | | | 899 |
+| stability | 24 loops | 23 | 23 | 39 | 18 | 103 |
+| stability, integrator.toml | extracted integrator A | 33 | 38 | 74 | 36 | 181 |
+| crossings | stability on A's full extraction at three crossings | 80, 51 and 49 | | | | 180 |
+| fault | stability without the nulling resistors | 17 | 18 | 40 | 17 | 92 |
+| noise | both static phases | not sampled in this CI (under 5 s in the CI of c3095ff) | | | | |
 
-The ngspice runs add up to about 24,160 s; the rest is the layout, its extraction and DRC, and pytest. signoff runs the benches in the order of the specification's rows on eight cores, so eight of the ten calibrations take the first 18 minutes, and the im3 searches start with the last two. The twelve response runs start about 40 minutes into the CI and share the cores with the im3 records. No run is over 30 minutes of one core (the longest, a calibration at fast_cold, took 1,194 s), and no bench command over 50 minutes (im3 at fast_cold, 1,679 s for its search and record in sequence). A perf profile of a calibration (development run of 2026-12-24) put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs. The duty generator's 292 MOSFETs, in place of 534, took a calibration from 1,491 to 1,756 s in the CI of 555a9cd to 995 to 1,194 s, and the response bench at tt from 925, 344 and 509 s (CI of 555a9cd) to 596, 273 and 290 s. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response) are in doc/design_review.rst, L1.
+The ngspice runs add up to about 26,225 s; the rest is the layout, its extraction and DRC, and pytest. signoff runs the benches in the order of the specification's rows on eight cores, and the response bench runs its three codes side by side, so for a while more than eight runs share the cores. No run is over 30 minutes of one core (the longest, a calibration at fast_cold, took 1,107 s), and no bench command over 50 minutes (im3 at fast_cold, 1,413 s for its search and record in sequence). A perf profile of a calibration (development run of 2026-12-24) put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs. The duty generator's 292 MOSFETs, in place of 534, took a calibration from 1,491 to 1,756 s in the CI of 555a9cd to 995 to 1,194 s in the CI of c3095ff. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response) are in doc/design_review.rst, L1.
 
 The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The record runs at trtol 1, and the calibration deck integrates with the trapezoidal rule, which took 1487 s against 2057 s with gear for the same code. Those choices were made on cutoffs read with the earlier two-tone fit of the complex response, whose figures are withdrawn, and the comparisons have not been repeated with the magnitude fit. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear, and the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
