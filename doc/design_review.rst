@@ -125,7 +125,7 @@ The plan was reviewed against the specification before design work began, by rea
    * - L9
      - No response figure at slow_hot.
      - serious
-     - The tones ring the filter at its own cutoff from t = 0; code 0 now settles 0.8 us longer before its record. The operating point is fixed with L2.
+     - The tones ring the filter at its own cutoff from t = 0; code 0 now settles for 0.8 us before its replica sequence and record. The operating point is fixed with L2.
      - response bench at slow_hot: monotonic 1, fc 2.27, 3.54 and 5.45 MHz (development run); every corner (CI).
    * - V1
      - A replica OTA scaled to 1/8 loses its margin.

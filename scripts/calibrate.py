@@ -169,7 +169,7 @@ def simulate_shunted(name, deck, directory):
         try:
             result = simulate(name, deck(shunt), directory)
         except RunError as error:
-            if OPERATING_POINT_FAILED not in str(error) or index + 1 == len(SHUNTS):
+            if not another_shunt(error, index):
                 raise
             print(f"{name}: operating point not found with rshunt {shunt:g}; again with {SHUNTS[index + 1]:g}",
                   file=sys.stderr)
@@ -178,11 +178,19 @@ def simulate_shunted(name, deck, directory):
         return result
 
 
-def exit_error(log, status):
-    """What a run that ngspice ended with an error status says, with a failed operating point named."""
-    text = read_text(log) if os.path.isfile(log) else ""
-    failed = f" after '{OPERATING_POINT_FAILED}'" if OPERATING_POINT_FAILED in text else ""
-    return f"{log}: ngspice exited with {status}{failed}"
+def another_shunt(error, index):
+    """Whether a run that failed with SHUNTS[index] runs again with the next shunt."""
+    return OPERATING_POINT_FAILED in str(error) and index + 1 < len(SHUNTS)
+
+
+def finished_figures(name, log, status):
+    """The figures of a run that ngspice ended with status, or an error that names a failed
+    operating point where the log shows one."""
+    if status != 0:
+        text = read_text(log) if os.path.isfile(log) else ""
+        failed = f" after '{OPERATING_POINT_FAILED}'" if OPERATING_POINT_FAILED in text else ""
+        raise RunError(f"{log}: ngspice exited with {status}{failed}")
+    return checked_figures(name, log)
 
 
 def simulate(name, deck, directory):
@@ -200,9 +208,7 @@ def simulate(name, deck, directory):
     # CPU of the run from the kernel (ngspice's own timers read the wall clock)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"{name}: CPU time (seconds) = {seconds:.0f}", file=sys.stderr)
-    if status != 0:
-        raise RunError(exit_error(log, status))
-    return checked_figures(name, log), seconds
+    return finished_figures(name, log, status), seconds
 
 
 def checked_figures(name, log):

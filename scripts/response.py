@@ -127,11 +127,9 @@ def simulate(directory):
                   file=sys.stderr)
             log = os.path.join(directory, f"code{code}", "response.log")
             try:
-                if process.returncode != 0:
-                    raise calibrate.RunError(calibrate.exit_error(log, process.returncode))
-                calibrate.checked_figures(f"code {code}", log)
+                calibrate.finished_figures(f"code {code}", log, process.returncode)
             except calibrate.RunError as error:
-                if calibrate.OPERATING_POINT_FAILED in str(error) and index + 1 < len(calibrate.SHUNTS):
+                if calibrate.another_shunt(error, index):
                     pending.append(code)
                 else:
                     failures.append(str(error))
