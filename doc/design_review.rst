@@ -70,7 +70,7 @@ The plan was reviewed against the specification before design work began, by rea
    * - N2
      - The replica's 160 ns ramp follows its formula while the biquad loses 8 to 10 % at the signal frequency, so matched branch conductance over C does not make the loss common: the calibration would land about 10 % low.
      - serious
-     - C_rep trimmed 8.4 % above its formula value, from the calibrated cutoffs read from the magnitude (W4). The change of tracking with code (about 6 % from code 0 to 63 at tt in the CI run of f539e20) and with corner is not removed.
+     - C_rep trimmed 8.4 % above its formula value, from the calibrated cutoffs read from the magnitude (W4). The change of tracking with code (about 6 % from code 0 to 63 at tt in the CI run of ac80500) and with corner is not removed.
      - response bench tracking_pct, cal bench fc_error_pct (CI).
    * - N3
      - A comparator strobe on the clock edge that ends the ramp reads a 9 mV offset, because its inputs lag the ramp.
@@ -246,7 +246,7 @@ The plan was reviewed against the specification before design work began, by rea
 Error budget of the calibrated cutoff
 -------------------------------------
 
-The architecture budgets the calibrated cutoff as quantization ±0.75 %, comparator 1.1 % (3 sigma), replica-to-biquad mismatch 1 %, systematic tracking ±1.5 % and measurement 0.3 %, 4.65 % in all against the 5 % of the specification. The table puts the measured terms beside it. The figures come from the CI run of f539e20 (cal and response benches) unless the row names another run.
+The architecture budgets the calibrated cutoff as quantization ±0.75 %, comparator 1.1 % (3 sigma), replica-to-biquad mismatch 1 %, systematic tracking ±1.5 % and measurement 0.3 %, 4.65 % in all against the 5 % of the specification. The table puts the measured terms beside it. The figures come from the CI run of ac80500 (cal and response benches) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +275,7 @@ Biquad loss against its formula
 
 The biquad runs below (1 + 3m)/(4 R1 C), and the replica must lose the same for the calibration to track over the corners. We ran the biquad alone with ideal bias, its phases from a copy of the duty generator's last driver stages at 50 % duty, and made one piece ideal at a time: the S-2R switches (a phase-gated conductance of their design on-resistance), the OTAs (a 100 dB VCVS), the phase edges and non-overlap, and the estimated wire loads (`signoff sim benches/tracking.toml tracking_block`, scripts/tracking.py, at the four corners, 2026-12-24, on the schematic of eceafd4). The OTAs' finite gain and bandwidth and the switch timing (on-resistance, late turn-on on slow edges, non-overlap) made up nearly all of the loss, the switch timing most at the slow corners. The replica, run the same way with the biquad on its phase nets (tracking_replica), shares the resistor and capacitor ratios, the non-overlap and most of the on-resistance, but not the late turn-on, because its own AND gates give its switches sharp edges, and its OTA costs it less than the biquad's OTAs cost the biquad. Sharing by design would end the replica's AND gates in a 1/8 copy of the duty generator's last driver stages and give its switches the biquad's 5 um finger. None of that is built yet.
 
-Those runs and the response bench's tracking figures of earlier landings read the cutoff with the two-tone fit of the complex response, which took the filter's excess phase for a lower cutoff (W4), so their percentages are withdrawn. The tracking runs have not been repeated with the magnitude fit. The calibrated cutoffs of the README, read with it, span +0.46 to +1.28 % over the four corners in the CI run of f539e20, inside the ±1.5 % budgeted for tracking.
+Those runs and the response bench's tracking figures of earlier landings read the cutoff with the two-tone fit of the complex response, which took the filter's excess phase for a lower cutoff (W4), so their percentages are withdrawn. The tracking runs have not been repeated with the magnitude fit. The calibrated cutoffs of the README, read with it, span +0.46 to +1.28 % over the four corners in the CI run of ac80500, inside the ±1.5 % budgeted for tracking.
 
 Corner crossings
 ----------------

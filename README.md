@@ -14,7 +14,7 @@ FINCAL is a self-calibrating baseband channel-select filter for the receive path
 
 ## Results
 
-The table gives each row of the specification with its figure from the CI run of commit f539e20 on a clean clone (`.ci/run` with an empty HOME, 2026-12-26, 64.5 minutes). The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, its full extraction is judged in signoff/integrator.toml and simulated by the crossings bench (see Layout of integrator A). A row that is not met stands in signoff/pending.
+The table gives each row of the specification with its figure from the CI run of commit ac80500 on a clean clone (`.ci/run` with an empty HOME, 2026-12-26, 53 minutes). The whole-circuit benches run on the schematic with estimated wire loads. Integrator A is drawn, its full extraction is judged in signoff/integrator.toml and simulated by the crossings bench (see Layout of integrator A). A row that is not met stands in signoff/pending.
 
 | row | limit | figure | corner | met |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Integrator A is drawn by layout/integrator.tcl, a Magic script that places the k
 
 ![integrator A](doc/integrator_layout.png)
 
-The picture is generated: scripts/layout_png.py rendered it from build/layout/integrator.gds of the CI run of f539e20, with wells, implants and markers hidden.
+The picture is generated: scripts/layout_png.py rendered it from build/layout/integrator.gds of the CI run of ac80500, with wells, implants and markers hidden.
 
 The OTA sits in the middle with the input pair interdigitated ABBA ABBA between dummies and its tail split on both sides. The CM sense, the error amplifier and the fast first-stage loads stand together beside the pair, the p half of the OTA to the left and the n half mirrored to the right, and the S-2R branches and the integrating capacitors at the ends. Every net has one horizontal Metal3 track in a channel above the transistors. Drains and sources rise on Metal2 (wider devices first join their fingers on Metal3 straps), gates and the lower resistor ends on Metal4, and the capacitor plates on Metal5 and TopMetal1. The ports are labelled on their tracks with the subcircuit's names.
 
@@ -93,7 +93,7 @@ A few things differ from a plain transcription of the schematic:
 - Magic writes no EXTBlock over an rppd, so scripts/layout_extblock.py adds it 0.18 µm around each resistor.
 - The stability bench probes the CM sense node as v(xbq.xa.xota.vcms), which signoff does not rename for the extracted netlist. scripts/pex_probes.py names those inner nets xota.NAME, so that ngspice finds them.
 
-The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt (development runs of 2026-12-24 and 25). Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it within 2 degrees of the schematic: 62.4 against 64.4 degrees at tt, with the loop broken at the error amplifier's gates (CI run of f539e20). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of f539e20). The row takes the least margin over every loop of the stability bench, 60.1, 59.8, 61.1 and 59.6 degrees at the four corners (the replica OTA's CM loop in reset with wake high), and the table gives A's own loops:
+The CM loop was the one that the wiring hurt. With long risers and the CM nets at the row's ends its extracted margin was 35 degrees at tt (development runs of 2026-12-24 and 25). Joining the fingers on straps, keeping the CM nets together in their own lanes, hanging the CM devices from the channel so that their risers are short, and shielding the tail's bias line vbp between the supplies brought it within 2 degrees of the schematic: 62.4 against 64.4 degrees at tt, with the loop broken at the error amplifier's gates (CI run of ac80500). doc/failures.md gives the steps. `signoff run signoff/integrator.toml` passes DRC, LVS, the layout fault and the phase-margin row on the extracted netlist (CI run of ac80500). The row takes the least margin over every loop of the stability bench, 60.1, 59.8, 61.1 and 59.6 degrees at the four corners (the replica OTA's CM loop in reset with wake high), and the table gives A's own loops:
 
 | corner | A's least margin (deg) | loop | A's DM crossover in phase 1 (MHz) |
 |---|---|---|---|
@@ -102,7 +102,7 @@ The CM loop was the one that the wiring hurt. With long risers and the CM nets a
 | slow_cold | 61.2 | A, CM, phase 2 | 226 |
 | fast_cold | 62.3 | A, CM, phase 2 | 307 |
 
-The layout is one row, about 1,600 by 58 µm (95,994 µm² as signoff reports it in the CI run of f539e20). In the extraction the virtual grounds carry about 260 fF of wiring each (261 and 262 fF on vgp and vgn in the extraction of the CI run of f539e20, couplings counted in full), against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C (development run of 2026-12-25), so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gives 62.8 degrees there (crossings bench in the CI run of f539e20; doc/failures.md has the steps). The crossings bench simulates A's full extraction in place of its schematic.
+The layout is one row, about 1,600 by 58 µm (95,994 µm² as signoff reports it in the CI run of ac80500). In the extraction the virtual grounds carry about 260 fF of wiring each (261 and 262 fF on vgp and vgn in the extraction of the CI run of ac80500, couplings counted in full), against the 40 fF that the schematic estimates, because they run from the integrating capacitors at the ends to the input pair in the middle. On that wiring A's DM loop in phase 2 read 54.8 degrees at ss with bcs passives, 1.08 V and -40 C (development run of 2026-12-25), so A now runs at 0.9 of the unit compensation with 532 ohm nulling resistors, which gives 62.8 degrees there (crossings bench in the CI run of ac80500; doc/failures.md has the steps). The crossings bench simulates A's full extraction in place of its schematic.
 
 scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches (`make layout-reduced`, build/layout/integrator.reduced.spice, generated). Each device's fingers become one instance named after its schematic instance (xota.xm6p), with their summed width, finger count and junction areas, and the gate fringe that the kit's model divides by the finger count is added back as capacitors. Couplings of 1 fF or more between moving nets stay, and the rest go to ground at full value. signoff's match and half-capacitance check accepted it in development runs of 2026-12-25 (at 8dea1bf), and tests/test_pex_reduce.py checks that every device probe in benches/ resolves in it. The whole-circuit benches of signoff/fincal.toml still simulate A's schematic with its wire estimates, because at slow_cold the operating points failed on the reduced netlist (signoff/pending, whole_circuit_extracted).
 
@@ -122,7 +122,7 @@ scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches 
 
 Each of the cal and im3 benches runs its own search, so a calibration figure always comes from a run of the bench that prints it, and nothing is kept under build/ from one run to the next. The search deck (benches/search.sp) is the same in both. The cal bench goes on in the same run past cal_done (benches/cal.sp), and the im3 bench stops 20 ns after cal_done (benches/im3_search.sp) and records in a second run. The im3 record shares the kit header and the cells with the search, so a mismatch sample draws the same devices in both (device thresholds equal at sample 1 in a development run of 43bc70f, 2026-12-24). It takes its operating point in the logic's state before a search and steps to the state after calibration at 5 ns (found code, reset released, cal_pd high). Two `signoff sim signoff/fincal.toml im3 --corner tt --samples 0` in a row each ran the search (983 and 872 s of CPU in their command.log, code 41 and -88.53 dBc in both, 2026-12-25 at 7a24613).
 
-Every bench takes the cutoff as the natural frequency of the filter's pole pair, fitted to the magnitude of its response at three or more tones coherent over the record (scripts/tones.py). For a second-order low-pass |H|^-2 is a quadratic in f^2, so the fit gives fc, Q and the DC gain, and a delay or a far pole, which only add phase, cannot move it. At tt the filter lags the phase of its magnitude's low-pass by about 1.6 ns. The response bench uses a 1 MHz grid for code 0, whose cutoff is near 1.5 MHz at the slow corners, because a fit with every tone above the cutoff finds no low-pass.
+Every bench takes the cutoff as the natural frequency of the filter's pole pair, fitted to the magnitude of its response at three or more tones coherent over the record (scripts/tones.py). For a second-order low-pass |H|^-2 is a quadratic in f^2, so the fit gives fc, Q and the DC gain, and a delay or a far pole, which only add phase, cannot move it. At tt the filter lags the phase of its magnitude's low-pass by 1.3 to 2.1 ns at 4 to 12 MHz (the cal record at tt of the CI run of ac80500, its cal.dat read outside the bench). The response bench uses a 1 MHz grid for code 0, whose cutoff is near 1.5 MHz at the slow corners (see response_monotonic above), because a fit with every tone above the cutoff finds no low-pass.
 
 The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts a shunt from each node to ground (.option rshunt), without which the operating point failed at slow_cold. Source stepping is marginal on this circuit, and which shunt finds the point turns on small changes anywhere in it, so scripts/calibrate.py and scripts/response.py run a deck with 1 Gohm and, where its operating point fails, again with 10 Gohm, and the run's command.log names the value that ran. The shunts add about 1 nA a node to the supply figures at 1 Gohm. The supplies are DC sources, except in the power-up bench, because source stepping failed at fast_cold with piecewise-linear ones. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
 
@@ -140,35 +140,35 @@ The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck th
 | clk | in | 100 MHz, 50 % duty, from 50 ohm |
 | ibias | in | 10 uA into the pin |
 | vref | in | 0.9 V, 250 uA while calibrating (0.9 V across the 3.6 kOhm string, by hand), none after. The replica's ramp scales with VREF, so below 0.9 V it shrinks in proportion, and at 0.8 V it falls short of the 0.8 V that the replica_ramp row needs |
-| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration. en must stay low for at least 0.3 us (30 cycles) after the supplies are up and between two calibrations: after a 20 ns supply ramp the replica settled 0.19 us after the ramp began at tt (power_up bench, CI run of f539e20) and 0.23 us at slow_cold (power_up bench at bce1a0c, outside CI) |
+| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration. en must stay low for at least 0.3 us (30 cycles) after the supplies are up and between two calibrations: after a 20 ns supply ramp the replica settled 0.19 us after the ramp began at tt (power_up bench, CI run of ac80500) and 0.23 us at slow_cold (power_up bench at bce1a0c, outside CI) |
 | cal_bypass, code_in[5:0] | in | with cal_bypass high the duty code is code_in |
 | code[5:0], cal_done | out | the held code; cal_done is high once the code is valid |
 
 ## Calibration sequence
 
-While `en` is low the replica and comparator are on and held in reset, and the sequencer holds `rep_wake` high, so the replica's OTA shorts its slow CM resistor and its class-AB bias resistors in reset. Wake stays high through the power-up cycles and the first trial's reset, and later trials reset with the OTA's own loops. The state comes from the logic, which `en` low resets, so it is the same after a supply ramp as after a calibration. The replica's OTA clamps its slow nodes when it powers down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again after a power-down (replica-only development deck, 2026-12-23), and about 19 cycles at tt and 23 at slow_cold after a supply ramp (power_up bench), so `en` must stay low for at least 30 cycles (0.3 us) after the supplies are up and between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
+While `en` is low the replica and comparator are on and held in reset, and the sequencer holds `rep_wake` high, so the replica's OTA shorts its slow CM resistor and its class-AB bias resistors in reset. Wake stays high through the power-up cycles and the first trial's reset, and later trials reset with the OTA's own loops. The state comes from the logic, which `en` low resets, so it is the same after a supply ramp as after a calibration. The replica's OTA clamps its slow nodes when it powers down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again after a power-down (replica-only development deck, 2026-12-23), and about 19 cycles at tt and 23 at slow_cold after a supply ramp (power_up bench: the CI run of ac80500 at tt, bce1a0c at slow_cold, outside CI), so `en` must stay low for at least 30 cycles (0.3 us) after the supplies are up and between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
 
 ## CPU
 
-The whole CI of commit f539e20 on a clean clone (`.ci/run` with an empty HOME, 2026-12-26, 8 cores) took 64.5 minutes of wall time, from 06:52 to 07:56 UTC, and 26,468 CPU seconds (user and system time of .ci/run and all its children, from /usr/bin/time). That is inside the 90 minutes of the plan. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, power_up, im3, response and stability commands (scripts/calibrate.py, scripts/response.py and scripts/stability.py log them in each run's command.log) and from process times sampled every 5 s for the decks and the crossings.
+The whole CI of commit ac80500 on a clean clone (`.ci/run` with an empty HOME, 2026-12-26, 8 cores) took 53 minutes of wall time (53:16), from 08:01 to 08:54 UTC, and 21,579 CPU seconds (user and system time of .ci/run and all its children, from /usr/bin/time). That is inside the 90 minutes of the plan. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, power_up, im3, response and stability commands (scripts/calibrate.py, scripts/response.py and scripts/stability.py log them in each run's command.log) and from process times sampled every 2 s for the decks and the crossings.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold | bench total |
 |---|---|---|---|---|---|---|
-| cal | search and record, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 1061 | 1041 | 1004 | 1107 | 10,503 with the samples |
-| cal | mismatch samples 1 to 6 (samples 3 and 4 after 26 and 34 s on a failed operating point with 1 Gohm shunts) | 1059, 1053, 1021, 1069, 1007, 1021 | | | | |
-| power_up | search and record from a supply ramp, 2.31 us with the logic | 891 | | | | 891 |
-| im3 | its own search, 1.38 us with the logic at xtrtol 3 | 687 | 680 | 701 | 671 | 5,648 |
-| im3 | record, 1.35 us, gear | 710 | 732 | 725 | 742 | |
-| response | codes 0, 32 and 63, three runs side by side | 936, 350, 378 | 887, 372, 378 | 802 (after 20 s on a failed operating point with 1 Gohm shunts), 366, 344 | 917, 363, 373 | 6,486 |
-| duty | 64 codes | 285 | 314 | 317 | 326 | 1,242 |
-| comparator | 30 samples at tt | 23 to 37 each | | | | 899 |
-| stability | 24 loops | 23 | 23 | 39 | 18 | 103 |
-| stability, integrator.toml | extracted integrator A | 33 | 38 | 74 | 36 | 181 |
-| crossings | stability on A's full extraction at three crossings | 80, 51 and 49 | | | | 180 |
-| fault | stability without the nulling resistors | 17 | 18 | 40 | 17 | 92 |
-| noise | both static phases | not sampled in this CI (under 5 s in the CI of c3095ff) | | | | |
+| cal | search and record, 1.81 us with the logic: search at xtrtol 3, record at trtol 1 | 870 | 837 | 855 | 853 | 8,266 with the samples |
+| cal | mismatch samples 1 to 6 (samples 3 and 4 after 20 and 21 s on a failed operating point with 1 Gohm shunts) | 837, 844, 844, 763, 772, 750 | | | | |
+| power_up | search and record from a supply ramp, 2.31 us with the logic | 779 | | | | 779 |
+| im3 | its own search, 1.38 us with the logic at xtrtol 3 | 527 | 497 | 538 | 568 | 4,275 |
+| im3 | record, 1.35 us, gear | 492 | 543 | 563 | 547 | |
+| response | codes 0, 32 and 63, three runs side by side | 804, 319, 343 | 750, 341, 335 | 702 (after 21 s on a failed operating point with 1 Gohm shunts), 331, 320 | 803, 327, 337 | 5,733 |
+| duty | 64 codes | 244 | 283 | 279 | 256 | 1,062 |
+| comparator | 30 samples at tt | 22 to 33 each | | | | 775 |
+| stability | 24 loops | 17 | 17 | 34 | 17 | 84 |
+| stability, integrator.toml | extracted integrator A | 32 | 35 | 66 | 34 | 167 |
+| crossings | stability on A's full extraction at three crossings | 75, 52 and 43 | | | | 170 |
+| fault | stability without the nulling resistors | 16 | 19 | 41 | 18 | 94 |
+| noise | both static phases | 3 | | | | 3 |
 
-The ngspice runs add up to about 26,225 s; the rest is the layout, its extraction and DRC, and pytest. signoff runs the benches in the order of the specification's rows on eight cores, and the response bench runs its three codes side by side, so for a while more than eight runs share the cores. No run is over 30 minutes of one core (the longest, a calibration at fast_cold, took 1,107 s), and no bench command over 50 minutes (im3 at fast_cold, 1,413 s for its search and record in sequence). A perf profile of a calibration (development run of 2026-12-24) put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs. The duty generator's 292 MOSFETs, in place of 534, took a calibration from 1,491 to 1,756 s in the CI of 555a9cd to 995 to 1,194 s in the CI of c3095ff. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response) are in doc/design_review.rst, L1.
+The ngspice runs add up to about 21,410 s; the rest is the layout, its extraction and DRC, and pytest. signoff runs the benches in the order of the specification's rows on eight cores, and the response bench runs its three codes side by side, so for a while more than eight runs share the cores. No run is over 30 minutes of one core (the longest, the calibration at tt, took 870 s), and no bench command over 50 minutes (im3 at fast_cold, 1,115 s for its search and record in sequence). A perf profile of a calibration (development run of 2026-12-24) put two thirds of its CPU in the MOSFET model's evaluation, so a run's cost follows its MOSFETs. The duty generator's 292 MOSFETs, in place of 534, took a calibration from 1,491 to 1,756 s in the CI of 555a9cd to 995 to 1,194 s in the CI of c3095ff. The development runs that tried to take more without changing a circuit (KLU, larger steps, the trapezoidal rule in the duty bench, a shorter response) are in doc/design_review.rst, L1.
 
 The calibration's method and tolerances come from development runs of 2026-12-24 at tt, code 41. The search runs at xtrtol 3, which gave code 41 as trtol 1 did (commit 30e540c: trtol 1 code 41 in 3033 s, xtrtol 7 code 40, xtrtol 3 code 41). The record runs at trtol 1, and the calibration deck integrates with the trapezoidal rule, which took 1487 s against 2057 s with gear for the same code. Those choices were made on cutoffs read with the earlier two-tone fit of the complex response, whose figures are withdrawn, and the comparisons have not been repeated with the magnitude fit. The im3 record stays on gear, because the trapezoidal rule read -67.6 dBc there against -86.0 dBc with gear, and the response bench also stays on gear, since the trapezoidal rule saved no time in it at tt. A larger largest step saved nothing in the response bench (1008, 1056 and 1066 s at 50, 100 and 200 ps at 208ce34).
 
