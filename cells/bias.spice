@@ -8,16 +8,17 @@ xmref ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1   ; long L for matching an
 xmia iba ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
 xmib ibb ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
 xmir ibr ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmid ibdm ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmid ibdm ibias vss vss sg13_lv_nmos w=16u l=2u ng=4 ; four reference units, 40 uA into the line
 
 * delay-line sink cascode
 * The line's bias node sits 0.41 to 0.82 V up, against 0.33 to 0.44 V on the reference diode, and the
-* plain mirror sank 9.9 to 11.5 uA, which cut the span at fast_cold. The cascode holds the mirror's
-* drain near the diode's voltage. Its gate is a stack of a diode like the reference under one like the
-* cascode, at a quarter of the current, copied from the VOCM branch's PMOS diode. The foot is 1.75 um
-* rather than a quarter of 4 um, which puts the drain within 20 mV of the diode (1 um left it 40 mV
-* above). At the slow corners the line's node sits below the stack, and the mirror works from what is left.
-xmidc ibd vcasd ibdm vss sg13_lv_nmos w=4u l=0.5u ng=1
+* plain mirror's current moved 15 % over the corners, which cut the span at fast_cold. The cascode holds
+* the mirror's drain near the diode's voltage. Its gate is a stack of a diode like the reference under
+* one like a cascode finger, at a quarter of a finger's current, copied from the VOCM branch's PMOS
+* diode. The foot is 1.75 um rather than a quarter of 4 um, which puts the drain within 20 mV of the
+* diode (1 um left it 40 mV above). At the slow corners the line's node sits below the stack, and the
+* mirror works from what is left.
+xmidc ibd vcasd ibdm vss sg13_lv_nmos w=16u l=0.5u ng=4
 xmcsp vcasd pgate vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmcsc vcasd vcasd ncasd vss sg13_lv_nmos w=1u l=0.5u ng=1
 xmcsr ncasd ncasd vss vss sg13_lv_nmos w=1.75u l=2u ng=1

@@ -2,24 +2,27 @@
 .subckt delay_line in r1 r2 r3 r4 tap4 tap8 tap12 tap16 tap20 tap24 tap28 tap32 ib vdd vss
 
 * bias
-* The bias block pulls 10 uA out of ib, so ib is the gate line of the starving sources.
+* The bias block pulls 40 uA out of ib, so ib is the gate line of the starving sources.
 * The diodes have the starving devices' length, because with 0.3 um diodes against 0.2 um sources the
 * NMOS share fell at fast_cold and the heavily loaded taps slowed there.
-xpd ib ib vdd vdd sg13_lv_pmos w=0.5u l=0.2u $ small diode, so the starving ratio stays moderate
-xpm vbn ib vdd vdd sg13_lv_pmos w=0.5u l=0.2u $ copies the diode current
-xnd vbn vbn vss vss sg13_lv_nmos w=0.3u l=0.2u
+* Each bias device is four fingers of the unit that sets the starving ratio, so the gate lines settle
+* within 0.3 us of a supply ramp. At 1.32 V and -40 C the injector leaves the diode 11 % of the sink,
+* and vbn's capacitor charges only from that copy.
+xpd ib ib vdd vdd sg13_lv_pmos w=2u l=0.2u ng=4 $ 0.5 um fingers, each a twentieth of a starving source
+xpm vbn ib vdd vdd sg13_lv_pmos w=2u l=0.2u ng=4 $ copies the diode current
+xnd vbn vbn vss vss sg13_lv_nmos w=1.2u l=0.2u ng=4
 * The injector adds current into ib that grows with VDD and with fast devices, which takes the
 * same share out of the starving current. The CMOS part of the stage delay is fastest exactly there,
 * so the span moves less across the corners than a plain mirror would let it.
-xinj ib vss vdd vdd sg13_lv_pmos w=0.3u l=1.5u $ 1.5 um sets fast_cold's span against slow_cold's
+xinj ib vss vdd vdd sg13_lv_pmos w=1.2u l=1.5u ng=4 $ 1.5 um sets fast_cold's span against slow_cold's
 xcbp vdd ib cap_cmim w=40u l=40u $ 2.4 pF, holds the line against the stages' gate coupling
-xcbn vbn vss cap_cmim w=40u l=40u
+xcbn vbn vss cap_cmim w=28.3u l=28.3u $ 1.2 pF, so vbn is charged in time after a supply ramp
 
 * starving sources
 * Stage k and stage k + 16 share one PMOS and one NMOS source. An edge needs about 16 stage delays to
 * get from one to the other, so the two never draw at the same time and the shared node settles
 * in between. Sharing with the next stage instead would let a stage pre-discharge its neighbour.
-xps1 ps1 ib vdd vdd sg13_lv_pmos w=10u l=0.2u $ 20 times the diode; the stages are mostly load-limited, and narrower sources cost slow_cold its code-0 pulse
+xps1 ps1 ib vdd vdd sg13_lv_pmos w=10u l=0.2u $ five times the diode; the stages are mostly load-limited, and narrower sources cost slow_cold its code-0 pulse
 xns1 ns1 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u $ the same current from vbn
 xps2 ps2 ib vdd vdd sg13_lv_pmos w=10u l=0.2u
 xns2 ns2 vbn vss vss sg13_lv_nmos w=5.26u l=0.2u

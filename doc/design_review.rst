@@ -1,7 +1,7 @@
 FINCAL design review
 ====================
 
-The plan was reviewed against the specification before design work began, by reading it and working concrete cases through it by hand. Eight faults came out of that review (R1 to R8), and a second reading of the plan added two more (S1 and S2). Building the first cut of the whole circuit found further faults (N1 to N4). The review of the first landing (L1 to L9) and of its revision (V1 to V6) follow them, and then the review of the corners landing (P1 to P7) and of its revision (Q1 to Q5). Faults found later in the landed design close the table (W1 to W5). The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure it gave. Figures marked "CI" come from the CI run of this landing (the results table of the README, with its date and commit); the others name the development run that made them.
+The plan was reviewed against the specification before design work began, by reading it and working concrete cases through it by hand. Eight faults came out of that review (R1 to R8), and a second reading of the plan added two more (S1 and S2). Building the first cut of the whole circuit found further faults (N1 to N4). The review of the first landing (L1 to L9) and of its revision (V1 to V6) follow them, and then the review of the corners landing (P1 to P7) and of its revision (Q1 to Q5). Faults found later in the landed design close the table (W1 to W5, X1). The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it with the figure it gave. Figures marked "CI" come from the CI run of this landing (the results table of the README, with its date and commit); the others name the development run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,11 @@ The plan was reviewed against the specification before design work began, by rea
      - minor
      - VREF is given as 0.9 V.
      - None; a document.
+   * - X1
+     - After a supply ramp at ss, 1.32 V, -40 C the phases started 1.24 us late, and the calibration ended at -22 %.
+     - serious
+     - The delay line's bias branches four times wider, vbn's capacitor 1.2 pF.
+     - fc_calibrated_power_up_cold (CI); phase-start bench (make crossings).
 
 Error budget of the calibrated cutoff
 -------------------------------------

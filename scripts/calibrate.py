@@ -17,6 +17,7 @@ mismatch sample draws the same devices in the search and the record. Nothing is 
 
 `power_up` is the cal bench started from a supply ramp: the supplies rise from 0 V in 20 ns and en
 is released 0.5 us later (benches/power_up.sp prints how long the replica took to settle).
+--en-after-us releases it at another time after the ramp, in runs outside CI.
 
 `reenable` is a run outside CI whose search calibrates twice, with en low for 30 cycles between,
 and whose record (benches/cal_record.sp) runs without the logic at the second code.
@@ -267,11 +268,17 @@ def require(figures, names, run):
         raise RunError(f"the {run} run printed no {', '.join(missing)}")
 
 
-def run(bench):
+def run(bench, en_after=None):
     settings = BENCHES[bench]
     directory = environment("SIGNOFF_DIR")
 
-    calibrated = search(settings["calibration"], directory)
+    calibration = settings["calibration"]
+    if en_after is not None:
+        if not calibration.get("supply_ramp"):
+            raise RunError(f"the {bench} bench has no supply ramp to release en after")
+        calibration = {**calibration, "en_release": calibration["supply_ramp"] + en_after}
+        print(f"en released {en_after * 1e6:g} us after the supply ramp", file=sys.stderr)
+    calibrated = search(calibration, directory)
     require(calibrated, settings["search_figures"], "calibration")
     code = found_code(calibrated["code"])
     figures = {name: calibrated[name] for name in settings["search_figures"]}
@@ -312,9 +319,12 @@ def run(bench):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--en-after-us", type=float, help="release en this long after the supply ramp (power_up)")
     arguments = parser.parse_args()
+    if arguments.en_after_us is not None and arguments.en_after_us <= 0:
+        parser.error("--en-after-us must be positive")
     try:
-        run(arguments.bench)
+        run(arguments.bench, None if arguments.en_after_us is None else arguments.en_after_us * 1e-6)
     except (RunError, wrdata.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)

@@ -56,12 +56,24 @@ CROSSINGS = [
     Crossing("ff_lowv_hot_bcs", "ff", 1.08, 85, "bcs", "bcs", optional=True),
 ]
 
+# The ends of the supply and temperature ranges with each process and the passives that the locked
+# corners pair with it, for the benches whose figure follows supply and temperature most.
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+SUPPLY_TEMPERATURE = [
+    Crossing(f"{process}_{PASSIVES[process]}_{supply}_{heat}", process, vdd, temp,
+             PASSIVES[process], PASSIVES[process])
+    for process in ("tt", "ss", "ff")
+    for supply, vdd in (("lowv", 1.08), ("highv", 1.32))
+    for heat, temp in (("cold", -40), ("hot", 85))
+]
+
 
 @dataclass(frozen=True)
 class Bench:
     name: str
     deck: str
     post: str = ""
+    supply_temperature: bool = False  # runs at SUPPLY_TEMPERATURE rather than CROSSINGS by default
 
 
 # shortest first, so a partial run still covers every crossing
@@ -70,6 +82,7 @@ BENCHES = [
     Bench("stability", "benches/stability.sp", "scripts/pm.py"),
     Bench("noise", "benches/noise.sp", "scripts/noise.py"),
     Bench("duty", "benches/duty.sp", "scripts/duty.py"),
+    Bench("phases", "benches/phase_start.sp", "scripts/phase_start.py", supply_temperature=True),
 ]
 
 # (figure, low, high, note). The noise row is locked at slow_hot only. The comparator's row is a
@@ -80,6 +93,7 @@ ROWS = {
     "stability": [("pm_min_deg", 55, None, "")],
     "noise": [("vn_in_uvrms", None, 100, "row at slow_hot only")],
     "comparator": [("offset_mv", -15.9, 15.9, "decides"), ("decision_ns", 0, 5, "decides")],
+    "phases": [("phases_settled_us", None, 0.3, "before en at its least time")],
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -254,9 +268,9 @@ def main():
                         help="print each row's figure per crossing, and the least phase margin, as signoff reads them")
     arguments = parser.parse_args()
 
-    crossings = [c for c in CROSSINGS if (c.name in arguments.crossing if arguments.crossing else not c.optional)]
+    every = {c.name: c for c in CROSSINGS + SUPPLY_TEMPERATURE}
     benches = [b for b in BENCHES if not arguments.bench or b.name in arguments.bench]
-    unknown = set(arguments.crossing or []) - {c.name for c in CROSSINGS}
+    unknown = set(arguments.crossing or []) - set(every)
     unknown |= set(arguments.bench or []) - {b.name for b in BENCHES}
     if unknown:
         parser.error(f"unknown crossing or bench: {', '.join(sorted(unknown))}")
@@ -276,7 +290,14 @@ def main():
     if shutil.which("ngspice") is None:
         sys.exit("ngspice is not on the path")
 
-    jobs = [(crossing, bench) for bench in benches for crossing in crossings]
+    def crossings_of(bench):
+        if arguments.crossing:
+            return [every[name] for name in dict.fromkeys(arguments.crossing)]
+        if bench.supply_temperature:
+            return SUPPLY_TEMPERATURE
+        return [c for c in CROSSINGS if not c.optional]
+
+    jobs = [(crossing, bench) for bench in benches for crossing in crossings_of(bench)]
     if arguments.deck_only:
         for crossing, bench in jobs:
             folder = out / crossing.name / bench.name

@@ -232,3 +232,24 @@ def test_a_run_that_exits_with_a_failed_operating_point_runs_again(monkeypatch, 
     figures, _ = calibrate.simulate_shunted("search", lambda shunt: f"* deck\n.option rshunt={shunt:g}\n",
                                             str(tmp_path))
     assert figures == {"code": 41.0}
+
+
+def test_en_release_follows_the_ramp(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = {}
+
+    def stop(calibration, directory):
+        seen.update(calibration)
+        raise calibrate.RunError("stopped")
+
+    monkeypatch.setattr(calibrate, "search", stop)
+    with pytest.raises(calibrate.RunError, match="stopped"):
+        calibrate.run("power_up", en_after=0.3e-6)
+    assert seen["en_release"] == pytest.approx(20e-9 + 0.3e-6)
+    assert calibrate.BENCHES["power_up"]["calibration"]["en_release"] == pytest.approx(520e-9)
+
+
+def test_en_release_needs_a_supply_ramp(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(calibrate.RunError, match="no supply ramp"):
+        calibrate.run("cal", en_after=0.3e-6)

@@ -16,13 +16,14 @@ START = 30e-9
 HOLD = 14e-9
 
 
-def pulse_train(t, rises, width, edge=EDGE):
-    """Trapezoid pulses of the given 50 % width, one per rise time, between 0 and VDD."""
+def pulse_train(t, rises, width, edge=EDGE, high=VDD):
+    """Trapezoid pulses between 0 and high, one per rise time, of one 50 % width or one width each."""
     v = np.zeros_like(t)
-    for rise in rises:
-        up = np.clip((t - rise + edge / 2) / edge, 0, 1)
-        down = np.clip((t - rise - width + edge / 2) / edge, 0, 1)
-        v = np.maximum(v, VDD * (up - down))
+    for rise, each in zip(rises, np.broadcast_to(width, np.shape(rises))):
+        window = (t > rise - edge) & (t < rise + each + edge)
+        up = np.clip((t[window] - rise + edge / 2) / edge, 0, 1)
+        down = np.clip((t[window] - rise - each + edge / 2) / edge, 0, 1)
+        v[window] = np.maximum(v[window], high * (up - down))
     return v
 
 
@@ -51,14 +52,16 @@ def write_case(path, duties, gap=80e-12, ph1_shift=0.3e-9, invert_ph1=False, dro
     if invert_ph1:
         ph1 = VDD - ph1
 
-    names = ["v(vdd)", "v(clk)", "v(idx)", "v(ph1)", "v(ph2)"]
-    data = [np.full_like(t, VDD), clk, index, ph1, ph2]
-    if drop:
-        position = names.index(drop)
-        del names[position], data[position]
+    columns = {"v(vdd)": np.full_like(t, VDD), "v(clk)": clk, "v(idx)": index, "v(ph1)": ph1, "v(ph2)": ph2}
+    return write_columns(path, t, columns, drop)
+
+
+def write_columns(path, t, columns, drop=None):
+    """A wrdata file of the named columns over t, without the one named drop."""
+    names = [name for name in columns if name != drop]
     with open(path, "w") as stream:
         stream.write(" ".join(["time"] + names) + "\n")
-        np.savetxt(stream, np.column_stack([t] + data), fmt="%.10e")
+        np.savetxt(stream, np.column_stack([t] + [columns[name] for name in names]), fmt="%.10e")
     return path
 
 

@@ -34,9 +34,10 @@ The table gives each row of the specification with its figure from the CI run of
 | response_monotonic | 1 | 1 at every corner (2.89, 4.78 and 6.62 MHz at codes 0, 32 and 63 at tt; 1.60, 3.70, 5.71 at slow_hot; 1.53, 3.72, 5.91 at slow_cold; 3.72, 6.12, 8.45 at fast_cold) | all | yes |
 | phase_margin_crossings (the project's own row) | at least 55 deg | 57.6 deg on A's full extraction (57.56, 58.12 and 60.48 at ss with bcs passives, 1.08 V, -40 and 85 C, and ff at 1.08 V, 85 C with bcs passives; the least is integrator A's CM loop in phase 2) | three crossings | yes |
 | fc_calibrated_power_up (the project's own row) | within 5 % | +1.50 % (code 38), calibrating from a 20 ns supply ramp with en released 0.5 us later; the replica settled 0.19 us after the ramp began and the first ramp started at -0.455 V | tt | yes |
+| fc_calibrated_power_up_cold (the project's own row) | within 5 % | +0.85 % (code 49), the same calibration at ss with wcs passives, 1.32 V, -40 C, where the delay line's phases start last after a supply ramp | slow_cold at 1.32 V | yes |
 | model_agreement, logic and flow rows | | not built yet | | pending |
 
-The duty generator's 32-stage span is 3.04 ns at tt, 4.16 at slow_hot, 4.39 at slow_cold and 2.95 at fast_cold, shorter than the plan's 3.2 ns at tt and fast_cold, and its largest step is 1.32, 1.49, 1.50 and 1.19 times the median, with every step rising (duty bench, fed from the bias block's cascoded ibd sink, same CI run). At ff, 1.32 V, 85 C with wcs passives, a crossing outside CI, the duty runs only from 26.92 to 72.19 %, missing both duty rows there, though 5.0 MHz needs a duty of 67.6 % there (the noise bench's static phases), which the top code still reaches with 4.6 points to spare (development runs of 2026-12-26, signoff/pending, duty_span_crossing). In the same CI run, the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 137.9 uA at tt, 137.0 uA at slow_hot, 101.3 uA at slow_cold and 126.4 uA at fast_cold. While en is low the chip draws 3.26 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset.
+The duty generator's 32-stage span is 3.04 ns at tt, 4.16 at slow_hot, 4.39 at slow_cold and 2.95 at fast_cold, shorter than the plan's 3.2 ns at tt and fast_cold, and its largest step is 1.32, 1.49, 1.50 and 1.19 times the median, with every step rising (duty bench, fed from the bias block's cascoded ibd sink, same CI run). At ff, 1.32 V, 85 C with wcs passives, a crossing outside CI, the duty runs only from 26.91 to 72.19 %, missing both duty rows there, though 5.0 MHz needs a duty of 67.6 % there (the noise bench's static phases), which the top code still reaches with 4.6 points to spare (development runs of 2026-12-26, signoff/pending, duty_span_crossing). In the same CI run, the least output-stage current of the biquad's OTAs in phase 1 over the im3 record is 137.9 uA at tt, 137.0 uA at slow_hot, 101.3 uA at slow_cold and 126.4 uA at fast_cold. While en is low the chip draws 3.26 mA on vdd and 1.67 mA on vdd_cal at tt (cal bench, en_low_vdd_ua and en_low_vdd_cal_ua), because the replica and comparator stay on in reset.
 
 Only SIGNOFF PASS is signed off. The project's sign-off is `signoff`, a tool the project needs on the machine (it is not part of this repository); `signoff run signoff/fincal.toml` judges every row of the specification and prints SIGNOFF OPEN while a row stands in signoff/pending, and `signoff run signoff/integrator.toml` judges the drawn integrator A (DRC, LVS, its layout fault and the phase margin on its extracted netlist).
 
@@ -111,7 +112,7 @@ scripts/pex_reduce.py writes a reduced extraction for the whole-circuit benches 
 | bench | what it runs | figures |
 |---|---|---|
 | cal | scripts/calibrate.py runs benches/search.sp with benches/cal.sp: the whole circuit calibrating through its logic in d_cosim, with three 20 mV tones at 4, 8 and 12 MHz at the input, and on past cal_done with the code held for a 0.25 us record from 0.15 us after cal_done | code, cal_time_us, ramp_v, fc_error_pct with fc_mhz, q and h0, power_mw, cal_current_ua, supply currents with en low |
-| power_up | the cal bench from a supply ramp: vdd and vdd_cal rise from 0 V in 20 ns and en is released 0.5 us later, at tt (benches/power_up.sp after benches/cal.sp) | code, fc_error_pct, replica_settle_us (the last time before en rises that an output of the replica is over 10 mV from its level then), first_ramp_start_v |
+| power_up | the cal bench from a supply ramp: vdd and vdd_cal rise from 0 V in 20 ns and en is released 0.5 us later, at tt and at ss with wcs passives, 1.32 V and -40 C (benches/power_up.sp after benches/cal.sp) | code, fc_error_pct, replica_settle_us (the last time before en rises that an output of the replica is over 10 mV from its level then), first_ramp_start_v |
 | im3 | scripts/calibrate.py runs its own search with two 25 mV tones at 4 and 8 MHz (benches/search.sp with benches/im3_search.sp, stopped 20 ns after cal_done), then benches/im3_record.sp, the circuit without the logic at the code found, with two 250 mV tones at 2 and 3 MHz and a 1 us record from 0.35 us | im3_dbc, out_stage_min_ua |
 | response | scripts/response.py runs benches/response.sp once for each of codes 0, 32 and 63, held on the pins without the logic, with 20 mV tones, the three runs side by side: code 0 with six tones at 1 to 6 MHz and a 1 us record, 2.0 us in all (0.8 us of settling first), the others with four tones at 2, 4, 6 and 8 MHz and a 0.5 us record, 0.7 us in all | fc at each code, fc_formula_error_pct, monotonic, tracking_pct |
 | duty | the duty generator at all 64 codes, fed from the bias block's ibd mirror and loaded by the biquad's switch gates, the replica's gates and the phase wiring as in the top | duty_min_pct, duty_max_pct, steps, ibd_ua, idd_ua, bias_idd_ua |
@@ -126,7 +127,7 @@ Every bench takes the cutoff as the natural frequency of the filter's pole pair,
 
 The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts a shunt from each node to ground (.option rshunt), without which the operating point failed at slow_cold. Source stepping is marginal on this circuit, and which shunt finds the point turns on small changes anywhere in it, so scripts/calibrate.py and scripts/response.py run a deck with 1 Gohm and, where its operating point fails, again with 10 Gohm, and the run's command.log names the value that ran. The shunts add about 1 nA a node to the supply figures at 1 Gohm. The supplies are DC sources, except in the power-up bench, because source stepping failed at fast_cold with piecewise-linear ones. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
 
-`make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
+`make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). Its phase-start bench (benches/phase_start.sp with scripts/phase_start.py) ramps the bias block and the duty generator from 0 V in 20 ns at code 32 and prints when ph1 starts to rise in every clock period (phases_run_us) and when its high time comes within 10 ps of its final value (phases_settled_us), at the twelve ends of supply and temperature with tt, ss and ff transistors and the passives that the locked corners pair with them. `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
 
 ## Pins of the filter as a block
 
@@ -140,13 +141,13 @@ The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck th
 | clk | in | 100 MHz, 50 % duty, from 50 ohm |
 | ibias | in | 10 uA into the pin |
 | vref | in | 0.9 V, 250 uA while calibrating (0.9 V across the 3.6 kOhm string, by hand), none after. The replica's ramp scales with VREF, so below 0.9 V it shrinks in proportion, and at 0.8 V it falls short of the 0.8 V that the replica_ramp row needs |
-| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration. en must stay low for at least 0.3 us (30 cycles) after the supplies are up and between two calibrations: after a 20 ns supply ramp the replica settled 0.19 us after the ramp began at tt (power_up bench, CI run of ac80500) and 0.23 us at slow_cold (power_up bench at bce1a0c, outside CI) |
+| en | in | low holds the sequencer, replica and comparator in reset (powered), rising starts a calibration. en must stay low for at least 0.3 us (30 cycles) after the supplies are up and between two calibrations. After a 20 ns supply ramp the delay line's phases start last at ss with wcs passives, 1.32 V and -40 C, where ph1 rises in every clock period from 0.23 us and its high time settles by 0.28 us (phase-start bench, development run of 2026-12-26), and a calibration there with en released 0.3 us after the ramp ended at code 49, +1.15 % (power_up bench with --en-after-us 0.3, outside CI, same day). The replica settles within 0.19 us of the ramp's start there and at tt (power_up bench, CI run of ac80500 at tt) and by 0.23 us at slow_cold (power_up bench at bce1a0c, outside CI) |
 | cal_bypass, code_in[5:0] | in | with cal_bypass high the duty code is code_in |
 | code[5:0], cal_done | out | the held code; cal_done is high once the code is valid |
 
 ## Calibration sequence
 
-While `en` is low the replica and comparator are on and held in reset, and the sequencer holds `rep_wake` high, so the replica's OTA shorts its slow CM resistor and its class-AB bias resistors in reset. Wake stays high through the power-up cycles and the first trial's reset, and later trials reset with the OTA's own loops. The state comes from the logic, which `en` low resets, so it is the same after a supply ramp as after a calibration. The replica's OTA clamps its slow nodes when it powers down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again after a power-down (replica-only development deck, 2026-12-23), and about 19 cycles at tt and 23 at slow_cold after a supply ramp (power_up bench: the CI run of ac80500 at tt, bce1a0c at slow_cold, outside CI), so `en` must stay low for at least 30 cycles (0.3 us) after the supplies are up and between two calibrations. After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
+While `en` is low the replica and comparator are on and held in reset, and the sequencer holds `rep_wake` high, so the replica's OTA shorts its slow CM resistor and its class-AB bias resistors in reset. Wake stays high through the power-up cycles and the first trial's reset, and later trials reset with the OTA's own loops. The state comes from the logic, which `en` low resets, so it is the same after a supply ramp as after a calibration. The replica's OTA clamps its slow nodes when it powers down, but it still needs about 17 clock cycles at tt and up to 35 at slow_cold to settle again after a power-down (replica-only development deck, 2026-12-23), and about 19 cycles at tt and 23 at slow_cold after a supply ramp, which with the delay line's start sets the least time that `en` stays low (pin table). After `en` rises and two synchronising clocks, the sequencer waits 8 cycles (the plan gave 24, cut to keep the calibration benches inside the CI's time). Each of the 6 bits, from the MSB, is then tried in 21 cycles: 3 cycles of reset (the replica's feedback resistors clear C_rep and the comparator stores its threshold), 1 cycle in which a charge step presets the replica 0.45 V below zero, 16 cycles of ramp to the +0.40 V threshold, and a strobe half a cycle into the last cycle. The bit is cleared when the ramp passed the threshold. A calibration therefore takes 137 cycles (1.37 us) at every corner, after which the code is held and `cal_pd` powers the replica, the comparator and the VREF string down.
 
 ## CPU
 

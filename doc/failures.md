@@ -278,6 +278,12 @@ The first stopped delay line put PMOS switches in the starving path of stages 10
 - Cause: the ibd mirror's drain sits on the line's bias node, 0.41 to 0.82 V up, while the reference diode sits at 0.33 to 0.44 V. With about 3.5 uA/V of output conductance the mirror sank 11.49 uA at fast_cold, 10.67 uA at tt and 9.88 uA at slow_cold. The injector takes a nearly fixed share of that current, so at fast_cold the line's diode carried 2.08 uA in place of 1.13 uA (operating point with the clock stopped), and every starving source with it.
 - Fix: a cascode on the ibd sink. Its gate comes from a stack of a diode like the reference under a diode like the cascode, fed 2.5 uA by a copy of the VOCM branch's PMOS diode, so the mirror's drain sits within 20 mV of the reference diode wherever the line's node leaves room. The sink gives 9.78 to 10.04 uA over the locked corners and the crossings, and the bench reads 20.45 to 78.70 % at fast_cold. At the slow corners the line's node sits below the stack, and the mirror gets 9.82 and 9.78 uA there against 9.99 and 9.88 uA before. The bias block draws 2.84 uA more on vdd at tt, and the generator 1.5 uA less.
 
+### Phases stopped through the first trials after a supply ramp
+- Failed: calibrating from a 20 ns supply ramp with en released 0.5 us later at ss with wcs passives, 1.32 V and -40 C, the search ended at code 31, -22.03 % (power_up bench with that corner's row added, at fe9be9f, 2026-12-26). Its first trial judged code 32 past the threshold and every later trial the other way.
+- Cause: vbn, the gate of the NMOS starving sources, held 2.4 pF and charged only from the copy of the PMOS diode's current. At 1.32 V and -40 C the injector takes 8.9 of the 10 uA sink, so the diode and its copy carried 1.15 and 1.24 uA (operating point at ss), and vbn needed about a microsecond to reach its 0.54 V. ib first falls from the supply through the sink with the injector against it, and reached 0.80 V only 0.45 us after the ramp. In a deck of the bias block and the generator alone, ramped the same way at code 32, ph1 rose in every clock period only from 1.24 us after the ramp at ss, 1.32 V, -40 C, from 1.01 us at tt and 0.72 us at ff there, and from 0.22 to 0.59 us at the other nine ends of supply and temperature. The cal, im3, response and duty benches start from an operating point, and the power_up bench ran only at tt, where ph1 ran from 0.45 us, just before the first ramp.
+- Tried, in that deck at ss, 1.32 V, -40 C (ph1 running in every period, then its high time within 10 ps of its final value, after the ramp): every bias device of the line at three fingers of its unit (the sink and its cascode in the bias block, the diode, the injector, the copy and the NMOS diode), 0.42 and 0.58 us; at four fingers, 0.32 and 0.43 us; four fingers with eight for the copy and the NMOS diode, 0.23 and 0.27 us; four fingers with vbn's capacitor at 1.2 pF, 0.23 and 0.28 us.
+- Fix: the last, which draws about 14 uA less at tt than eight fingers for vbn's branch. Each finger is the old device, so the starving ratio, the current density and the final high time at code 32 are unchanged (within 1 ps in that deck, at the ten ends where the old line had settled within its 1.6 us). The line's sink is 40 uA, and the line draws about 40 uA more at tt (the sink and four times 3.5 uA in vbn's branch). The duty bench read 18.97 to 79.20 % at tt and 20.40 to 78.68 % at fast_cold (development runs), against 18.97 to 79.21 and 20.45 to 78.70 % before. The phase-start bench at the twelve ends of supply and temperature puts the latest start at ss, 1.32 V, -40 C, where ph1 runs from 0.23 us and settles by 0.28 us, and the power_up bench there ended at code 49, +0.85 % (development runs of 2026-12-26).
+
 ## Comparator
 
 ### Kickback turned into offset by the input switches
