@@ -5,10 +5,11 @@
 
 .param period=10n
 
-* A shunt from every node to ground, 1 Gohm or, where source stepping fails with that, 10 Gohm
-* (scripts/calibrate.py writes it). Without one the operating point failed at slow_cold, and which
-* value finds it has turned on small changes anywhere in the circuit. The shunts add their own
-* current to the supply figures (about 1 nA a node at 1 Gohm).
+* A shunt from every node to ground, 1 Gohm or, where source stepping fails with that, 10 Gohm, and
+* last 1 Gohm with ngspice's transient operating point at a 1 ns step (scripts/calibrate.py writes
+* both). Without a shunt the operating point failed at slow_cold, and which attempt finds it has
+* turned on small changes anywhere in the circuit. The shunts add their own current to the supply
+* figures (about 1 nA a node at 1 Gohm).
 .option rshunt=$RSHUNT
 
 * Supplies and references. scripts/calibrate.py writes the supplies here, at vdd, or ramped from 0 V

@@ -85,11 +85,17 @@ LIBRARY = "build/cosim/fincal_cal_cosim.so"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 OPERATING_POINT_FAILED = "Transient op started"
 FAILURES = (OPERATING_POINT_FAILED, "Error:", "ERROR", "aborted", "imestep too small")
-# Node shunts of the whole-circuit decks, in the order tried. Source stepping is marginal on this
-# circuit: 1 Gohm failed at tt mismatch samples 3 and 4, where 10 Gohm passed, and 10 Gohm failed
-# at fast_cold, where 1 Gohm passed (2026-12-26). A run whose operating point fails with one value
-# is run again with the next, and its log names the value that ran.
-SHUNTS = (1e9, 1e10)
+# Operating-point attempts of the whole-circuit decks, in the order tried: the node shunt, and whether
+# ngspice's last resort, a transient from zero with the sources on, may give the point. Source
+# stepping is marginal on this circuit: 1 Gohm failed at tt mismatch samples 3 and 4, where 10 Gohm
+# passed, and 10 Gohm failed at fast_cold, where 1 Gohm passed (2026-12-26). With the delay line's
+# four-finger bias, sample 4 failed with both, and with 0.1 to 1,000 Gohm, and its transient at
+# ngspice's default 100 ns step stopped with "timestep too small"; at a 1 ns step for 2 us it found
+# the point. A run whose operating point fails is run again with the next attempt, and its log names
+# the attempt that ran.
+ATTEMPTS = ((1e9, False), (1e10, False), (1e9, True))
+TRANSIENT_OP = "optran 1 1 1 1n 2u 0"
+TRANSIENT_OP_DONE = "Transient op finished successfully"
 
 
 class RunError(Exception):
@@ -141,10 +147,12 @@ def supply_sources(ramp):
     return f"vdd vdd 0 pwl(0 0 {ramp:g} {{vdd}})\nvddc vdd_cal 0 pwl(0 0 {ramp:g} {{vdd}})"
 
 
-def compose(title, parameters, parts, shunt=SHUNTS[0]):
+def compose(title, parameters, parts, attempt=ATTEMPTS[0]):
     """A deck: the kit header and the cells from signoff, parameters, then the bench's own text,
     with the sources of the tones f1, f2, ... of the parameters in place of $TONES, the supplies
-    in place of $SUPPLIES and the node shunt in place of $RSHUNT."""
+    in place of $SUPPLIES and the attempt's node shunt in place of $RSHUNT. An attempt that allows
+    the transient operating point sets its step at the start of the control section."""
+    shunt, transient_op = attempt
     lines = [f"* {title}",
              f".include {environment('SIGNOFF_HEADER')}",
              f".include {environment('SIGNOFF_NETLIST')}"]
@@ -161,40 +169,50 @@ def compose(title, parameters, parts, shunt=SHUNTS[0]):
         text = text.replace("$SUPPLIES", supply_sources(parameters.get("supply_ramp", 0)))
         text = text.replace("$RSHUNT", f"{shunt:g}")
         lines.append(text)
-    return "\n".join(lines) + "\n"
+    deck = "\n".join(lines) + "\n"
+    if transient_op:
+        if "\n.control\n" not in deck:
+            raise RunError(f"{title}: no control section to set the transient operating point in")
+        deck = deck.replace("\n.control\n", f"\n.control\n{TRANSIENT_OP}\n", 1)
+    return deck
 
 
-def simulate_shunted(name, deck, directory):
-    """simulate() on deck(shunt) with each of SHUNTS in turn, until the operating point is found."""
-    for index, shunt in enumerate(SHUNTS):
+def describe(attempt):
+    shunt, transient_op = attempt
+    return f"rshunt {shunt:g}" + (" with the transient operating point" if transient_op else "")
+
+
+def simulate_attempts(name, deck, directory):
+    """simulate() on deck(attempt) with each of ATTEMPTS in turn, until the operating point is found."""
+    for index, attempt in enumerate(ATTEMPTS):
         try:
-            result = simulate(name, deck(shunt), directory)
+            result = simulate(name, deck(attempt), directory, attempt[1])
         except RunError as error:
-            if not another_shunt(error, index):
+            if not another_attempt(error, index):
                 raise
-            print(f"{name}: operating point not found with rshunt {shunt:g}; again with {SHUNTS[index + 1]:g}",
-                  file=sys.stderr)
+            print(f"{name}: operating point not found with {describe(attempt)}; again with "
+                  f"{describe(ATTEMPTS[index + 1])}", file=sys.stderr)
             continue
-        print(f"{name}: rshunt {shunt:g}", file=sys.stderr)
+        print(f"{name}: {describe(attempt)}", file=sys.stderr)
         return result
 
 
-def another_shunt(error, index):
-    """Whether a run that failed with SHUNTS[index] runs again with the next shunt."""
-    return OPERATING_POINT_FAILED in str(error) and index + 1 < len(SHUNTS)
+def another_attempt(error, index):
+    """Whether a run that failed with ATTEMPTS[index] runs again with the next attempt."""
+    return OPERATING_POINT_FAILED in str(error) and index + 1 < len(ATTEMPTS)
 
 
-def finished_figures(name, log, status):
+def finished_figures(name, log, status, transient_op=False):
     """The figures of a run that ngspice ended with status, or an error that names a failed
     operating point where the log shows one."""
     if status != 0:
         text = read_text(log) if os.path.isfile(log) else ""
         failed = f" after '{OPERATING_POINT_FAILED}'" if OPERATING_POINT_FAILED in text else ""
         raise RunError(f"{log}: ngspice exited with {status}{failed}")
-    return checked_figures(name, log)
+    return checked_figures(name, log, transient_op)
 
 
-def simulate(name, deck, directory):
+def simulate(name, deck, directory, transient_op=False):
     """Run one deck in batch mode; returns its figures and CPU seconds, or raises on any sign of failure."""
     path = os.path.join(directory, f"{name}.sp")
     log = os.path.join(directory, f"{name}.log")
@@ -209,19 +227,25 @@ def simulate(name, deck, directory):
     # CPU of the run from the kernel (ngspice's own timers read the wall clock)
     seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"{name}: CPU time (seconds) = {seconds:.0f}", file=sys.stderr)
-    return finished_figures(name, log, status), seconds
+    return finished_figures(name, log, status, transient_op), seconds
 
 
-def checked_figures(name, log):
-    """The figures of a finished run's log, or an error at any sign of failure in it."""
+def checked_figures(name, log, transient_op=False):
+    """The figures of a finished run's log, or an error at any sign of failure in it. Where the
+    transient operating point is allowed, a transient one must have finished."""
     text = read_text(log)
     for line in text.splitlines():
         if line.startswith(("Accepted timepoints", "Rejected timepoints")):
             print(f"{name}: {line.strip()}", file=sys.stderr)
-    for marker in FAILURES:
+    failures = FAILURES
+    if transient_op:
+        failures = tuple(marker for marker in FAILURES if marker != OPERATING_POINT_FAILED)
+    for marker in failures:
         for line in text.splitlines():
             if marker in line and "XSPICE time is behind" not in line:
                 raise RunError(f"{log}: {line.strip()}")
+    if transient_op and OPERATING_POINT_FAILED in text and TRANSIENT_OP_DONE not in text:
+        raise RunError(f"{log}: the transient operating point did not finish")
     return printed_figures(text, log)
 
 
@@ -232,8 +256,8 @@ def search(calibration, directory):
         raise RunError(f"{library}: no such file; make cosim builds the logic")
     start = {"supply_ramp": calibration.get("supply_ramp", 0), "en_release": calibration.get("en_release", 20e-9)}
     parameters = {**tone_parameters(calibration), **start}
-    figures, _ = simulate_shunted("calibration", lambda shunt: compose(
-        "FINCAL calibration", parameters, [LOGIC, CIRCUIT, *calibration["parts"]], shunt), directory)
+    figures, _ = simulate_attempts("calibration", lambda attempt: compose(
+        "FINCAL calibration", parameters, [LOGIC, CIRCUIT, *calibration["parts"]], attempt), directory)
     text = read_text(os.path.join(directory, "calibration.log"))
     for line in calibration["trtol"]:
         if line not in text:
@@ -289,8 +313,8 @@ def run(bench, en_after=None):
     if "record" in settings:
         bits = {f"bit{index}": (code >> index) & 1 for index in range(6)}
         parameters = {**tone_parameters(settings), **bits}
-        record, _ = simulate_shunted("record", lambda shunt: compose(
-            f"FINCAL {bench} record at code {code}", parameters, [CIRCUIT, settings["record"]], shunt), directory)
+        record, _ = simulate_attempts("record", lambda attempt: compose(
+            f"FINCAL {bench} record at code {code}", parameters, [CIRCUIT, settings["record"]], attempt), directory)
         window = settings["window"]
     else:
         record = calibrated

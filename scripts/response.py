@@ -95,9 +95,9 @@ def figures(results):
 
 def simulate(directory):
     """Run the three codes side by side, each in directory/codeN, and check that each ran. A code whose
-    operating point fails runs again with the next of calibrate.SHUNTS."""
+    operating point fails runs again with the next of calibrate.ATTEMPTS."""
     pending, failures = list(CODES), []
-    for index, shunt in enumerate(calibrate.SHUNTS):
+    for index, attempt in enumerate(calibrate.ATTEMPTS):
         started = {}
         for code in pending:
             folder = os.path.join(directory, f"code{code}")
@@ -105,7 +105,7 @@ def simulate(directory):
             bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(6)}
             parameters = {**calibrate.tone_parameters(STIMULI[code]), **bits, "lead": LEADS[code],
                           "record": STIMULI[code]["record"]}
-            deck = calibrate.compose(f"FINCAL response at code {code}", parameters, [calibrate.CIRCUIT, DECK], shunt)
+            deck = calibrate.compose(f"FINCAL response at code {code}", parameters, [calibrate.CIRCUIT, DECK], attempt)
             path = os.path.join(folder, "response.sp")
             with open(path, "w") as stream:
                 stream.write(deck)
@@ -123,13 +123,13 @@ def simulate(directory):
             # CPU of each run from the kernel (ngspice's own timers read the wall clock)
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
-            print(f"code {code}: CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.0f}, rshunt {shunt:g}",
-                  file=sys.stderr)
+            print(f"code {code}: CPU time (seconds) = {usage.ru_utime + usage.ru_stime:.0f}, "
+                  f"{calibrate.describe(attempt)}", file=sys.stderr)
             log = os.path.join(directory, f"code{code}", "response.log")
             try:
-                calibrate.finished_figures(f"code {code}", log, process.returncode)
+                calibrate.finished_figures(f"code {code}", log, process.returncode, attempt[1])
             except calibrate.RunError as error:
-                if calibrate.another_shunt(error, index):
+                if calibrate.another_attempt(error, index):
                     pending.append(code)
                 else:
                     failures.append(str(error))

@@ -196,42 +196,81 @@ def test_supplies_stand_at_vdd_unless_ramped():
     assert ramped == ["vdd vdd 0 pwl(0 0 2e-08 {vdd})", "vddc vdd_cal 0 pwl(0 0 2e-08 {vdd})"]
 
 
-def shunt_ngspice(monkeypatch, tmp_path, failure):
-    """An ngspice on PATH whose operating point fails with 1 Gohm shunts (ending with FAILURE)
-    and that finds code 41 with any other shunt."""
+def shunt_ngspice(monkeypatch, tmp_path, failure, failing="rshunt=1e+09", transient_op="code = 41"):
+    """An ngspice on PATH whose operating point fails on a deck holding FAILING (ending with
+    FAILURE), that prints TRANSIENT_OP after a transient operating point where the deck sets one,
+    and that finds code 41 otherwise."""
     script = tmp_path / "bin" / "ngspice"
     script.parent.mkdir()
-    script.write_text("#!/bin/sh\nif grep -q 'rshunt=1e+09' \"$2\"; then echo 'Note: Transient op started';"
-                      f"{failure} else echo 'code = 41'; fi\n")
+    script.write_text(f"#!/bin/sh\nif grep -q '{calibrate.TRANSIENT_OP}' \"$2\"; then "
+                      f"printf 'Note: Transient op started\\n{transient_op}\\n';"
+                      f"elif grep -q '{failing}' \"$2\"; then echo 'Note: Transient op started';{failure} "
+                      "else echo 'code = 41'; fi\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{script.parent}:/usr/bin:/bin")
+
+
+def attempt_deck(decks):
+    def deck(attempt):
+        decks.append(attempt)
+        shunt, transient_op = attempt
+        return f"* deck\n.option rshunt={shunt:g}\n.control\n" + (f"{calibrate.TRANSIENT_OP}\n" if transient_op else "")
+    return deck
 
 
 def test_operating_point_failure_runs_again_with_the_next_shunt(monkeypatch, tmp_path):
     shunt_ngspice(monkeypatch, tmp_path, "")
     decks = []
-
-    def deck(shunt):
-        decks.append(shunt)
-        return f"* deck\n.option rshunt={shunt:g}\n"
-
-    figures, _ = calibrate.simulate_shunted("search", deck, str(tmp_path))
+    figures, _ = calibrate.simulate_attempts("search", attempt_deck(decks), str(tmp_path))
     assert figures == {"code": 41.0}
-    assert decks == list(calibrate.SHUNTS)
+    assert decks == list(calibrate.ATTEMPTS[:2])
 
 
 def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
     fake_ngspice(monkeypatch, tmp_path, "Error: no such vector\\n")
     with pytest.raises(calibrate.RunError, match="no such vector"):
-        calibrate.simulate_shunted("search", lambda shunt: "* deck\n", str(tmp_path))
+        calibrate.simulate_attempts("search", lambda attempt: "* deck\n", str(tmp_path))
     assert (tmp_path / "runs").read_text().count("run") == 1
 
 
 def test_a_run_that_exits_with_a_failed_operating_point_runs_again(monkeypatch, tmp_path):
     shunt_ngspice(monkeypatch, tmp_path, " exit 1;")
-    figures, _ = calibrate.simulate_shunted("search", lambda shunt: f"* deck\n.option rshunt={shunt:g}\n",
-                                            str(tmp_path))
+    figures, _ = calibrate.simulate_attempts("search", attempt_deck([]), str(tmp_path))
     assert figures == {"code": 41.0}
+
+
+def test_the_transient_operating_point_comes_last(monkeypatch, tmp_path):
+    shunt_ngspice(monkeypatch, tmp_path, "", failing="rshunt",
+                  transient_op=f"{calibrate.TRANSIENT_OP_DONE}\\ncode = 41")
+    decks = []
+    figures, _ = calibrate.simulate_attempts("search", attempt_deck(decks), str(tmp_path))
+    assert figures == {"code": 41.0}
+    assert decks == list(calibrate.ATTEMPTS)
+    assert decks[-1][1] and not any(transient_op for _, transient_op in decks[:-1])
+
+
+def test_an_unfinished_transient_operating_point_fails(monkeypatch, tmp_path):
+    shunt_ngspice(monkeypatch, tmp_path, "", failing="rshunt", transient_op="code = 41")
+    with pytest.raises(calibrate.RunError, match="transient operating point did not finish"):
+        calibrate.simulate_attempts("search", attempt_deck([]), str(tmp_path))
+
+
+def test_every_attempt_failing_fails(monkeypatch, tmp_path):
+    shunt_ngspice(monkeypatch, tmp_path, "", failing="rshunt",
+                  transient_op="Error: Transient op failed, timestep too small")
+    with pytest.raises(calibrate.RunError, match="timestep too small"):
+        calibrate.simulate_attempts("search", attempt_deck([]), str(tmp_path))
+
+
+def test_compose_sets_the_transient_operating_point_only_in_its_attempt(monkeypatch, tmp_path):
+    monkeypatch.setattr(calibrate, "ROOT", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    (tmp_path / "bench.sp").write_text(".option rshunt=$RSHUNT\n.control\ntran 1n 10n\n.endc\n")
+    plain = calibrate.compose("title", {}, ["bench.sp"], calibrate.ATTEMPTS[1])
+    assert "rshunt=1e+10" in plain and calibrate.TRANSIENT_OP not in plain
+    last = calibrate.compose("title", {}, ["bench.sp"], calibrate.ATTEMPTS[-1])
+    assert f".control\n{calibrate.TRANSIENT_OP}\ntran 1n 10n" in last
 
 
 def test_en_release_follows_the_ramp(monkeypatch, tmp_path):

@@ -125,7 +125,7 @@ Each of the cal and im3 benches runs its own search, so a calibration figure alw
 
 Every bench takes the cutoff as the natural frequency of the filter's pole pair, fitted to the magnitude of its response at three or more tones coherent over the record (scripts/tones.py). For a second-order low-pass |H|^-2 is a quadratic in f^2, so the fit gives fc, Q and the DC gain, and a delay or a far pole, which only add phase, cannot move it. At tt the filter lags the phase of its magnitude's low-pass by 1.3 to 2.1 ns at 4 to 12 MHz (the cal record at tt of the CI run of ac80500, its cal.dat read outside the bench). The response bench uses a 1 MHz grid for code 0, whose cutoff is near 1.5 MHz at the slow corners (see response_monotonic above), because a fit with every tone above the cutoff finds no low-pass.
 
-The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts a shunt from each node to ground (.option rshunt), without which the operating point failed at slow_cold. Source stepping is marginal on this circuit, and which shunt finds the point turns on small changes anywhere in it, so scripts/calibrate.py and scripts/response.py run a deck with 1 Gohm and, where its operating point fails, again with 10 Gohm, and the run's command.log names the value that ran. The shunts add about 1 nA a node to the supply figures at 1 Gohm. The supplies are DC sources, except in the power-up bench, because source stepping failed at fast_cold with piecewise-linear ones. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
+The calibration's search runs at xtrtol 3 and stops at cal_done. The cal deck then drops the override, so the record after it runs at trtol 1, as ngspice sets it for a deck with XSPICE devices, and calibrate.py fails a run whose log does not show the settings it needs. Every whole-circuit deck puts a shunt from each node to ground (.option rshunt), without which the operating point failed at slow_cold. Source stepping is marginal on this circuit, and which shunt finds the point turns on small changes anywhere in it, so scripts/calibrate.py and scripts/response.py run a deck with 1 Gohm, where its operating point fails again with 10 Gohm, and last with 1 Gohm and ngspice's transient operating point (a transient from zero with the sources on, at a 1 ns step for 2 us, which must finish), and the run's command.log names the attempt that ran. The shunts add about 1 nA a node to the supply figures at 1 Gohm. The supplies are DC sources, except in the power-up bench, because source stepping failed at fast_cold with piecewise-linear ones. The calibration deck integrates with the trapezoidal rule and the im3 record with gear (see CPU).
 
 `make crossings` runs every short bench at the crossings of the specification's ranges that the locked corners leave out, outside CI (doc/design_review.rst, Corner crossings). Its phase-start bench (benches/phase_start.sp with scripts/phase_start.py) ramps the bias block and the duty generator from 0 V in 20 ns at code 32 and prints when ph1 starts to rise in every clock period (phases_run_us) and when its high time comes within 10 ps of its final value (phases_settled_us), at the twelve ends of supply and temperature with tt, ss and ff transistors and the passives that the locked corners pair with them. `python3 scripts/calibrate.py reenable`, run by hand with the SIGNOFF_ variables of a cal run, calibrates twice with en low for 30 cycles between.
 

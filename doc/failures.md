@@ -101,6 +101,9 @@ In the CI run of 7afc8a2 the response bench stopped at slow_cold with "the magni
 ### Replica not settled after a supply power-up
 The replica shorted its OTA's slow CM resistor and class-AB Rb in reset only under a power-up flag, a latch that cal_pd set and the first ramp cleared. After a supply ramp cal_pd is low, so the flag took whatever state the latch came up in, and the cell's skew toward set did not hold in every mismatch sample. With the flag cleared the replica's outputs sat at ground while vcmslow charged through its RC. The power_up bench (supplies from 0 V in 20 ns, en 0.5 us later, tt) with the flag held cleared by a bench switch showed it: the outputs were at 0.011 V when en rose, the first trial's ramp started at -0.137 V instead of -0.45 V, and the search ended at code 31, -9.09 % (c1f61f1 with its settling measure mended, on the two-tone fit of that time). Fixed by taking the flag's state from the logic, which en low resets: the sequencer drives rep_wake from its reset through the first trial's reset, and the replica shorts its slow nodes in reset while wake is high. The same bench then ended at code 42 with the first ramp from -0.455 V, the replica settled 0.20 us after the ramp started, and 0.23 us at slow_cold (code 56, -0.441 V, outside CI), both at bce1a0c.
 
+### No operating point at mismatch sample 4 with the four-finger line bias
+In the CI run of b36d02a the cal bench at tt mismatch sample 4 found no operating point with 1 or 10 Gohm node shunts (gmin and source stepping failed, and ngspice's transient operating point at its default 100 ns step stopped with "timestep too small"), so fc_calibrated_mismatch had no figure there. In operating-point decks of that run's deck, shunts of 0.1, 100 and 1,000 Gohm and 500 iterations failed the same way, and the transient operating point at a 1 ns step for 2 us finished, after the stepping, and also with the stepping skipped and the supplies ramped over 1 us. The decks now try a third attempt, 1 Gohm with the transient operating point at that step, which must log that it finished. Sample 4 then ended at code 36, -1.57 %, against code 36, -1.56 % in the CI run of ac80500 (development run of 2026-12-26).
+
 ## OTA, S-2R pair, integrator and biquad
 
 
