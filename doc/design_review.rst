@@ -70,7 +70,7 @@ The plan was reviewed against the specification before design work began, by rea
    * - N2
      - The replica's 160 ns ramp follows its formula while the biquad loses 8 to 10 % at the signal frequency, so matched branch conductance over C does not make the loss common: the calibration would land about 10 % low.
      - serious
-     - C_rep trimmed 8.4 % above its formula value, from the calibrated cutoffs read from the magnitude (W4). The change of tracking with code (about 6 % from code 0 to 63 at tt in the CI run of ac80500) and with corner is not removed.
+     - C_rep trimmed 8.4 % above its formula value, from the calibrated cutoffs read from the magnitude (W4). The change of tracking with code (about 6 % from code 0 to 63 at tt in the CI run of 93d5dee) and with corner is not removed.
      - response bench tracking_pct, cal bench fc_error_pct (CI).
    * - N3
      - A comparator strobe on the clock edge that ends the ramp reads a 9 mV offset, because its inputs lag the ramp.
@@ -251,7 +251,7 @@ The plan was reviewed against the specification before design work began, by rea
 Error budget of the calibrated cutoff
 -------------------------------------
 
-The architecture budgets the calibrated cutoff as quantization ±0.75 %, comparator 1.1 % (3 sigma), replica-to-biquad mismatch 1 %, systematic tracking ±1.5 % and measurement 0.3 %, 4.65 % in all against the 5 % of the specification. The table puts the measured terms beside it. The figures come from the CI run of ac80500 (cal and response benches) unless the row names another run.
+The architecture budgets the calibrated cutoff as quantization ±0.75 %, comparator 1.1 % (3 sigma), replica-to-biquad mismatch 1 %, systematic tracking ±1.5 % and measurement 0.3 %, 4.65 % in all against the 5 % of the specification. The table puts the measured terms beside it. The figures come from the CI run of 93d5dee (cal and response benches) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ The architecture budgets the calibrated cutoff as quantization ±0.75 %, compara
      - +0.46 % (fast_cold) to +1.28 % (tt), 0.82 % wide, so ±0.41 % about +0.87 %. Inside the budget, though the biquad's loss against its formula is not yet matched in the replica by design (signoff/pending, tracking).
    * - Mismatch spread (comparator, replica OTA and replica-to-biquad)
      - 2.1 % (1.1 + 1 %)
-     - Six samples at tt from -1.56 to +1.50 %, mean -0.13 % and sigma 1.28 %, so 3 sigma is about 3.8 %. The replica OTA's offset (L4) is the known cause, and its chopper is not built (signoff/pending, offset_chop).
+     - Six samples at tt from -1.57 to +1.55 %, mean -0.05 % and sigma 1.41 %, so 3 sigma is about 4.2 %. The replica OTA's offset (L4) is the known cause, and its chopper is not built (signoff/pending, offset_chop).
    * - Quantization
      - ±0.75 %
      - 1.19 % of 5.0 MHz a code near code 38 at tt (4.78 MHz at code 32, 6.62 MHz at code 63, response bench), so rounding gives ±0.59 %.
@@ -273,14 +273,14 @@ The architecture budgets the calibrated cutoff as quantization ±0.75 %, compara
      - 0.3 %
      - The cal record at trtol 1 read 5.0886 MHz at code 41 at tt against 5.0877 MHz from the earlier whole run at trtol 1 (+0.02 %), and its window from 0.25 us against 0.35 us differed by 0.06 % at mismatch sample 1 (development runs, 2026-12-24, read with the two-tone fit of that time). At ngspice's default trtol the same record read +0.39 %.
 
-Summed linearly the measured terms give 0.41 + 3.8 + 0.59 + 0.08, about 4.9 %, against 4.65 % budgeted, and the mismatch term alone is over its budget by 1.7 points. The six samples land inside ±1.6 %, because they are six draws and not the 3-sigma tail.
+Summed linearly the measured terms give 0.41 + 4.2 + 0.59 + 0.08, about 5.3 %, against 4.65 % budgeted, and the mismatch term alone is over its budget by 2.1 points. The six samples land inside ±1.6 %, because they are six draws and not the 3-sigma tail.
 
 Biquad loss against its formula
 -------------------------------
 
 The biquad runs below (1 + 3m)/(4 R1 C), and the replica must lose the same for the calibration to track over the corners. We ran the biquad alone with ideal bias, its phases from a copy of the duty generator's last driver stages at 50 % duty, and made one piece ideal at a time: the S-2R switches (a phase-gated conductance of their design on-resistance), the OTAs (a 100 dB VCVS), the phase edges and non-overlap, and the estimated wire loads (`signoff sim benches/tracking.toml tracking_block`, scripts/tracking.py, at the four corners, 2026-12-24, on the schematic of eceafd4). The OTAs' finite gain and bandwidth and the switch timing (on-resistance, late turn-on on slow edges, non-overlap) made up nearly all of the loss, the switch timing most at the slow corners. The replica, run the same way with the biquad on its phase nets (tracking_replica), shares the resistor and capacitor ratios, the non-overlap and most of the on-resistance, but not the late turn-on, because its own AND gates give its switches sharp edges, and its OTA costs it less than the biquad's OTAs cost the biquad. Sharing by design would end the replica's AND gates in a 1/8 copy of the duty generator's last driver stages and give its switches the biquad's 5 um finger. None of that is built yet.
 
-Those runs and the response bench's tracking figures of earlier landings read the cutoff with the two-tone fit of the complex response, which took the filter's excess phase for a lower cutoff (W4), so their percentages are withdrawn. The tracking runs have not been repeated with the magnitude fit. The calibrated cutoffs of the README, read with it, span +0.46 to +1.28 % over the four corners in the CI run of ac80500, inside the ±1.5 % budgeted for tracking.
+Those runs and the response bench's tracking figures of earlier landings read the cutoff with the two-tone fit of the complex response, which took the filter's excess phase for a lower cutoff (W4), so their percentages are withdrawn. The tracking runs have not been repeated with the magnitude fit. The calibrated cutoffs of the README, read with it, span +0.46 to +1.28 % over the four corners in the CI run of 93d5dee, inside the ±1.5 % budgeted for tracking.
 
 Corner crossings
 ----------------
