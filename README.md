@@ -151,7 +151,7 @@ While `en` is low the replica and comparator are on and held in reset, and the s
 
 ## CPU
 
-The whole CI of commit 93d5dee on a clean clone (`.ci/run` with an empty HOME, 2026-12-26, 8 cores) took 65 minutes of wall time (64:38), from 15:41 to 16:46 UTC, and 26,074 CPU seconds (user and system time of .ci/run and all its children, from /usr/bin/time). That is inside the 90 minutes of the plan. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, power_up, im3, response and stability commands (scripts/calibrate.py, scripts/response.py and scripts/stability.py log them in each run's command.log) and from process times sampled every 2 s for the decks and the crossings.
+The whole CI of commit 93d5dee on a clean clone (`.ci/run` with an empty HOME, 2026-12-26, 8 cores) took 65 minutes of wall time (64:38), from 15:41 to 16:46 UTC, and 26,074 CPU seconds (user and system time of .ci/run and all its children, from /usr/bin/time). That is inside the 90 minutes of the plan. The CI of 66fb522, which changed only documents after 93d5dee, took 64 minutes (64:29) and 26,593 CPU seconds on a clean clone set up the same way, with every figure the same. The table gives the CPU seconds of each ngspice run of that CI, from the kernel for the cal, power_up, im3, response and stability commands (scripts/calibrate.py, scripts/response.py and scripts/stability.py log them in each run's command.log) and from process times sampled every 2 s for the decks and the crossings.
 
 | bench | run | tt | slow_hot | slow_cold | fast_cold | bench total |
 |---|---|---|---|---|---|---|
